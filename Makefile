@@ -1,0 +1,72 @@
+# rostrx build, benches and tests
+
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := $(VENV)/bin/python
+CONFIG := signoff/rostrx.toml
+BENCHES := sparam cmkick noise compression biasloop power sleep sequencer modes
+CORNERS := tt slow_hot slow_cold fast_cold
+CORNER ?= tt
+COSIM := build/cosim/rostrx_seq_cosim.so
+
+.PHONY: all build cosim netlist bench test signoff pending corners steps smoke clean
+
+all: bench
+
+# BUILD
+build: $(VENV)/ready cosim
+
+# Python packages of the measurement scripts, beside those of the machine.
+$(VENV)/ready: requirements.txt
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/rostrx_seq.sv cosim/rostrx_seq_cosim.v cosim/build.sh
+	./cosim/build.sh $@
+
+# Rewrites the committed gate-level sequencer after an RTL change.
+netlist:
+	./tools/synth_seq.sh
+
+# MAIN JOB
+# Every bench at one corner with its rows printed as a table.
+bench: build
+	@./tools/sweep.sh $(CONFIG) "$(CORNER)" "$(BENCHES)" build/bench
+
+# TESTS
+test: $(VENV)/ready
+	$(PYTHON) -m pytest -q tests
+
+# SIGN-OFF
+signoff: build
+	@status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+pending:
+	@cat signoff/pending
+
+# RECORDED RUNS
+# Every bench at every corner, kept in build/corners/.
+corners: build
+	@./tools/sweep.sh $(CONFIG) "$(CORNERS)" "$(BENCHES)" build/corners
+
+# Bias steps (mirror current after each switch, G and idle lines), the
+# co-simulated sequencer and the gate-level sequencer at each corner.
+steps: build
+	@./tools/sweep.sh $(CONFIG) "$(CORNERS)" "biasstep seqcosim logic" build/steps
+
+# Self-heating smoke runs of the decks that stall first: the cold modes runs
+# and the sleep run.
+smoke: build
+	@./tools/sweep.sh $(CONFIG) "slow_cold fast_cold" "modes" build/smoke
+	@./tools/sweep.sh $(CONFIG) "slow_hot" "sleep" build/smoke
+
+clean:
+	rm -rf build

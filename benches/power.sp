@@ -1,0 +1,24 @@
+rostrx TX power from both rails, with the sequencer as kit cells
+
+.param wake=1
+.include sequenced_top.inc
+.csparam supply={vdd} high={vddh}
+
+.control
+save vcc#branch vddh#branch vseq#branch vbench#branch v(tx_on)
+tran 2p 70n 0 10p
+
+* AVERAGES OVER FIVE CLOCK CYCLES
+* Taken from 60 ns to 70 ns, about 60 ns after the wake edge, once the
+* pairs' self-heating has settled.
+meas tran tx_on_rise when v(tx_on)=0.6 rise=1
+meas tran vcc_ma avg vcc#branch from=60n to=70n
+meas tran vddh_ma avg vddh#branch from=60n to=70n
+meas tran logic_ma avg vseq#branch from=60n to=70n
+let tx_vcc_ma = -1e3*vcc_ma
+let tx_vddh_ma = -1e3*vddh_ma
+let tx_logic_ua = -1e6*logic_ma
+let tx_power_mw = (tx_vcc_ma + tx_logic_ua*1e-3)*supply + tx_vddh_ma*high
+print tx_vcc_ma tx_vddh_ma tx_logic_ua tx_power_mw
+.endc
+.end

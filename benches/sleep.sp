@@ -1,0 +1,26 @@
+rostrx sleep current from both rails, with the sequencer as kit cells
+
+* The logic current is simulated. The sequencer runs as its Yosys netlist of
+* kit cells with the 500 MHz clock running and en low, on its own source.
+.param wake=0
+.include sequenced_top.inc
+
+.control
+save vcc#branch vddh#branch vseq#branch vbench#branch v(tx_bias) v(rx_bias)
+tran 2p 40n 0 10p
+
+* AVERAGES OVER FIVE CLOCK CYCLES
+meas tran vcc_a avg vcc#branch from=30n to=40n
+meas tran vddh_a avg vddh#branch from=30n to=40n
+meas tran logic_a avg vseq#branch from=30n to=40n
+meas tran clock_driver_a avg vbench#branch from=30n to=40n
+meas tran tx_bias_max max v(tx_bias) from=2n to=40n
+meas tran rx_bias_max max v(rx_bias) from=2n to=40n
+let sleep_vcc_ua = -1e6*vcc_a
+let sleep_vddh_ua = -1e6*vddh_a
+let sleep_logic_ua = -1e6*logic_a
+let bench_driver_ua = -1e6*clock_driver_a
+let sleep_current_ua = sleep_vcc_ua + sleep_vddh_ua + sleep_logic_ua
+print sleep_vcc_ua sleep_vddh_ua sleep_logic_ua bench_driver_ua sleep_current_ua tx_bias_max rx_bias_max
+.endc
+.end

@@ -1,0 +1,28 @@
+* SUPPLIES
+* vcc reaches the macro through a stated 100 pH and 0.2 ohm, so that the
+* common mode never sees an ideal supply.
+vcc vcc_source 0 {vdd}
+rsupply vcc_source vcc_feed 0.2
+lsupply vcc_feed vcc 100p
+vddh vddh 0 {vddh}
+
+* BENCH REFERENCE CURRENT
+* The bench's own PTAT reference, 5 uA at 27 C, sunk from the iref pin.
+biref iref 0 i=5u*(temper+273.15)/300.15
+rirefpar iref 0 1g
+
+* MODE
+* Static controls at logic levels through 50 ohm. txmode = 1 is TX with its
+* line released, txmode = 0 is RX, changed by alterparam and reset.
+.param txmode=1
+vtxb txb_source 0 {vdd*txmode}
+vtxo txo_source 0 {vdd*txmode}
+vrxb rxb_source 0 {vdd*(1-txmode)}
+vrxo rxo_source 0 {vdd*(1-txmode)}
+rtxb txb_source tx_bias 50
+rtxo txo_source tx_on 50
+rrxb rxb_source rx_bias 50
+rrxo rxo_source rx_on 50
+
+* DEVICE UNDER TEST
+xdut com_p com_n ant_p ant_n vcc vddh 0 iref tx_bias tx_on rx_bias rx_on rostrx

@@ -1,0 +1,65 @@
+.subckt rostrx com_p com_n ant_p ant_n vcc vddh vss iref tx_bias tx_on rx_bias rx_on
+
+* CONTROL BUFFERS
+* Kit buffers take the sequencer's outputs at the macro edge.
+xbtxb txb_l tx_bias vcc vss sg13g2_buf_4
+xbtxo txo_l tx_on vcc vss sg13g2_buf_4
+xbrxb rxb_l rx_bias vcc vss sg13g2_buf_4
+xbrxo rxo_l rx_on vcc vss sg13g2_buf_4
+
+* LEVEL SHIFTERS
+xstxb txb_l txb_h txb_hn vcc vddh vss rostrx_shift
+xstxo txo_l txo_h txo_hn vcc vddh vss rostrx_shift
+xsrxb rxb_l rxb_h rxb_hn vcc vddh vss rostrx_shift
+xsrxo rxo_l rxo_h rxo_hn vcc vddh vss rostrx_shift
+
+* BIAS AND LINE DRIVERS
+* The reference follower gates (ftx, frx) join G here. They are separate
+* pins of the bias cell only so that its loop can be broken in biasloop.
+xbias iref txb_h txb_hn rxb_h rxb_hn gtx gtx grx grx vcc vddh vss rostrx_bias
+xdtx gtx btx txo_hn vddh vss rostrx_linedrv
+xdrx grx brx rxo_hn vddh vss rostrx_linedrv
+
+* CORE
+xcore com_c_p com_c_n mid_p mid_n ant_c_p ant_c_n btx brx vss rostrx_core
+
+* TANKS
+* Centre-tapped, Q 12, outside the drawn core.
+xlcom com_c_p com_c_n tcom ind_ct l=234p   ; with Cs, matches com to 100 ohm at 28 GHz
+xlmid mid_p mid_n tmid ind_ct l=191p       ; resonates mid at 28 GHz
+xlant ant_c_p ant_c_n tant ind_ct l=137p   ; with Cs, matches ant to 100 ohm at 28 GHz
+
+* TAP FEEDS
+* Each tap has its own damped decoupling and reaches vcc through its own
+* rppd. Tied straight to one vcc node, the three taps coupled the tanks'
+* common modes and the chain oscillated near 39 GHz in common mode.
+xdcom tcom dcom cap_cmim w=36u l=36u       ; 2 pF
+xrdcom dcom vss vss rppd w=28.4u l=0.5u    ; 7 ohm, about sqrt(100 pH / 2 pF), damps the feed resonance
+xdmid tmid dmid cap_cmim w=36u l=36u
+xrdmid dmid vss vss rppd w=28.4u l=0.5u
+xdant tant dant cap_cmim w=36u l=36u
+xrdant dant vss vss rppd w=28.4u l=0.5u
+xrfcom tcom vcc vss rppd w=39.73u l=0.5u   ; 5 ohm, isolates the taps, 50 mV at the 10 mA of stage 2
+xrfmid tmid vcc vss rppd w=39.73u l=0.5u
+xrfant tant vcc vss rppd w=39.73u l=0.5u
+
+* PORT CAPACITORS
+xcscom_p com_p com_c_p cap_cmim w=6.02u l=6.02u   ; 55 fF
+xcscom_n com_n com_c_n cap_cmim w=6.02u l=6.02u
+xcsant_p ant_p ant_c_p cap_cmim w=7.32u l=7.32u   ; 82 fF
+xcsant_n ant_n ant_c_n cap_cmim w=7.32u l=7.32u
+
+* ESTIMATED WIRE LOADS
+* Control routing from the buffers across the bias block, and the G and line
+* runs to the core.
+xwtxb txb_h vss cparasitic c=10f
+xwtxbn txb_hn vss cparasitic c=10f
+xwrxb rxb_h vss cparasitic c=10f
+xwrxbn rxb_hn vss cparasitic c=10f
+xwtxo txo_hn vss cparasitic c=10f
+xwrxo rxo_hn vss cparasitic c=10f
+xwgtx gtx vss cparasitic c=5f
+xwgrx grx vss cparasitic c=5f
+xwbtx btx vss cparasitic c=20f
+xwbrx brx vss cparasitic c=20f
+.ends rostrx

@@ -1,0 +1,48 @@
+.subckt rostrx_stage a_p a_n b_p b_n btx brx vss nx=4
+
+* The pairs are crossed (a_p drives b_n, b_p drives a_p), so for differential
+* signals the idle pair's base-collector capacitance sits across the same
+* nodes with the opposite sign and cancels the active pair's (Pang et al.,
+* A 28-GHz CMOS Phased-Array Beamformer Utilizing Neutralized Bi-Directional
+* Technique Supporting Dual-Polarized MIMO for 5G NR, Section III-A). Both
+* pairs must stay the same size for that to hold.
+*
+* The idle pair's base sits at 0 V, so its base-collector junction is reverse
+* biased by about 1.2 V and its capacitance is about 9% below the active
+* pair's. Its base divider (coupling capacitor against Cbe) is lighter by
+* about the same ratio, because it carries no diffusion charge, and the two
+* nearly cancel. Raising the idle line makes isolation worse.
+*
+* Every size scales with nx, so each device runs at the current density of
+* its reference (TX 0.5 mA, RX 0.25 mA an emitter). A one-resistor .op at tt
+* gives rppd 256.9 ohm/um plus 70.2 ohm of heads at w = 1 um, and
+* 198.7 ohm um / w at l = 0.5 um.
+
+* TX PAIR
+xctx_p a_p btx_p cap_cmim w={5u*sqrt(nx)} l={5u*sqrt(nx)}   ; 38 fF an emitter, about 5x Cbe, base RC 0.36 ns
+xctx_n a_n btx_n cap_cmim w={5u*sqrt(nx)} l={5u*sqrt(nx)}
+xqtx_p b_n btx_p etx vss npn13G2 Nx={nx}
+xqtx_n b_p btx_n etx vss npn13G2 Nx={nx}
+xrtx_p btx btx_p vss rppd w=1u l={(8000/nx - 70.2)/256.9*1u}  ; 8 kohm/nx, as the reference's base resistor
+xrtx_n btx btx_n vss rppd w=1u l={(8000/nx - 70.2)/256.9*1u}
+xretx etx vss vss rppd w={2.48u*nx} l=0.5u                    ; 80 ohm/nx for the pair, 160 ohm at Nx = 1
+
+* RX PAIR
+xcrx_p b_p brx_p cap_cmim w={5u*sqrt(nx)} l={5u*sqrt(nx)}
+xcrx_n b_n brx_n cap_cmim w={5u*sqrt(nx)} l={5u*sqrt(nx)}
+xqrx_p a_p brx_p erx vss npn13G2 Nx={nx}
+xqrx_n a_n brx_n erx vss npn13G2 Nx={nx}
+xrrx_p brx brx_p vss rppd w=1u l={(8000/nx - 70.2)/256.9*1u}
+xrrx_n brx brx_n vss rppd w=1u l={(8000/nx - 70.2)/256.9*1u}
+xrerx erx vss vss rppd w={2.48u*nx} l=0.5u
+
+* ESTIMATED WIRE LOADS
+* Equal on every base and emitter so that they never unbalance the
+* neutralization. Extraction of the drawn core replaces them.
+xwtx_p btx_p vss cparasitic c=2f
+xwtx_n btx_n vss cparasitic c=2f
+xwrx_p brx_p vss cparasitic c=2f
+xwrx_n brx_n vss cparasitic c=2f
+xwetx etx vss cparasitic c=3f
+xwerx erx vss cparasitic c=3f
+.ends rostrx_stage

@@ -1,0 +1,23 @@
+// Wrapper of rostrx_seq for ngspice d_cosim, with one input vector and one output vector.
+`timescale 1ns / 1ps
+
+// A Verilated top module does not keep its declared port order, so every
+// signal goes through one vector each way. d_cosim maps the first node of
+// a vector in the deck to its most significant bit.
+module rostrx_seq_cosim (
+  input  [3:0] controls,  // {clk, rst_n, en, tx}
+  output [3:0] lines      // {tx_bias, tx_on, rx_bias, rx_on}
+);
+
+  rostrx_seq sequencer (
+    .clk     (controls[3]),
+    .rst_n   (controls[2]),
+    .en      (controls[1]),
+    .tx      (controls[0]),
+    .tx_bias (lines[3]),
+    .tx_on   (lines[2]),
+    .rx_bias (lines[1]),
+    .rx_on   (lines[0])
+  );
+
+endmodule

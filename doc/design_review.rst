@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the
+specification and the plan. Each finding below was shown with a failing case
+worked by hand from the kit's model cards. The fixes are in the circuits, and
+each finding has the test or run named in the last column. A second reading of
+the plan added S1 and S2.
+
+Status says what has been run on the current circuits. "Run at tt" means the
+named bench has been run at the typical corner only, and the other corners are
+still open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R1
+     - Common-mode oscillation in TX at tt, worse at fast_cold. For common
+       mode the idle and active base-collector capacitances add, the emitters
+       see full common-mode gm and the ports give no common-mode load. Loop
+       gain about 14 to 29 around the tanks.
+     - high
+     - One shared emitter resistor per pair, mirrored in the references.
+       Centre-tapped tanks with coupled halves (k = 0.7).
+     - cmkick bench (cm_decay) with differential-only terminations.
+       STATUS_R1
+   * - R2
+     - A two-port of differential ports never drives common mode, so K can
+       pass while R1 oscillates.
+     - medium
+     - sparam uses four single-ended ports, converted to mixed mode. K and
+       delta are the worse of differential and common mode.
+     - sparam bench. STATUS_R2
+   * - R3
+     - The break is bypassed through en or reset: en low for one cycle with tx
+       flipped gave 2 ns of off time, and a reset pulse mid-TX gave less.
+     - high
+     - Any fall of a line, from a tx change, en low or reset, holds both lines
+       down for two full cycles. Reset counts as a fall.
+     - Sequencer testbench cases (en low one cycle with tx flipped, reset
+       pulse mid-TX, tx toggling every cycle, en falling inside the break).
+       STATUS_R3
+   * - R4
+     - The bias loop slews G from ground on a large capacitor, so tx_to_rx is
+       11 to 19 ns at slow_cold.
+     - high
+     - Small reference loop with its own follower and a bypassed base
+       resistor. The line driver is a second follower on G, outside the loop.
+       The reference is precharged one cycle before its line.
+     - biasloop (bias_loop_margin) and the modes bench, which prints each
+       step. STATUS_R4
+   * - R5
+     - With the mirror steered to neither reference, its output went into
+       triode and closing a switch kicked the mirror gate by 0.2 to 0.3 V.
+     - high
+     - Make-before-break steering into a dump branch near the reference
+       collector voltage.
+     - biasstep bench at slow_cold and fast_cold, x100 drain current within
+       2% of final 1 ns after each switch. STATUS_R5
+   * - R6
+     - The follower fights the line pull-down, and G floats in every .op once
+       its mode ends.
+     - medium
+     - G is pulled to vss when its mode is off, and the line follower's drain
+       switch opens with the pull-down.
+     - biasstep prints V(G) and the idle line in sleep and in each mode.
+       STATUS_R6
+   * - R7
+     - The TX to RX budget had no margin (typical clock-to-output, unequal
+       settle, base lag ignored).
+     - medium
+     - New budget with slow Liberty clock-to-output, equal settle in both
+       directions and the base lag counted.
+     - modes bench prints the time of each step. STATUS_R7
+   * - R8
+     - With PTAT bias, stage 2 had only 3.1 mA a side at -40 C against 3.3 to
+       3.6 mA peak for 0 dBm.
+     - medium
+     - Stage 2 at Nx = 10, 3.9 mA a side at -40 C.
+     - compression bench, which also prints the least Vce. STATUS_R8
+   * - R9
+     - Swapping only stage 1's RX collectors leaves the chain near -34 to
+       -52 dB, so the planted fault is not caught.
+     - high
+     - The fault is planted in the shared stage cell, and later in the layout
+       script too.
+     - faults check on tx_isolation. STATUS_R9
+   * - R10
+     - The model bench refits a faulted netlist, so model and transistors move
+       together.
+     - medium
+     - The fault names tx_gain, and the model bench prints its fitted TX gain.
+     - faults check on tx_gain. STATUS_R10
+   * - R11
+     - The sleep figure ignores the sequencer's flops, about 10 uA each at
+       500 MHz.
+     - medium
+     - The sleep figure includes the logic current and says where it comes
+       from.
+     - sleep bench prints vcc, vddh and logic currents apart. STATUS_R11
+   * - R12
+     - npn13G2 self-heating stalls at zero current and at -40 C, exactly where
+       the sleep and cold modes runs start.
+     - medium
+     - The cold modes deck and the sleep deck are run first as smoke runs.
+     - make smoke. STATUS_R12
+   * - S1
+     - Each tank half had the series R of Q 12 on its own inductance, which
+       gives a differential Q of 12 x 1.7 = 20.4 and flatters gain, noise
+       and compression.
+     - high
+     - Each half carries 2 pi f0 L (1 + k) / 12, so the differential Q is 12
+       at 28 GHz.
+     - tests/test_ind_ct.py measures the differential Q. STATUS_S1
+   * - S2
+     - Common-mode stability rested on an ideal AC ground at the coil centre
+       taps. A tap lead of 84 pH moves the common-mode resonance onto 28 GHz.
+     - high
+     - ind_ct has a tap lead inductance, each tap has cap_cmim decoupling to
+       vss, and the benches feed vcc through a stated supply inductance.
+     - sparam (common-mode K and delta) and cmkick with the tap and supply
+       inductance in place. STATUS_S2
+
+The level-shift delay at slow_cold could not be worked by hand. STATUS_SHIFT

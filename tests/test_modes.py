@@ -1,0 +1,71 @@
+import numpy as np
+import pytest
+
+from meas import modes
+
+FREQUENCY = 28e9
+AMPLITUDE = 0.01
+
+
+def write_record(path, edge, tau, final_db, stop):
+    """Tone through a gain that rises from far below to final_db with time constant tau."""
+    time = np.arange(0, stop, 1e-12)
+    final = 10 ** (final_db / 20)
+    gain = np.where(time < edge, 1e-3, final * (1 - np.exp(-np.clip(time - edge, 0, None) / tau)) + 1e-3)
+    vin = AMPLITUDE * np.sin(2 * np.pi * FREQUENCY * time)
+    vout = gain * AMPLITUDE * np.sin(2 * np.pi * FREQUENCY * time + 0.7)
+    np.savetxt(path, np.column_stack([time, vin, vout]))
+
+
+def expected(tau):
+    # Within 1 dB of the final gain when 1 - exp(-t/tau) reaches 10^(-1/20).
+    return -tau * np.log(1 - 10 ** (-1 / 20))
+
+
+@pytest.fixture
+def run(tmp_path):
+    write_record(tmp_path / "tx.txt", 5e-9, 1e-9, 18.0, 70e-9)
+    write_record(tmp_path / "rx.txt", 7e-9, 2e-9, 15.0, 72e-9)
+    (tmp_path / "edges.txt").write_text("wake_edge_s 5e-09\nchange_edge_s 7e-09\n")
+    return tmp_path
+
+
+def figures(capsys, folder, *extra):
+    status = modes.main(["--edges", str(folder / "edges.txt"), "--tx", str(folder / "tx.txt"),
+                         "--rx", str(folder / "rx.txt"), *extra])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return status, {name: float(value) for name, value in printed.items()}
+
+
+def test_known_settling_and_gain(run, capsys):
+    status, values = figures(capsys, run)
+    assert status == 0
+    assert values["wake_to_tx_ns"] == pytest.approx(expected(1e-9) * 1e9, abs=0.06)
+    assert values["tx_to_rx_ns"] == pytest.approx(expected(2e-9) * 1e9, abs=0.06)
+    assert values["tx_gain_db"] == pytest.approx(18.0, abs=0.05)
+    assert values["rx_gain_db"] == pytest.approx(15.0, abs=0.05)
+
+
+def test_edges_are_not_swapped(run, capsys):
+    (run / "edges.txt").write_text("wake_edge_s 7e-09\nchange_edge_s 5e-09\n")
+    status, values = figures(capsys, run)
+    assert status == 0
+    assert values["wake_to_tx_ns"] < expected(1e-9) * 1e9 - 1.5
+
+
+def test_missing_edge_fails(run, capsys):
+    (run / "edges.txt").write_text("wake_edge_s 5e-09\n")
+    status, values = figures(capsys, run)
+    assert status != 0 and not values
+
+
+def test_garbled_edge_file_fails(run, capsys):
+    (run / "edges.txt").write_text("wake_edge_s five\n")
+    status, values = figures(capsys, run)
+    assert status != 0 and not values
+
+
+def test_missing_record_fails(run, capsys):
+    (run / "rx.txt").unlink()
+    status, values = figures(capsys, run)
+    assert status != 0 and not values
