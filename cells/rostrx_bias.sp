@@ -1,8 +1,9 @@
+.subckt rostrx_bias iref tx_bias tx_bias_n rx_bias rx_bias_n gtx ftx grx frx vcc vddh vss
+
 * Junction areas are left at 0 on purpose, so the kit model computes them from w and ng.
 * rppd lengths follow R = 256.9 ohm * l/w + 70.2 ohm * 1u/w.
 * ftx and frx are the reference follower gates. The parent ties them to gtx and
 * grx; they are separate so that each loop can be broken for its loop gain.
-.subckt rostrx_bias iref tx_bias tx_bias_n rx_bias rx_bias_n gtx ftx grx frx vcc vddh vss
 
 * MIRROR
 * iref runs through the diode and then through rcas, so the pin sits one

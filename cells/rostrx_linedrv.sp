@@ -1,5 +1,6 @@
-* Junction areas are left at 0 on purpose, so the kit model computes them from w and ng.
 .subckt rostrx_linedrv g line on_n vddh vss
+
+* Junction areas are left at 0 on purpose, so the kit model computes them from w and ng.
 
 * FOLLOWER
 * 28 times the TX reference follower and 14 times the RX one, the ratios of

@@ -1,5 +1,6 @@
-* Junction areas are left at 0 on purpose, so the kit model computes them from w and ng.
 .subckt rostrx_shift in out out_n vcc vddh vss
+
+* Junction areas are left at 0 on purpose, so the kit model computes them from w and ng.
 
 * INPUT COMPLEMENT
 xmpi inb in vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1       $ local inverse of in

@@ -29,14 +29,14 @@ still open in signoff/pending.
      - One shared emitter resistor per pair, mirrored in the references.
        Centre-tapped tanks with coupled halves (k = 0.7).
      - cmkick bench (cm_decay) with differential-only terminations.
-       STATUS_R1
+       Run at every corner on the schematic: 86.8 dB or more, the ring falls to the 1 uV floor (sim cmkick).
    * - R2
      - A two-port of differential ports never drives common mode, so K can
        pass while R1 oscillates.
      - medium
      - sparam uses four single-ended ports, converted to mixed mode. K and
        delta are the worse of differential and common mode.
-     - sparam bench. STATUS_R2
+     - sparam bench. Run at every corner: common-mode K is 3.04 at tt and 1.91 at fast_cold (sim sparam). In a scratch copy at tt with the emitter resistors shorted and the tank halves uncoupled (k = 0.01), tx_k fell to 0.46 and cm_decay to 0.0 dB, so both rows see the loop. With only the emitter resistors shorted, tx_k was 1.18 and cm_decay 85.8 dB, because the damped tap feeds also load the common mode.
    * - R3
      - The break is bypassed through en or reset: en low for one cycle with tx
        flipped gave 2 ns of off time, and a reset pulse mid-TX gave less.
@@ -45,7 +45,7 @@ still open in signoff/pending.
        down for two full cycles. Reset counts as a fall.
      - Sequencer testbench cases (en low one cycle with tx flipped, reset
        pulse mid-TX, tx toggling every cycle, en falling inside the break).
-       STATUS_R3
+       Met: 0 failures in 20,110 cycles with these cases and a fixed-seed random sequence (sim sequencer). The planted one-cycle break gives 140 failures.
    * - R4
      - The bias loop slews G from ground on a large capacitor, so tx_to_rx is
        11 to 19 ns at slow_cold.
@@ -54,7 +54,7 @@ still open in signoff/pending.
        resistor. The line driver is a second follower on G, outside the loop.
        The reference is precharged one cycle before its line.
      - biasloop (bias_loop_margin) and the modes bench, which prints each
-       step. STATUS_R4
+       step. Phase margin 69.1 to 73.3 deg over the four corners (sim biasloop). The modes bench prints each step of the wake chain.
    * - R5
      - With the mirror steered to neither reference, its output went into
        triode and closing a switch kicked the mirror gate by 0.2 to 0.3 V.
@@ -62,7 +62,7 @@ still open in signoff/pending.
      - Make-before-break steering into a dump branch near the reference
        collector voltage.
      - biasstep bench at slow_cold and fast_cold, x100 drain current within
-       2% of final 1 ns after each switch. STATUS_R5
+       2% of final 1 ns after each switch. Worst error 1 ns after a switch is 0.19% at slow_cold and 0.26% at fast_cold (sim biasstep, make steps).
    * - R6
      - The follower fights the line pull-down, and G floats in every .op once
        its mode ends.
@@ -70,46 +70,46 @@ still open in signoff/pending.
      - G is pulled to vss when its mode is off, and the line follower's drain
        switch opens with the pull-down.
      - biasstep prints V(G) and the idle line in sleep and in each mode.
-       STATUS_R6
+       The idle G and the idle line stay below 1 uV in sleep and in the other mode at both cold corners (sim biasstep, make steps).
    * - R7
      - The TX to RX budget had no margin (typical clock-to-output, unequal
        settle, base lag ignored).
      - medium
      - New budget with slow Liberty clock-to-output, equal settle in both
        directions and the base lag counted.
-     - modes bench prints the time of each step. STATUS_R7
+     - modes bench prints the time of each step. Met at tt, slow_cold and fast_cold on the schematic: sleep to TX 5.84, 6.48 and 5.34 ns, TX to RX 8.52, 9.09 and 7.73 ns (sim modes). Clock edge to the macro pin is 0.71 ns, not the 0.5 ns budgeted, and the TX line settles more slowly than budgeted (Design notes, Reference thermal tail).
    * - R8
      - With PTAT bias, stage 2 had only 3.1 mA a side at -40 C against 3.3 to
        3.6 mA peak for 0 dBm.
      - medium
      - Stage 2 at Nx = 10, 3.9 mA a side at -40 C.
-     - compression bench, which also prints the least Vce. STATUS_R8
+     - compression bench, which also prints the least Vce. Met at every corner: 0.44 dBm at fast_cold and 0.64 dBm at slow_cold, least Vce 0.60 V at slow_cold (sim compression).
    * - R9
      - Swapping only stage 1's RX collectors leaves the chain near -34 to
        -52 dB, so the planted fault is not caught.
      - high
      - The fault is planted in the shared stage cell, and later in the layout
        script too.
-     - faults check on tx_isolation. STATUS_R9
+     - faults check on tx_isolation. Planted as a [[fault]] in the stage cell. In our chain it leaves tx_isolation at -32 to -35 dB, which passes, but common-mode and differential K go negative (-1.02 at tt), so the entry names tx_k. The layout half waits for the layout script.
    * - R10
      - The model bench refits a faulted netlist, so model and transistors move
        together.
      - medium
      - The fault names tx_gain, and the model bench prints its fitted TX gain.
-     - faults check on tx_gain. STATUS_R10
+     - faults check on tx_gain. Not built yet: the model does not exist, and the fault is listed in signoff/pending.
    * - R11
      - The sleep figure ignores the sequencer's flops, about 10 uA each at
        500 MHz.
      - medium
      - The sleep figure includes the logic current and says where it comes
        from.
-     - sleep bench prints vcc, vddh and logic currents apart. STATUS_R11
+     - sleep bench prints vcc, vddh and logic currents apart. Met as a printed figure: 653 uA at tt and 85 C, of which the sequencer cells draw 49 uA (sim sleep). The stretch row prints unmet.
    * - R12
      - npn13G2 self-heating stalls at zero current and at -40 C, exactly where
        the sleep and cold modes runs start.
      - medium
      - The cold modes deck and the sleep deck are run first as smoke runs.
-     - make smoke. STATUS_R12
+     - make smoke. Both cold modes runs and the sleep runs at 85 C finished at every corner tried with no stall, each modes run in about 16 minutes of CPU.
    * - S1
      - Each tank half had the series R of Q 12 on its own inductance, which
        gives a differential Q of 12 x 1.7 = 20.4 and flatters gain, noise
@@ -117,7 +117,7 @@ still open in signoff/pending.
      - high
      - Each half carries 2 pi f0 L (1 + k) / 12, so the differential Q is 12
        at 28 GHz.
-     - tests/test_ind_ct.py measures the differential Q. STATUS_S1
+     - tests/test_ind_ct.py measures the differential Q. Fixed in cells/ind_ct.sp and tested (differential Q 12 within 2%).
    * - S2
      - Common-mode stability rested on an ideal AC ground at the coil centre
        taps. A tap lead of 84 pH moves the common-mode resonance onto 28 GHz.
@@ -125,6 +125,6 @@ still open in signoff/pending.
      - ind_ct has a tap lead inductance, each tap has cap_cmim decoupling to
        vss, and the benches feed vcc through a stated supply inductance.
      - sparam (common-mode K and delta) and cmkick with the tap and supply
-       inductance in place. STATUS_S2
+       inductance in place. Fixed. A shared tap node then oscillated near 39 GHz in common mode, so each tap also got its own 5 ohm feed (Design notes). The README states the 100 pH supply limit.
 
-The level-shift delay at slow_cold could not be worked by hand. STATUS_SHIFT
+The level-shift delay at slow_cold could not be worked by hand. The modes bench measures it at 0.68 ns at slow_cold and 0.55 ns at tt, inside the 0.8 ns budget.

@@ -71,7 +71,7 @@ Cascode PMOS in triode at slow_hot
 
 Reference thermal tail
    The TX line reaches 3 mV of its final value 4.9 ns after tx_on at tt in
-   the biasstep bench, against the plan's 1 ns line rise. The line settles
+   the biasstep bench, against the 1 ns of line rise in the wake budget. The line settles
    electrically in about 2 ns. The remainder is the Nx = 1 reference's own
    self-heating tail, about 10 ns in the model against about 4 ns for the
    pairs, which G and the line follow at about 1 mV/K. This is open. A longer

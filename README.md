@@ -34,13 +34,55 @@ loads and the 100 pH supply feed below. Each figure is from
 `signoff sim signoff/rostrx.toml BENCH --corner tt`, with the bench named in
 the table, and nothing here comes from an extracted layout or the model yet.
 
-RESULTS_TABLE
+| row | limit | tt figure | bench (run) | source |
+| --- | --- | --- | --- | --- |
+| TX gain at 28 GHz | at least 14 dB | 33.0 dB | sparam | schematic |
+| RX gain at 28 GHz | at least 12 dB | 27.5 dB | sparam | schematic |
+| TX reverse isolation, 26.5 to 29.5 GHz | at most -30 dB | -112.1 dB | sparam | schematic |
+| RX reverse isolation, 26.5 to 29.5 GHz | at most -30 dB | -108.5 dB | sparam | schematic |
+| TX K, least of dd and cc, 1 to 80 GHz | at least 1 | 3.04 | sparam | schematic |
+| TX delta, largest of dd and cc | at most 1 | 0.99984 (at 1 GHz) | sparam | schematic |
+| RX K | at least 1 | 4.43 | sparam | schematic |
+| RX delta | at most 1 | 0.99984 (at 1 GHz) | sparam | schematic |
+| common-mode ring decay after 10 ns | at least 20 dB | 86.8 dB (to the 1 uV floor) | cmkick | schematic |
+| bias loop phase margin | at least 45 deg | 70.1 deg | biasloop | schematic |
+| RX noise figure at 28 GHz | at most 6.5 dB | 3.24 dB | noise | schematic |
+| TX output 1 dB compression | at least 0 dBm | 2.73 dBm | compression | schematic |
+| sleep to TX, gain within 1 dB | at most 10 ns | 5.84 ns | modes | schematic |
+| TX to RX with the break | at most 10 ns | 8.52 ns | modes | schematic |
+| TX power, both rails | at most 40 mW | 20.4 mW | power | schematic |
+| settled TX gain, whole circuit in transient | at least 14 dB | 32.1 dB | modes | schematic |
+| settled RX gain, whole circuit in transient | at least 12 dB | 25.0 dB | modes | schematic |
+| TX gain, 20 mismatch samples | at least 14 dB | 30.6 dB worst | sparam | schematic |
+| RX gain, 20 mismatch samples | at least 12 dB | 25.7 dB worst | sparam | schematic |
+| TX isolation, 20 mismatch samples | at most -30 dB | -65.9 dB worst | sparam | schematic |
+| RX isolation, 20 mismatch samples | at most -30 dB | -61.3 dB worst | sparam | schematic |
+| sequencer testbench failures | 0 | 0 | sequencer | RTL in Icarus |
+| unknown outputs after reset | 0 | 0 | sequencer | RTL in Icarus |
+| model against transistors, TX gain | at most 1 dB | not built | | |
+| routed sequencer, violations and slack | 0, 0 ns | not built | | |
+| S11 and S22 in band (stretch) | at most -10 dB | -11.4, -9.5, -11.3, -9.4 dB | sparam | schematic |
+| sleep current at 85 C (stretch) | at most 10 uA | 653 uA | sleep | schematic |
+
+The sleep figure is the sum of vddh (663 uA, the mirror, its cascode bias
+and the dump), vcc (-59 uA, because the cascode bias diode returns 50 uA
+from vddh into vcc) and the sequencer's own cells (49 uA). The logic current
+is simulated: the sequencer runs as its Yosys netlist of kit cells with the
+500 MHz clock running and en low, on a supply of its own. The 21 uA that the
+bench's clock driver spends on the clock pin is printed apart and not
+counted. The power bench counts the sequencer's cells in the same way.
+
+In the modes bench the wake chain at tt took 0.71 ns from the sampling edge
+to tx_bias at the macro pin, 0.55 ns through the level shifter, and the TX
+line was within 3 mV of its final value 6.13 ns after the edge. For TX to RX,
+rx_on reached the pin 4.71 ns after the edge and the RX line settled at
+8.49 ns.
 
 The same benches were run at slow_hot, slow_cold and fast_cold, and every
-binding row holds there too on the schematic. The thinnest margins are the
-TX output compression point at the cold corners (0.44 dBm at fast_cold and
-0.64 dBm at slow_cold, sim compression) and common-mode K at fast_cold
-(1.91, sim sparam).
+binding row holds there too on the schematic. The thinnest margins are TX
+to RX at slow_cold (9.09 ns, sim modes), the TX output compression point at
+the cold corners (0.44 dBm at fast_cold and 0.64 dBm at slow_cold, sim
+compression) and common-mode K at fast_cold (1.91, sim sparam).
 
 ## Ports
 
@@ -67,7 +109,7 @@ simulated.
 vcc must reach the macro with no more than 100 pH and 0.2 ohm of feed, as
 every bench assumes. Each tank tap has its own damped decoupling and its own
 5 ohm feed from vcc, because three taps on one node made the chain oscillate
-in common mode near 39 GHz (doc/notes.rst).
+in common mode near 39 GHz (Design notes).
 
 ## Sequencer
 
