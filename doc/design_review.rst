@@ -77,7 +77,7 @@ still open in signoff/pending.
      - medium
      - New budget with slow Liberty clock-to-output, equal settle in both
        directions and the base lag counted.
-     - modes bench prints the time of each step. Met at tt, slow_cold and fast_cold on the schematic: sleep to TX 5.84, 6.48 and 5.34 ns, TX to RX 8.52, 9.09 and 7.73 ns (sim modes). Clock edge to the macro pin is 0.71 ns, not the 0.5 ns budgeted, and the TX line settles more slowly than budgeted (Design notes, Reference thermal tail).
+     - modes bench prints the time of each step. Met at every corner on the schematic: sleep to TX 5.84, 6.34, 6.48 and 5.34 ns and TX to RX 8.52, 9.34, 9.09 and 7.73 ns at tt, slow_hot, slow_cold and fast_cold (sim modes). Clock edge to the macro pin is 0.71 ns, not the 0.5 ns budgeted, and the TX line settles more slowly than budgeted (Design notes, Reference thermal tail).
    * - R8
      - With PTAT bias, stage 2 had only 3.1 mA a side at -40 C against 3.3 to
        3.6 mA peak for 0 dBm.
@@ -127,4 +127,4 @@ still open in signoff/pending.
      - sparam (common-mode K and delta) and cmkick with the tap and supply
        inductance in place. Fixed. A shared tap node then oscillated near 39 GHz in common mode, so each tap also got its own 5 ohm feed (Design notes). The README states the 100 pH supply limit.
 
-The level-shift delay at slow_cold could not be worked by hand. The modes bench measures it at 0.68 ns at slow_cold and 0.55 ns at tt, inside the 0.8 ns budget.
+The level-shift delay at slow_cold could not be worked by hand. The modes bench measures it at 0.55 ns at tt, 0.68 ns at slow_cold and 0.75 ns at slow_hot, inside the 0.8 ns budget.

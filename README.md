@@ -80,7 +80,7 @@ rx_on reached the pin 4.71 ns after the edge and the RX line settled at
 
 The same benches were run at slow_hot, slow_cold and fast_cold, and every
 binding row holds there too on the schematic. The thinnest margins are TX
-to RX at slow_cold (9.09 ns, sim modes), the TX output compression point at
+to RX at slow_hot and slow_cold (9.34 and 9.09 ns, sim modes), the TX output compression point at
 the cold corners (0.44 dBm at fast_cold and 0.64 dBm at slow_cold, sim
 compression) and common-mode K at fast_cold (1.91, sim sparam).
 
