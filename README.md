@@ -78,10 +78,14 @@ line was within 3 mV of its final value 6.13 ns after the edge. For TX to RX,
 rx_on reached the pin 4.71 ns after the edge and the RX line settled at
 8.49 ns.
 
-The same benches were run at slow_hot, slow_cold and fast_cold, and every
-binding row holds there too on the schematic. The thinnest margins are TX
-to RX at slow_hot and slow_cold (9.34 and 9.09 ns, sim modes), the TX output compression point at
-the cold corners (0.44 dBm at fast_cold and 0.64 dBm at slow_cold, sim
+The whole sign-off (`make signoff`, as CI runs it) met every row that has a
+bench at all four corners and ended SIGNOFF OPEN, with only the items of
+signoff/pending left. Its worst figures over the corners were TX gain 28.9
+dB and NF 3.82 dB at slow_hot, TX isolation -99.8 dB and RX isolation -94.4
+dB at slow_cold, TX K 1.91 and OP1dB 0.44 dBm at fast_cold, and bias loop
+margin 69.1 deg at slow_cold. The thinnest margins are TX to RX at slow_hot
+and slow_cold (9.34 and 9.09 ns, sim modes), the TX output compression point
+at the cold corners (0.44 dBm at fast_cold and 0.64 dBm at slow_cold, sim
 compression) and common-mode K at fast_cold (1.91, sim sparam).
 
 ## Ports
