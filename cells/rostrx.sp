@@ -2,7 +2,7 @@
 
 * CONTROL BUFFERS
 * Kit buffers take the sequencer's outputs at the macro edge.
-xbtxb txb_l tx_bias vcc vss sg13g2_buf_4
+xbtxb txb_l tx_bias vcc vss sg13g2_buf_4   ; x4 for the shifter's 16 um input pair and its wire
 xbtxo txo_l tx_on vcc vss sg13g2_buf_4
 xbrxb rxb_l rx_bias vcc vss sg13g2_buf_4
 xbrxo rxo_l rx_on vcc vss sg13g2_buf_4
