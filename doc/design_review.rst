@@ -117,7 +117,7 @@ still open in signoff/pending.
      - high
      - Each half carries 2 pi f0 L (1 + k) / 12, so the differential Q is 12
        at 28 GHz.
-     - tests/test_ind_ct.py measures the differential Q. Fixed in cells/ind_ct.sp and tested (differential Q 12 within 2%).
+     - tank bench and tests/test_ind_ct.py. Fixed in cells/ind_ct.sp. The project rows tank_q_low and tank_q_high hold the three tanks' differential Q within 2% of 12 at every corner (sim tank, 12.00 at tt), and tests/test_ind_ct.py checks the same on the bare model.
    * - S2
      - Common-mode stability rested on an ideal AC ground at the coil centre
        taps. A tap lead of 84 pH moves the common-mode resonance onto 28 GHz.

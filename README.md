@@ -57,6 +57,7 @@ the table, and nothing here comes from an extracted layout or the model yet.
 | RX gain, 20 mismatch samples | at least 12 dB | 25.7 dB worst | sparam | schematic |
 | TX isolation, 20 mismatch samples | at most -30 dB | -65.9 dB worst | sparam | schematic |
 | RX isolation, 20 mismatch samples | at most -30 dB | -61.3 dB worst | sparam | schematic |
+| tank differential Q at 28 GHz (project row) | 11.76 to 12.24 | 12.00 | tank | tank model |
 | sequencer testbench failures | 0 | 0 | sequencer | RTL in Icarus |
 | unknown outputs after reset | 0 | 0 | sequencer | RTL in Icarus |
 | model against transistors, TX gain | at most 1 dB | not built | | |
