@@ -3,9 +3,9 @@
 * CONTROL BUFFERS
 * Kit buffers take the sequencer's outputs at the macro edge.
 xbtxb txb_l tx_bias vcc vss sg13g2_buf_4   ; x4 for the shifter's 16 um input pair and its wire
-xbtxo txo_l tx_on vcc vss sg13g2_buf_4
-xbrxb rxb_l rx_bias vcc vss sg13g2_buf_4
-xbrxo rxo_l rx_on vcc vss sg13g2_buf_4
+xbtxo txo_l tx_on vcc vss sg13g2_buf_4   ; as xbtxb
+xbrxb rxb_l rx_bias vcc vss sg13g2_buf_4   ; as xbtxb
+xbrxo rxo_l rx_on vcc vss sg13g2_buf_4   ; as xbtxb
 
 * LEVEL SHIFTERS
 xstxb txb_l txb_h txb_hn vcc vddh vss rostrx_shift
@@ -35,13 +35,13 @@ xlant ant_c_p ant_c_n tant ind_ct l=137p   ; with Cs, matches ant to 100 ohm at 
 * common modes and the chain oscillated near 39 GHz in common mode.
 xdcom tcom dcom cap_cmim w=36u l=36u       ; 2 pF
 xrdcom dcom vss vss rppd w=28.4u l=0.5u    ; 7 ohm, about sqrt(100 pH / 2 pF), damps the feed resonance
-xdmid tmid dmid cap_cmim w=36u l=36u
+xdmid tmid dmid cap_cmim w=36u l=36u   ; as at com
 xrdmid dmid vss vss rppd w=28.4u l=0.5u
-xdant tant dant cap_cmim w=36u l=36u
+xdant tant dant cap_cmim w=36u l=36u   ; as at com
 xrdant dant vss vss rppd w=28.4u l=0.5u
-xrfcom tcom vcc vss rppd w=39.73u l=0.5u   ; 5 ohm, isolates the taps, 50 mV at the 10 mA of stage 2
-xrfmid tmid vcc vss rppd w=39.73u l=0.5u
-xrfant tant vcc vss rppd w=39.73u l=0.5u
+xrfcom tcom vcc vss rppd w=39.73u l=0.5u   ; 5 ohm isolates the taps, 10 mV at the 2 mA of stage 1 in RX
+xrfmid tmid vcc vss rppd w=39.73u l=0.5u   ; 5 ohm, 25 mV at the 5 mA of stage 2 in RX
+xrfant tant vcc vss rppd w=39.73u l=0.5u   ; 5 ohm, 50 mV at 10 mA
 
 * PORT CAPACITORS
 xcscom_p com_p com_c_p cap_cmim w=6.02u l=6.02u   ; 55 fF

@@ -25,9 +25,9 @@ xckb vddh iref cap_cmim w=30u l=30u                           $ 1.4 pF
 * The level shifter's falling outputs lead its rising ones, so a switch
 * always closes before the one it replaces opens (make-before-break).
 xmst steer tx_bias_n gtx steer sg13_hv_pmos w=40u l=0.45u ng=4  $ about 0.1 V at 600 uA, in its own well
-xmsr steer rx_bias_n grx steer sg13_hv_pmos w=40u l=0.45u ng=4
+xmsr steer rx_bias_n grx steer sg13_hv_pmos w=40u l=0.45u ng=4   $ as the TX switch
 xmsd1 steer tx_bias dmid steer sg13_hv_pmos w=40u l=0.45u ng=4   $ series pair forms the NOR of both modes
-xmsd2 dmid rx_bias dump dmid sg13_hv_pmos w=40u l=0.45u ng=4
+xmsd2 dmid rx_bias dump dmid sg13_hv_pmos w=40u l=0.45u ng=4   $ as xmsd1, so the dump path drops as a reference path
 
 * DUMP
 * Diode stack that sits near the gate node of an active reference, so the
@@ -46,7 +46,7 @@ xckc vkb vss cap_cmim w=26u l=26u                                $ 1 pF
 
 * TX REFERENCE
 xmnct gtx vkb ctx vss sg13_hv_nmos w=30u l=0.45u ng=3          $ holds the collector near vcc, kept small for its kick on vkb
-xqt ctx btx etx vss npn13G2 Nx=1
+xqt ctx btx etx vss npn13G2 Nx=1   $ one emitter at 0.5 mA, the TX pairs' density
 xret etx vss vss rppd w=1.24u l=0.5u                            $ 160 ohm, as the pairs' emitter resistors
 xmft fdt ftx stx vss sg13_hv_nmos w=3u l=0.45u ng=1            $ 15 uA, 1/28 of the line driver, as the base currents
 xmdt fdt vss vddh vddh sg13_hv_pmos w=0.71u l=0.45u ng=1        $ 1/28 of the line driver's drain switch, same drop
@@ -56,13 +56,13 @@ xcbt stx btx cap_cmim w=10u l=10u                               $ 0.15 pF, puts 
 xmpt gtx tx_bias_n vss vss sg13_hv_nmos w=2u l=0.45u ng=1      $ G to vss while TX is off
 
 * RX REFERENCE
-xmncr grx vkb crx vss sg13_hv_nmos w=30u l=0.45u ng=3
-xqr crx brx erx vss npn13G2 Nx=2
+xmncr grx vkb crx vss sg13_hv_nmos w=30u l=0.45u ng=3   $ as the TX cascode
+xqr crx brx erx vss npn13G2 Nx=2   $ two emitters at 0.25 mA each, the RX pairs' density
 xrer erx vss vss rppd w=2.48u l=0.5u                            $ 80 ohm
 xmfr fdr frx srx vss sg13_hv_nmos w=6u l=0.45u ng=2            $ 30 uA, 1/14 of the line driver, as the base currents
 xmdr fdr vss vddh vddh sg13_hv_pmos w=1.43u l=0.45u ng=1        $ 1/14 of the line driver's drain switch
 xrsr srx vss vss rppd w=0.5u l=60.2u                            $ 31 kohm
 xrbr srx brx vss rppd w=1u l=15.3u                              $ 4 kohm
 xcbr srx brx cap_cmim w=14u l=14u                               $ 0.3 pF
-xmpr grx rx_bias_n vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xmpr grx rx_bias_n vss vss sg13_hv_nmos w=2u l=0.45u ng=1   $ as the TX pull-down
 .ends

@@ -21,7 +21,7 @@
 * TX PAIR
 xctx_p a_p btx_p cap_cmim w={5u*sqrt(nx)} l={5u*sqrt(nx)}   ; 38 fF an emitter, about 5x Cbe, base RC 0.36 ns
 xctx_n a_n btx_n cap_cmim w={5u*sqrt(nx)} l={5u*sqrt(nx)}
-xqtx_p b_n btx_p etx vss npn13G2 Nx={nx}
+xqtx_p b_n btx_p etx vss npn13G2 Nx={nx}   ; Nx 4 or 10 from the core, sets the pair current at 0.5 mA an emitter
 xqtx_n b_p btx_n etx vss npn13G2 Nx={nx}
 xrtx_p btx btx_p vss rppd w=1u l={(8000/nx - 70.2)/256.9*1u}  ; 8 kohm/nx, as the reference's base resistor
 xrtx_n btx btx_n vss rppd w=1u l={(8000/nx - 70.2)/256.9*1u}
@@ -30,7 +30,7 @@ xretx etx vss vss rppd w={2.48u*nx} l=0.5u                    ; 80 ohm/nx for th
 * RX PAIR
 xcrx_p b_p brx_p cap_cmim w={5u*sqrt(nx)} l={5u*sqrt(nx)}
 xcrx_n b_n brx_n cap_cmim w={5u*sqrt(nx)} l={5u*sqrt(nx)}
-xqrx_p a_p brx_p erx vss npn13G2 Nx={nx}
+xqrx_p a_p brx_p erx vss npn13G2 Nx={nx}   ; same Nx as the TX pair, or the base-collector capacitances stop cancelling
 xqrx_n a_n brx_n erx vss npn13G2 Nx={nx}
 xrrx_p brx brx_p vss rppd w=1u l={(8000/nx - 70.2)/256.9*1u}
 xrrx_n brx brx_n vss rppd w=1u l={(8000/nx - 70.2)/256.9*1u}
