@@ -16,6 +16,12 @@ ikmid_n 0 xdut.mid_n pulse(0 0 1n 10p 10p 20p 1)
 ikant_p 0 xdut.ant_c_p pulse(0 0 1n 10p 10p 20p 1)
 ikant_n 0 xdut.ant_c_n pulse(0 0 1n 10p 10p 20p 1)
 
+* With the vss feed, trapezoidal integration stopped 2 to 3 ns after the kick
+* on a stage 1 transistor at every corner (timestep too small), so Gear is
+* used. Its numerical damping at 1 ps steps is a few dB/ns near 47 GHz, small
+* beside the measured decay but not zero.
+.options method=gear
+
 .control
 set wr_singlescale
 set wr_vecnames

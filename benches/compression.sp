@@ -4,7 +4,8 @@ rostrx TX output 1 dB compression at 28 GHz
 
 * SOURCE AND LOAD
 * 28 GHz tone at com through 100 ohm differential. The available power is
-* held at -50 dBm for 2 ns while the tanks settle, then rises 1 dB/ns.
+* held at -50 dBm for 2 ns while the tanks settle, then rises 1 dB/ns, past
+* 3 dB of compression at every corner.
 .param fin=28g hold=2n rate=1e9 pstart=-50
 bemf emf 0 v = sqrt(0.8*10**((pstart + rate*max(time - hold, 0))/10))*sin(2*3.141592653589793*fin*time)
 rin emf 0 1meg
@@ -15,11 +16,15 @@ rsrc_n src_n com_n 50
 rload_p ant_p 0 50
 rload_n ant_n 0 50
 
+* With the vss feed, trapezoidal integration stopped at -40 C on the idle
+* dump transistor of the bias cell (timestep too small), so Gear is used.
+.options method=gear
+
 .control
 set wr_singlescale
 set wr_vecnames
 save com_p com_n ant_p ant_n xdut.ant_c_p xdut.ant_c_n xdut.xcore.xs2.etx
-tran 1p 36n 0 1p
+tran 1p 40n 0 1p
 let vin = v(com_p) - v(com_n)
 let vout = v(ant_p) - v(ant_n)
 let vce_p = v(xdut.ant_c_n) - v(xdut.xcore.xs2.etx)

@@ -1,9 +1,12 @@
 * SUPPLIES
-* vcc reaches the macro through a stated 100 pH and 0.2 ohm, so that the
-* common mode never sees an ideal supply.
+* vcc and vss each reach the macro through a stated 100 pH and 0.2 ohm, so
+* that the common mode never sees an ideal supply or ground. Ports, supplies,
+* the reference and the controls return to node 0, the bench ground.
 vcc vcc_source 0 {vdd}
 rsupply vcc_source vcc_feed 0.2
 lsupply vcc_feed vcc 100p
+rground vss_feed 0 0.2
+lground vss vss_feed 100p
 vddh vddh 0 {vddh}
 
 * BENCH REFERENCE CURRENT
@@ -25,4 +28,4 @@ rrxb rxb_source rx_bias 50
 rrxo rxo_source rx_on 50
 
 * DEVICE UNDER TEST
-xdut com_p com_n ant_p ant_n vcc vddh 0 iref tx_bias tx_on rx_bias rx_on rostrx
+xdut com_p com_n ant_p ant_n vcc vddh vss iref tx_bias tx_on rx_bias rx_on rostrx

@@ -1,4 +1,4 @@
-.subckt rostrx_stage a_p a_n b_p b_n btx brx vss nx=4
+.subckt rostrx_stage a_p a_n b_p b_n btx brx vss nx=4 re_tx=160 re_rx=160
 
 * The pairs are crossed (a_p drives b_n, b_p drives a_p), so for differential
 * signals the idle pair's base-collector capacitance sits across the same
@@ -13,19 +13,20 @@
 * about the same ratio, because it carries no diffusion charge, and the two
 * nearly cancel. Raising the idle line makes isolation worse.
 *
-* Every size scales with nx, so each device runs at the current density of
-* its reference (TX 0.5 mA, RX 0.25 mA an emitter). A one-resistor .op at tt
-* gives rppd 256.9 ohm/um plus 70.2 ohm of heads at w = 1 um, and
-* 198.7 ohm um / w at l = 0.5 um.
+* Every size scales with nx. With re_tx and re_rx at the references' 160 ohm
+* an emitter, each device runs at its reference's current density (TX 0.5 mA,
+* RX 0.25 mA an emitter). A larger value degenerates the common mode harder
+* and lowers the density. A one-resistor .op at tt gives rppd 256.9 ohm/um
+* plus 70.2 ohm of heads at w = 1 um, and 198.7 ohm um / w at l = 0.5 um.
 
 * TX PAIR
 xctx_p a_p btx_p cap_cmim w={5u*sqrt(nx)} l={5u*sqrt(nx)}   ; 38 fF an emitter, about 5x Cbe, base RC 0.36 ns
 xctx_n a_n btx_n cap_cmim w={5u*sqrt(nx)} l={5u*sqrt(nx)}
-xqtx_p b_n btx_p etx vss npn13G2 Nx={nx}   ; Nx 4 or 10 from the core, sets the pair current at 0.5 mA an emitter
+xqtx_p b_n btx_p etx vss npn13G2 Nx={nx}   ; Nx 4 or 16 from the core, with re_tx sets the pair current
 xqtx_n b_p btx_n etx vss npn13G2 Nx={nx}
 xrtx_p btx btx_p vss rppd w=1u l={(8000/nx - 70.2)/256.9*1u}  ; 8 kohm/nx, as the reference's base resistor
 xrtx_n btx btx_n vss rppd w=1u l={(8000/nx - 70.2)/256.9*1u}
-xretx etx vss vss rppd w={2.48u*nx} l=0.5u                    ; 80 ohm/nx for the pair, 160 ohm at Nx = 1
+xretx etx vss vss rppd w={397.4u*nx/re_tx} l=0.5u             ; re_tx/(2 nx) for the pair, 80 ohm/nx at 160 ohm an emitter
 
 * RX PAIR
 xcrx_p b_p brx_p cap_cmim w={5u*sqrt(nx)} l={5u*sqrt(nx)}
@@ -34,7 +35,7 @@ xqrx_p a_p brx_p erx vss npn13G2 Nx={nx}   ; same Nx as the TX pair, or the base
 xqrx_n a_n brx_n erx vss npn13G2 Nx={nx}
 xrrx_p brx brx_p vss rppd w=1u l={(8000/nx - 70.2)/256.9*1u}
 xrrx_n brx brx_n vss rppd w=1u l={(8000/nx - 70.2)/256.9*1u}
-xrerx erx vss vss rppd w={2.48u*nx} l=0.5u
+xrerx erx vss vss rppd w={397.4u*nx/re_rx} l=0.5u
 
 * ESTIMATED WIRE LOADS
 * Equal on every base and emitter so that they never unbalance the
@@ -45,4 +46,13 @@ xwrx_p brx_p vss cparasitic c=2f
 xwrx_n brx_n vss cparasitic c=2f
 xwetx etx vss cparasitic c=3f
 xwerx erx vss cparasitic c=3f
+
+* CROSSINGS
+* Each TX collector wire crosses to the far side over the other one and over
+* that side's a-side wire. The a-to-b couplings add to the RX pair's
+* base-collector capacitance and leave the neutralization about 1 fF short
+* on each side.
+xwcross b_p b_n cparasitic c=1f
+xwcross_p a_p b_p cparasitic c=1f
+xwcross_n a_n b_n cparasitic c=1f
 .ends rostrx_stage

@@ -48,31 +48,44 @@ def compression_point(columns, frequency=F0, load=LOAD, hold=HOLD):
     compression_db = 20 * np.log10(gain / small_signal)
     power_dbm = 10 * np.log10(np.abs(vout[settled]) ** 2 / (2 * load) / 1e-3)
 
-    past = np.flatnonzero(compression_db[REFERENCE:] <= -1) + REFERENCE
-    if len(past) == 0:
-        raise MeasurementError("the gain never fell by 1 dB within the ramp")
-    k = past[0]
+    k = first_cycle_past(compression_db, -1)
     weight = (-1 - compression_db[k - 1]) / (compression_db[k] - compression_db[k - 1])
     op1db = power_dbm[k - 1] + weight * (power_dbm[k] - power_dbm[k - 1])
 
     result = {"op1db_dbm": float(op1db),
               "gain_db": float(20 * np.log10(small_signal))}
 
-    # collector-emitter extremes up to the end of the compression cycle
-    end = starts[settled[k]] + 1 / frequency
-    up_to = time <= end
-    vce = [columns[name][up_to] for name in columns if name.startswith("vce")]
-    if vce:
-        result["vce_min_v"] = float(min(np.min(v) for v in vce))
-        result["vce_peak_v"] = float(max(np.max(v) for v in vce))
+    # collector-emitter extremes up to the end of the 1 dB cycle
+    vce_names = [name for name in columns if name.startswith("vce")]
+    if vce_names:
+        up_to = time <= starts[settled[k]] + 1 / frequency
+        result["vce_min_v"] = float(min(np.min(columns[name][up_to]) for name in vce_names))
+        result["vce_peak_v"] = float(max(np.max(columns[name][up_to]) for name in vce_names))
+
+        # the highest collector-emitter voltage up to the end of the 3 dB cycle
+        three_db = first_cycle_past(compression_db, -3)
+        up_to = time <= starts[settled[three_db]] + 1 / frequency
+        result["vce_peak_3db_v"] = float(max(np.max(columns[name][up_to]) for name in vce_names))
     return result
 
 
+def first_cycle_past(compression_db, level):
+    past = np.flatnonzero(compression_db[REFERENCE:] <= level) + REFERENCE
+    if len(past) == 0:
+        raise MeasurementError(f"the gain never fell by {-level:g} dB within the ramp")
+    return past[0]
+
+
 def figures(folder):
-    result = compression_point(read_waveform(folder / "compression_tx.txt"))
-    values = {"tx_op1db_dbm": result["op1db_dbm"], "tx_voltage_gain_db": result["gain_db"]}
-    values.update({name: result[name] for name in ("vce_min_v", "vce_peak_v") if name in result})
-    return values
+    columns = read_waveform(folder / "compression_tx.txt")
+    if not any(name.startswith("vce") for name in columns):
+        raise MeasurementError("no collector-emitter column (vce_*) in the record")
+    result = compression_point(columns)
+    return {"tx_op1db_dbm": result["op1db_dbm"],
+            "tx_voltage_gain_db": result["gain_db"],
+            "vce_min_v": result["vce_min_v"],
+            "vce_peak_v": result["vce_peak_v"],
+            "vce_peak_3db_v": result["vce_peak_3db_v"]}
 
 
 def main(argv=None):
