@@ -13,14 +13,4 @@ xrcom com_p com_n vss rppd w=1u l=4.26u   ; 1.16 kohm differential
 * LINE DECOUPLING
 xcbtx btx vss cap_cmim w=36u l=36u   ; 2 pF, the line driver is sized against it
 xcbrx brx vss cap_cmim w=36u l=36u
-
-* ESTIMATED WIRE LOADS
-* Routing from the tank terminals to the devices, equal on p and n. Extraction of
-* the drawn core replaces them.
-xwcom_p com_p vss cparasitic c=5f
-xwcom_n com_n vss cparasitic c=5f
-xwmid_p mid_p vss cparasitic c=8f   ; between the stages, longest run
-xwmid_n mid_n vss cparasitic c=8f
-xwant_p ant_p vss cparasitic c=8f
-xwant_n ant_n vss cparasitic c=8f
 .ends rostrx_core

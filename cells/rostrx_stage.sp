@@ -35,14 +35,4 @@ xqrx_n a_n brx_n erx vss npn13G2 Nx={nx}
 xrrx_p brx brx_p vss rppd w=1u l={(8000/nx - 70.2)/256.9*1u}
 xrrx_n brx brx_n vss rppd w=1u l={(8000/nx - 70.2)/256.9*1u}
 xrerx erx vss vss rppd w={2.48u*nx} l=0.5u
-
-* ESTIMATED WIRE LOADS
-* Equal on every base and emitter so that they never unbalance the
-* neutralization. Extraction of the drawn core replaces them.
-xwtx_p btx_p vss cparasitic c=2f
-xwtx_n btx_n vss cparasitic c=2f
-xwrx_p brx_p vss cparasitic c=2f
-xwrx_n brx_n vss cparasitic c=2f
-xwetx etx vss cparasitic c=3f
-xwerx erx vss cparasitic c=3f
 .ends rostrx_stage
