@@ -8,8 +8,9 @@ BENCHES := tank sparam cmkick noise compression biasloop power sleep sequencer m
 CORNERS := tt slow_hot slow_cold fast_cold
 CORNER ?= tt
 COSIM := build/cosim/rostrx_seq_cosim.so
+PYTHON_EXE ?= python3
 
-.PHONY: all build cosim netlist bench test signoff pending corners steps smoke clean
+.PHONY: all build cosim netlist bench test signoff pending corners steps smoke gds picture clean
 
 all: bench
 
@@ -41,7 +42,7 @@ test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
-signoff: build
+signoff: build gds
 	@status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -67,6 +68,14 @@ steps: build
 smoke: build
 	@./tools/sweep.sh $(CONFIG) "slow_cold fast_cold" "modes" build/smoke
 	@./tools/sweep.sh $(CONFIG) "slow_hot" "sleep" build/smoke
+
+# LAYOUT
+# The core's GDS from the kit's PCells, and its picture in doc/.
+gds:
+	$(PYTHON_EXE) layout/rostrx_core.py
+
+picture: gds
+	$(PYTHON_EXE) layout/rostrx_core_png.py build/gds/rostrx_core.gds doc/rostrx_core_layout.png
 
 clean:
 	rm -rf build

@@ -27,12 +27,15 @@ LINE_DECOUPLING = 36.0    # xcbtx, xcbrx cap_cmim w = l
 # Heights are those of the p half, above the centre line. The n half is its
 # mirror image.
 SPINE = 0.6         # vss spine half height, Metal1
-TRACK_W = 2.0       # collector tracks and crossings
+TRACK_W = 1.2       # collector tracks and crossings
 TRACK_FAR = 1.7     # TX collectors to the far node, Metal4, crosses the centre line
 TRACK_NEAR = 4.0    # RX collectors to the near node, Metal3
 DEVICE_Y = 7.0      # npn13G2 centre, collector strip toward the centre line
+CAP_Y = 9.6         # coupling capacitors, lower edge of MIM
 CROSS_GAP = 1.5     # half spacing of the two legs of a crossing
-BAR_W = 2.0         # node bars, TopMetal1
+BAR_W = 1.8         # node bars, TopMetal1
+PLATE_TAP = 3.0     # height of the TopMetal1 joint from a capacitor to its bar
+STRAP_W = 3.0       # emitter straps, Metal2
 LINE_W = 1.0        # btx and brx lines, Metal2
 
 OUT = "build/gds/rostrx_core.gds"
@@ -98,8 +101,8 @@ def bbox(cell, layer, datatype=0):
 
 
 # DRAWING
-# Every element of the p half is drawn through half(); sign = -1 draws its
-# mirror image in the n half.
+# Coordinates are those of the p half. sign = -1 draws the mirror image in the
+# n half.
 def place(cell, x, y, mirror=False, sign=1):
     trans = db.DCplxTrans(1, 0, mirror != (sign < 0), x, sign * y)
     top.insert(db.DCellInstArray(cell.cell_index(), trans))
@@ -168,12 +171,17 @@ def stage_geometry(nx):
         tap_reach + CROSS_GAP + TRACK_W / 2 + 0.6,
     )
     geometry["half"] = max(upper_half, centre_half)
+
+    # emitter resistor head that takes both straps, with the resistor centred
+    emitter = geometry["emitter"]
+    geometry["head"] = emitter["high"].moved(db.DVector(-emitter["w"] / 2, -emitter["l"] / 2))
     return geometry
 
 
 STAGE_GEOMETRY = [stage_geometry(nx) for nx in STAGES]
-CAP_TOP = DEVICE_Y + 2.6 + max(g["cap"]["mim"].height() for g in STAGE_GEOMETRY) + 0.6
+CAP_TOP = CAP_Y + max(g["cap"]["mim"].height() for g in STAGE_GEOMETRY) + 0.6
 LINE_Y = {"brx": CAP_TOP + 1.5, "btx": CAP_TOP + 3.5}
+BAR_TOP = CAP_Y - 0.04 + PLATE_TAP
 
 
 def device(geometry, x, sign):
@@ -191,7 +199,9 @@ def pair_half(geometry, x, track_y, tap_layer, sign):
     emitter, collector, base = boxes["emitter"], boxes["collector"], boxes["base"]
 
     # emitter strap to the upper head of the emitter resistor
-    rect("Metal2", emitter.left, 0.38 if sign > 0 else -0.68, emitter.right, emitter.bottom + 0.1, sign)
+    strap = min(STRAP_W, emitter.width()) / 2
+    head = geometry["head"]
+    rect("Metal2", x - strap, head.bottom if sign > 0 else -head.top, x + strap, emitter.bottom + 0.1, sign)
 
     # collector taps beyond both strip ends, clear of the emitter's Metal2
     y = collector.center().y
@@ -212,7 +222,7 @@ def pair_half(geometry, x, track_y, tap_layer, sign):
     via("Metal1", "Metal5", base.center().x, base_y, base.width() - 0.1, 0.62, sign)
     cap = geometry["cap"]
     cap_x = x - cap["mim"].width() / 2
-    cap_y = DEVICE_Y + 2.6
+    cap_y = CAP_Y
     place(cap["cell"], cap_x, cap_y, sign=sign)
     rect("Metal5", min(base.left + 0.05, cap_x), base_y - 0.3,
          max(base.right - 0.05, cap_x + cap["mim"].width()), cap_y - 0.5, sign)
@@ -273,9 +283,9 @@ def stage_half(geometry, x_stage, bar_near, bar_far, sign):
 
     # capacitor top plates to their bars
     plate = tx["plate"]
-    rect("TopMetal1", bar_near, plate.bottom, plate.left + 1.0, plate.top, sign)
+    rect("TopMetal1", bar_near, plate.bottom, plate.left + 1.0, plate.bottom + PLATE_TAP, sign)
     plate = rx["plate"]
-    rect("TopMetal1", plate.right - 1.0, plate.bottom, bar_far, plate.top, sign)
+    rect("TopMetal1", plate.right - 1.0, plate.bottom, bar_far, plate.bottom + PLATE_TAP, sign)
     return feeds
 
 
@@ -287,8 +297,8 @@ def emitter_resistor(geometry, x):
     res_y = -res["l"] / 2
     place(res["cell"], res_x, res_y)
     high = res["high"].moved(db.DVector(res_x, res_y))
-    strap = min(geometry["npn"]["emitter"].width(), high.width()) - 0.2
-    via("Metal1", "Metal2", x, high.center().y, strap, 0.21)
+    rect("Metal2", high.left, high.bottom, high.right, high.top)
+    via("Metal1", "Metal2", x, high.center().y, high.width() - 0.2, 0.21)
     return res["low"].moved(db.DVector(res_x, res_y))
 
 
@@ -362,15 +372,15 @@ spine(x_btx - 2.0, bars[-1], resistors)
 for index, x in enumerate(bars):
     low = TRACK_NEAR - 0.82 if index == 0 else TRACK_FAR - 0.82
     for sign in (1, -1):
-        rect("TopMetal1", x - BAR_W / 2, low, x + BAR_W / 2, CAP_TOP - 0.56, sign)
+        rect("TopMetal1", x - BAR_W / 2, low, x + BAR_W / 2, BAR_TOP, sign)
 for sign in (1, -1):
     for line in ("btx", "brx"):
         rect("Metal2", x_btx, LINE_Y[line] - LINE_W / 2, max(feeds) + 0.5, LINE_Y[line] + LINE_W / 2, sign)
 
 # PORTS
 for x, node in zip(bars, ("com", "mid", "ant")):
-    label("TopMetal1", node + "_p", x, CAP_TOP - 2.0)
-    label("TopMetal1", node + "_n", x, -(CAP_TOP - 2.0))
+    label("TopMetal1", node + "_p", x, BAR_TOP - 1.0)
+    label("TopMetal1", node + "_n", x, -(BAR_TOP - 1.0))
 label("Metal2", "btx", x_btx + 1.0, LINE_Y["btx"])
 label("Metal2", "brx", x_btx + 1.0, LINE_Y["brx"])
 label("Metal1", "vss", x_btx, 0)
