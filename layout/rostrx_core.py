@@ -193,8 +193,8 @@ def device(geometry, x, sign):
     return {name: trans * geometry[name] for name in ("base", "collector", "emitter")}
 
 
-def pair_half(geometry, x, track_y, tap_layer, sign):
-    # One device with its emitter strap, collector taps and coupling capacitor.
+def pair_half(geometry, x, track_y, tap_layer, inner, sign):
+    # One device with its emitter strap, collector tap and coupling capacitor.
     boxes = device(geometry["npn"], x, sign)
     emitter, collector, base = boxes["emitter"], boxes["collector"], boxes["base"]
 
@@ -203,20 +203,21 @@ def pair_half(geometry, x, track_y, tap_layer, sign):
     head = geometry["head"]
     rect("Metal2", x - strap, head.bottom if sign > 0 else -head.top, x + strap, emitter.bottom + 0.1, sign)
 
-    # collector taps beyond both strip ends, clear of the emitter's Metal2
+    # collector tap beyond the strip end nearer the stage centre, clear of the
+    # emitter's Metal2
     y = collector.center().y
-    taps = [collector.left - 0.675, collector.right + 0.675]
-    for tap in taps:
-        if tap < collector.left:
-            rect("Metal1", tap - 0.35, y - 0.31, collector.left + 0.1, y + 0.31, sign)
-        else:
-            rect("Metal1", collector.right - 0.1, y - 0.31, tap + 0.35, y + 0.31, sign)
-        via("Metal1", tap_layer, tap, y, 0.7, 0.62, sign)
-        rect(tap_layer, tap - 0.35, track_y, tap + 0.35, y, sign)
+    if inner > 0:
+        tap = collector.right + 0.675
+        rect("Metal1", collector.right - 0.1, y - 0.31, tap + 0.35, y + 0.31, sign)
+    else:
+        tap = collector.left - 0.675
+        rect("Metal1", tap - 0.35, y - 0.31, collector.left + 0.1, y + 0.31, sign)
+    via("Metal1", tap_layer, tap, y, 0.7, 0.62, sign)
+    rect(tap_layer, tap - 0.35, track_y, tap + 0.35, y, sign)
 
     # base stack and coupling capacitor
-    # The stack sits 0.6 um clear of the emitter's Metal2, which is wider than
-    # 5 um on the larger devices (M2.f).
+    # The stack keeps 0.6 um from the emitter's Metal2, the M2.f space once a
+    # strap is wider than 5 um.
     base_y = base.top + 0.47
     rect("Metal1", base.left + 0.05, base.bottom, base.right - 0.05, base_y, sign)
     via("Metal1", "Metal5", base.center().x, base_y, base.width() - 0.1, 0.62, sign)
@@ -227,7 +228,7 @@ def pair_half(geometry, x, track_y, tap_layer, sign):
     rect("Metal5", min(base.left + 0.05, cap_x), base_y - 0.3,
          max(base.right - 0.05, cap_x + cap["mim"].width()), cap_y - 0.5, sign)
     return {
-        "taps": taps,
+        "tap": tap,
         "base": db.DBox(base.left + 0.05, base_y - 0.31, base.right - 0.05, base_y + 0.31),
         "plate": cap["top"].moved(db.DVector(cap_x, cap_y)),
     }
@@ -261,19 +262,19 @@ def stage_half(geometry, x_stage, bar_near, bar_far, sign):
     half = TRACK_W / 2
     x_tx = x_stage - geometry["offset"]
     x_rx = x_stage + geometry["offset"]
-    tx = pair_half(geometry, x_tx, TRACK_FAR, "Metal4", sign)
-    rx = pair_half(geometry, x_rx, TRACK_NEAR, "Metal3", sign)
+    tx = pair_half(geometry, x_tx, TRACK_FAR, "Metal4", +1, sign)
+    rx = pair_half(geometry, x_rx, TRACK_NEAR, "Metal3", -1, sign)
     feeds = [injection(geometry, x_tx, +1, tx, "btx", sign), injection(geometry, x_rx, -1, rx, "brx", sign)]
 
     # near track
-    rect("Metal3", bar_near, TRACK_NEAR - half, rx["taps"][1] + 0.35, TRACK_NEAR + half, sign)
+    rect("Metal3", bar_near, TRACK_NEAR - half, rx["tap"] + 0.35, TRACK_NEAR + half, sign)
     via("Metal3", "TopMetal1", bar_near, TRACK_NEAR, 1.64, 1.64, sign)
 
     # crossing, one step down to Metal3 in the p half and up to Metal5 in the n half
     x_cross = x_stage - CROSS_GAP
     x_land = x_stage + CROSS_GAP
     bridge = "Metal3" if sign > 0 else "Metal5"
-    rect("Metal4", tx["taps"][0] - 0.35, TRACK_FAR - half, x_cross + half, TRACK_FAR + half, sign)
+    rect("Metal4", tx["tap"] - 0.35, TRACK_FAR - half, x_cross + half, TRACK_FAR + half, sign)
     via("Metal4", bridge, x_cross, TRACK_FAR, TRACK_W, TRACK_W, sign)
     rect(bridge, x_cross - half, -TRACK_FAR - half, x_cross + half, TRACK_FAR + half, sign)
     rect(bridge, x_cross - half, -TRACK_FAR - half, x_land + half, -TRACK_FAR + half, sign)
