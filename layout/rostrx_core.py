@@ -37,6 +37,8 @@ BAR_W = 1.8         # node bars, TopMetal1
 PLATE_TAP = 3.0     # height of the TopMetal1 joint from a capacitor to its bar
 STRAP_W = 3.0       # emitter straps, Metal2
 LINE_W = 1.0        # btx and brx lines, Metal2
+MIM_MARGIN = 0.6    # Metal5 around MIM (MIM.c)
+VSS_TAB = 1.3       # Metal5 tab from a line capacitor to its vss stack
 
 OUT = "build/gds/rostrx_core.gds"
 
@@ -153,7 +155,7 @@ def cmim_geometry(side):
 def stage_geometry(nx):
     sizes = stage_sizes(nx)
     geometry = {
-        "npn": npn_geometry(nx),
+        "npn": npn_geometry(sizes["nx"]),
         "cap": cmim_geometry(sizes["coupling"]),
         "injection": rppd_geometry(*sizes["injection"]),
         "emitter": rppd_geometry(*sizes["emitter"]),
@@ -324,10 +326,10 @@ def tie(x):
 # FLOORPLAN ALONG THE CHAIN
 decoupling = cmim_geometry(LINE_DECOUPLING)
 com_load = rppd_geometry(*COM_LOAD)
-side = decoupling["mim"].width()
-x_btx = 2.0
-x_brx = x_btx + side + 0.6 + 0.8 + 1.9
-x_rcom = x_brx + side + 0.6 + 2.0
+line_cap = decoupling["mim"].width()
+x_btx = MIM_MARGIN + VSS_TAB + 0.1
+x_brx = x_btx + line_cap + 2 * MIM_MARGIN + VSS_TAB + 0.8
+x_rcom = x_brx + line_cap + MIM_MARGIN + 2.0
 bars = [x_rcom + 2.5]
 centres = []
 for geometry in STAGE_GEOMETRY:
@@ -337,21 +339,23 @@ for geometry in STAGE_GEOMETRY:
 
 # LINE DECOUPLING
 # Left of com, out of the signal path, centred on the centre line.
+x_tab = x_btx - MIM_MARGIN - VSS_TAB / 2
 for x in (x_btx, x_brx):
-    place(decoupling["cell"], x, -side / 2)
-    rect("Metal5", x - 0.6 - 1.3, -SPINE, x - 0.5, SPINE)
-    via("Metal1", "Metal5", x - 1.25, 0, 0.7, 0.62)
+    place(decoupling["cell"], x, -line_cap / 2)
+    rect("Metal5", x - MIM_MARGIN - VSS_TAB, -SPINE, x - MIM_MARGIN + 0.1, SPINE)
+    via("Metal1", "Metal5", x - MIM_MARGIN - VSS_TAB / 2, 0, 0.7, 0.62)
 for sign in (1, -1):
     for x, line in ((x_btx, "btx"), (x_brx, "brx")):
-        centre = x + side / 2
-        rect("TopMetal1", centre - 1.0, side / 2 - 1.0, centre + 1.0, LINE_Y[line] + 0.82, sign)
+        centre = x + line_cap / 2
+        rect("TopMetal1", centre - 1.0, line_cap / 2 - 1.0, centre + 1.0, LINE_Y[line] + 0.82, sign)
         via("Metal2", "TopMetal1", centre, LINE_Y[line], 1.64, 1.64, sign)
 
 # COM LOADING
+# Straddles the centre line, each head tied to the near track of its half.
 place(com_load["cell"], x_rcom - COM_LOAD[0] / 2, -COM_LOAD[1] / 2)
-high = com_load["high"].moved(db.DVector(x_rcom - COM_LOAD[0] / 2, -COM_LOAD[1] / 2))
+head = com_load["high"].moved(db.DVector(x_rcom - COM_LOAD[0] / 2, -COM_LOAD[1] / 2))
 for sign in (1, -1):
-    rect("Metal1", high.left, high.bottom, high.right, TRACK_NEAR + 0.31, sign)
+    rect("Metal1", head.left, head.bottom, head.right, TRACK_NEAR + 0.31, sign)
     via("Metal1", "Metal3", x_rcom, TRACK_NEAR, 0.7, 0.62, sign)
     rect("Metal3", x_rcom - 0.35, TRACK_NEAR - TRACK_W / 2, bars[0], TRACK_NEAR + TRACK_W / 2, sign)
 
@@ -366,8 +370,8 @@ for geometry, x_stage, bar_near, bar_far in zip(STAGE_GEOMETRY, centres, bars, b
     tie(x_stage)
 
 # VSS
-tie(x_btx - 1.25)
-spine(x_btx - 2.0, bars[-1], resistors)
+tie(x_tab)
+spine(x_tab - 0.75, bars[-1], resistors)
 
 # NODE BARS AND LINES
 for index, x in enumerate(bars):
@@ -384,7 +388,7 @@ for x, node in zip(bars, ("com", "mid", "ant")):
     label("TopMetal1", node + "_n", x, -(BAR_TOP - 1.0))
 label("Metal2", "btx", x_btx + 1.0, LINE_Y["btx"])
 label("Metal2", "brx", x_btx + 1.0, LINE_Y["brx"])
-label("Metal1", "vss", x_btx, 0)
+label("Metal1", "vss", x_tab, 0)
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)

@@ -40,7 +40,7 @@ ruler.fmt = caption
 ruler.style = lay.Annotation.StyleLine
 view.insert_annotation(ruler)
 
-view.zoom_box(box.enlarged(4, 8))
-height = int(WIDTH * (box.height() + 16) / (box.width() + 8))
+view.zoom_box(box.enlarged(8, 8))
+height = int(WIDTH * (box.height() + 16) / (box.width() + 16))
 view.save_image_with_options(PNG, WIDTH, height, 1, 2, 0, db.DBox(), False)
 print(f"{PNG}: {caption}")
