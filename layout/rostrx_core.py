@@ -38,6 +38,7 @@ PLATE_TAP = 3.0     # height of the TopMetal1 joint from a capacitor to its bar
 STRAP_W = 3.0       # emitter straps, Metal2
 LINE_W = 1.0        # btx and brx lines, Metal2
 MIM_MARGIN = 0.6    # Metal5 around MIM (MIM.c)
+BASE_RISE = 0.47    # base stack above the base strip
 VSS_TAB = 1.3       # Metal5 tab from a line capacitor to its vss stack
 
 OUT = "build/gds/rostrx_core.gds"
@@ -174,6 +175,12 @@ def stage_geometry(nx):
     )
     geometry["half"] = max(upper_half, centre_half)
 
+    # upper edge of the capacitors and the injection resistors
+    res = geometry["injection"]
+    base_y = DEVICE_Y - geometry["npn"]["base"].bottom + BASE_RISE
+    geometry["top"] = max(CAP_Y + geometry["cap"]["bottom"].top,
+                          base_y - res["low"].center().y + res["outline"].top)
+
     # emitter resistor head that takes both straps, with the resistor centred
     emitter = geometry["emitter"]
     geometry["head"] = emitter["high"].moved(db.DVector(-emitter["w"] / 2, -emitter["l"] / 2))
@@ -181,8 +188,8 @@ def stage_geometry(nx):
 
 
 STAGE_GEOMETRY = [stage_geometry(nx) for nx in STAGES]
-CAP_TOP = CAP_Y + max(g["cap"]["mim"].height() for g in STAGE_GEOMETRY) + 0.6
-LINE_Y = {"brx": CAP_TOP + 1.5, "btx": CAP_TOP + 3.5}
+TOP = max(g["top"] for g in STAGE_GEOMETRY)
+LINE_Y = {"brx": TOP + 1.5, "btx": TOP + 3.5}
 BAR_TOP = CAP_Y - 0.04 + PLATE_TAP
 
 
@@ -220,7 +227,7 @@ def pair_half(geometry, x, track_y, tap_layer, inner, sign):
     # base stack and coupling capacitor
     # The stack keeps 0.6 um from the emitter's Metal2, the M2.f space once a
     # strap is wider than 5 um.
-    base_y = base.top + 0.47
+    base_y = base.top + BASE_RISE
     rect("Metal1", base.left + 0.05, base.bottom, base.right - 0.05, base_y, sign)
     via("Metal1", "Metal5", base.center().x, base_y, base.width() - 0.1, 0.62, sign)
     cap = geometry["cap"]
@@ -311,8 +318,10 @@ def spine(x_start, x_end, resistors):
     x = x_start
     for low in sorted(resistors, key=lambda b: b.left):
         rect("Metal1", x, -SPINE, low.left - 0.5, SPINE)
-        rect("Metal1", low.left - 0.5, low.bottom, low.left + 0.3, low.top)
-        rect("Metal1", low.right - 0.3, low.bottom, low.right + 0.5, low.top)
+        rect("Metal1", low.left - 1.0, min(low.bottom, -SPINE), low.left - 0.5, SPINE)
+        rect("Metal1", low.left - 1.0, low.bottom, low.left + 0.3, low.top)
+        rect("Metal1", low.right + 0.5, min(low.bottom, -SPINE), low.right + 1.0, SPINE)
+        rect("Metal1", low.right - 0.3, low.bottom, low.right + 1.0, low.top)
         x = low.right + 0.5
     rect("Metal1", x, -SPINE, x_end, SPINE)
 
