@@ -41,6 +41,7 @@ rant_p ant_p 0 50
 rant_n ant_n 0 50
 
 * DEVICE UNDER TEST
+.include ../cells/rostrx.sp
 xdut com_p com_n ant_p ant_n vcc vddh 0 iref tx_bias tx_on rx_bias rx_on rostrx
 
 .options method=gear reltol=1e-4

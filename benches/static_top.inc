@@ -28,4 +28,5 @@ rrxb rxb_source rx_bias 50
 rrxo rxo_source rx_on 50
 
 * DEVICE UNDER TEST
+.include ../cells/rostrx.sp
 xdut com_p com_n ant_p ant_n vcc vddh vss iref tx_bias tx_on rx_bias rx_on rostrx

@@ -148,6 +148,8 @@ def npn_geometry(nx):
 
 
 def rppd_geometry(w, l):
+    # Sizes as the PCell draws them, so that placements stay on the grid.
+    w, l = round(w, 2), round(l, 2)
     cell = rppd(w, l)
     low, high = shapes(cell, 8, 2)
     return {"cell": cell, "low": low, "high": high, "outline": cell.dbbox(), "w": w, "l": l}
