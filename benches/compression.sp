@@ -20,15 +20,16 @@ rload_n ant_n 0 50
 * dump transistor of the bias cell (timestep too small), so Gear is used.
 .options method=gear
 
+* The extracted core is flat, so the emitter node of stage 2 is xs2_etx.
 .control
 set wr_singlescale
 set wr_vecnames
-save com_p com_n ant_p ant_n xdut.ant_c_p xdut.ant_c_n xdut.xcore.xs2.etx
+save com_p com_n ant_p ant_n xdut.ant_c_p xdut.ant_c_n xdut.xcore.xs2_etx
 tran 1p 40n 0 1p
 let vin = v(com_p) - v(com_n)
 let vout = v(ant_p) - v(ant_n)
-let vce_p = v(xdut.ant_c_n) - v(xdut.xcore.xs2.etx)
-let vce_n = v(xdut.ant_c_p) - v(xdut.xcore.xs2.etx)
+let vce_p = v(xdut.ant_c_n) - v(xdut.xcore.xs2_etx)
+let vce_n = v(xdut.ant_c_p) - v(xdut.xcore.xs2_etx)
 wrdata compression_tx.txt vin vout vce_p vce_n
 .endc
 .end
