@@ -16,7 +16,7 @@ lvss vss_feed 0 100p
 bbtx 0 btx i=500u*(temper+273.15)/300.15
 xqref btx bref eref vss npn13G2 Nx=1
 xrbref btx bref vss rppd w=1u l=30.87u      ; 8 kohm, as xrtx_p at nx = 1
-xreref eref vss vss rppd w=2.48u l=0.5u     ; 160 ohm, as xretx at nx = 1
+xreref eref vss vss rppd w=0.62u l=0.5u     ; 320 ohm, as xret of the bias cell
 
 * RX LINE
 * Held at vss, as its line driver's pull-down holds it in TX.
@@ -27,9 +27,9 @@ xcore com_c_p com_c_n mid_p mid_n ant_c_p ant_c_n btx brx vss rostrx_core
 
 * TANKS AND TAP FEEDS
 * As in cells/rostrx.sp.
-xlcom com_c_p com_c_n tcom ind_ct l=234p
-xlmid mid_p mid_n tmid ind_ct l=191p
-xlant ant_c_p ant_c_n tant ind_ct l=137p
+xlcom com_c_p com_c_n tcom ind_ct l=215p
+xlmid mid_p mid_n tmid ind_ct l=100p
+xlant ant_c_p ant_c_n tant ind_ct l=96p
 xdcom tcom dcom cap_cmim w=36u l=36u
 xrdcom dcom vss vss rppd w=28.4u l=0.5u
 xdmid tmid dmid cap_cmim w=36u l=36u
@@ -38,13 +38,13 @@ xdant tant dant cap_cmim w=36u l=36u
 xrdant dant vss vss rppd w=28.4u l=0.5u
 xrfcom tcom vcc vss rppd w=39.73u l=0.5u
 xrfmid tmid vcc vss rppd w=39.73u l=0.5u
-xrfant tant vcc vss rppd w=39.73u l=0.5u
+xrfant tant vcc vss rppd w=19.87u l=0.5u
 
 * PORT CAPACITORS
 xcscom_p com_p com_c_p cap_cmim w=6.02u l=6.02u
 xcscom_n com_n com_c_n cap_cmim w=6.02u l=6.02u
-xcsant_p ant_p ant_c_p cap_cmim w=7.32u l=7.32u
-xcsant_n ant_n ant_c_n cap_cmim w=7.32u l=7.32u
+xcsant_p ant_p ant_c_p cap_cmim w=12.8u l=12.8u
+xcsant_n ant_n ant_c_n cap_cmim w=12.8u l=12.8u
 
 * PORTS
 v1 com_p 0 dc 0 ac 1 portnum 1 z0 50

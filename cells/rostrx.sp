@@ -25,9 +25,9 @@ xcore com_c_p com_c_n mid_p mid_n ant_c_p ant_c_n btx brx vss rostrx_core
 
 * TANKS
 * Centre-tapped, Q 12, outside the drawn core.
-xlcom com_c_p com_c_n tcom ind_ct l=234p   ; with Cs, matches com to 100 ohm at 28 GHz
-xlmid mid_p mid_n tmid ind_ct l=140p       ; resonates mid at 28 GHz
-xlant ant_c_p ant_c_n tant ind_ct l=108p   ; with Cs, resonates ant at 28 GHz and sets the TX load line
+xlcom com_c_p com_c_n tcom ind_ct l=215p   ; with Cs, matches com to 100 ohm at 28 GHz
+xlmid mid_p mid_n tmid ind_ct l=100p       ; resonates mid between its TX and RX loads, 27 and 30 GHz
+xlant ant_c_p ant_c_n tant ind_ct l=96p   ; with Cs, resonates ant at 28 GHz and sets the TX load line
 
 * TAP FEEDS
 * Each tap has its own damped decoupling and reaches vcc through its own
@@ -40,14 +40,14 @@ xrdmid dmid vss vss rppd w=28.4u l=0.5u
 xdant tant dant cap_cmim w=36u l=36u   ; as at com
 xrdant dant vss vss rppd w=28.4u l=0.5u
 xrfcom tcom vcc vss rppd w=39.73u l=0.5u   ; 5 ohm isolates the taps, 10 mV at the 2 mA of stage 1 in RX
-xrfmid tmid vcc vss rppd w=39.73u l=0.5u   ; 5 ohm, 25 mV at the 5 mA of stage 2 in RX
-xrfant tant vcc vss rppd w=19.87u l=0.5u   ; 10 ohm, 130 mV at 13 mA, lowers stage 2's collector-emitter voltage
+xrfmid tmid vcc vss rppd w=39.73u l=0.5u   ; 5 ohm, 50 mV at the 10 mA of stage 2 in RX
+xrfant tant vcc vss rppd w=19.87u l=0.5u   ; 10 ohm, 200 mV at 20 mA, lowers stage 2's collector-emitter voltage
 
 * PORT CAPACITORS
 xcscom_p com_p com_c_p cap_cmim w=6.02u l=6.02u   ; 55 fF
 xcscom_n com_n com_c_n cap_cmim w=6.02u l=6.02u
-xcsant_p ant_p ant_c_p cap_cmim w=10u l=10u   ; 154 fF, shows stage 2 about 150 ohm differential for the compression point
-xcsant_n ant_n ant_c_n cap_cmim w=10u l=10u
+xcsant_p ant_p ant_c_p cap_cmim w=12.8u l=12.8u   ; 250 fF, lowers stage 2's load line to limit the collector swing
+xcsant_n ant_n ant_c_n cap_cmim w=12.8u l=12.8u
 
 * ESTIMATED WIRE LOADS
 * Control routing from the buffers across the bias block, and the G and line

@@ -1,8 +1,8 @@
 .subckt rostrx_core com_p com_n mid_p mid_n ant_p ant_n btx brx vss
 
 * STAGES
-xs1 com_p com_n mid_p mid_n btx brx vss rostrx_stage nx=4 re_tx=320 re_rx=240    ; common-mode degeneration, 1.2 mA a device in TX
-xs2 mid_p mid_n ant_p ant_n btx brx vss rostrx_stage nx=16 re_tx=200 re_rx=200   ; 6.7 mA a device in TX for the compression point
+xs1 com_p com_n mid_p mid_n btx brx vss rostrx_stage nx=4 re_tx=320 re_rx=240    ; common-mode degeneration, 2 mA a device in TX
+xs2 mid_p mid_n ant_p ant_n btx brx vss rostrx_stage nx=20 re_tx=320 re_rx=240   ; 10 mA a device in TX for the compression point
 
 * COM LOADING
 * Lowers the Q of the com node, which is the TX input and the RX output, so

@@ -13,10 +13,10 @@
 * about the same ratio, because it carries no diffusion charge, and the two
 * nearly cancel. Raising the idle line makes isolation worse.
 *
-* Every size scales with nx. With re_tx and re_rx at the references' 160 ohm
-* an emitter, each device runs at its reference's current density (TX 0.5 mA,
-* RX 0.25 mA an emitter). A larger value degenerates the common mode harder
-* and lowers the density. A one-resistor .op at tt gives rppd 256.9 ohm/um
+* Every size scales with nx. With re_tx and re_rx at the references' values
+* (TX 320, RX 240 ohm an emitter), each device runs at its reference's current
+* density (TX 0.5 mA, RX 0.25 mA an emitter). A larger value degenerates the
+* common mode harder and lowers the density. A one-resistor .op at tt gives rppd 256.9 ohm/um
 * plus 70.2 ohm of heads at w = 1 um, and 198.7 ohm um / w at l = 0.5 um.
 
 * TX PAIR

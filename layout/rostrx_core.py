@@ -10,7 +10,7 @@ import klayout.db as db
 # with the netlists: LVS compares every size.
 STAGES = [  # xs1 and xs2, com side first: nx, and re_tx and re_rx in ohm an emitter
     {"nx": 4, "re_tx": 320, "re_rx": 240},
-    {"nx": 16, "re_tx": 200, "re_rx": 200},
+    {"nx": 20, "re_tx": 320, "re_rx": 240},
 ]
 
 
