@@ -6,7 +6,7 @@ import numpy as np
 from meas.common import MeasurementError, run
 
 CASES = ("tx_mid", "tx_ant", "rx_mid", "rx_ant")
-KICK = 1e-9        # start of the kick in the deck
+KICK = 1e-9        # the deck centres its kick 0.1 ns later
 DELAY = 10e-9      # where the envelope is read, after the kick
 WINDOW = 1e-9      # envelope window centred on DELAY, two cycles at 2 GHz
 BASELINE = 0.2e-9  # quiet stretch before the kick
