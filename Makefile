@@ -9,7 +9,7 @@ CORNERS := tt slow_hot slow_cold fast_cold
 CORNER ?= tt
 COSIM := build/cosim/rostrx_seq_cosim.so
 
-.PHONY: all build cosim netlist bench test signoff pending corners steps smoke clean
+.PHONY: all build cosim netlist bench test signoff pending corners steps smoke longmodes largemodes cosimmodes clean
 
 all: bench
 
@@ -67,6 +67,18 @@ steps: build
 smoke: build
 	@./tools/sweep.sh $(CONFIG) "slow_cold fast_cold" "modes" build/smoke
 	@./tools/sweep.sh $(CONFIG) "slow_hot" "sleep" build/smoke
+
+# Modes runs beside the one in CI, kept in build/modes/: the final gain read
+# 60 ns after each edge as well as 25 ns at the slow corners, a -30 dBm tone,
+# and the sequencer RTL in d_cosim in place of its kit cells.
+longmodes: build
+	@./tools/sweep.sh $(CONFIG) "slow_hot slow_cold" "modes_long" build/modes
+
+largemodes: build
+	@./tools/sweep.sh $(CONFIG) "$(CORNERS)" "modes_large" build/modes
+
+cosimmodes: build
+	@./tools/sweep.sh $(CONFIG) "$(CORNERS)" "modes_cosim" build/modes
 
 clean:
 	rm -rf build

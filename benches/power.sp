@@ -1,7 +1,18 @@
 rostrx TX power from both rails, with the sequencer as kit cells
 
-.param wake=1
+.param wake=1 tx_fall=1u
 .include sequenced_top.inc
+
+* SEQUENCER AS KIT CELLS
+xseq clk rst_n en tx tx_bias tx_on rx_bias rx_on vdd_seq 0 rostrx_seq_gates
+
+* RF PORTS
+rcom_p com_p 0 50
+rcom_n com_n 0 50
+rant_p ant_p 0 50
+rant_n ant_n 0 50
+
+.options method=gear reltol=1e-4
 .csparam supply={vdd} high={vddh}
 
 .control
@@ -9,7 +20,7 @@ save vcc#branch vddh#branch vseq#branch vbench#branch v(tx_on)
 tran 2p 70n 0 10p
 
 * AVERAGES OVER FIVE CLOCK CYCLES
-* Taken from 60 ns to 70 ns, about 60 ns after the wake edge, once the
+* Taken from 60 ns to 70 ns, more than 50 ns after the wake edge, once the
 * pairs' self-heating has settled.
 meas tran tx_on_rise when v(tx_on)=0.6 rise=1
 meas tran vcc_ma avg vcc#branch from=60n to=70n

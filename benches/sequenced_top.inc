@@ -1,10 +1,14 @@
-* SUPPLIES
-* vcc reaches the macro through a stated 100 pH and 0.2 ohm. The sequencer
-* cells have a source of their own (vseq, also at vdd) so that the logic
-* current is read apart, and the bench's input drivers another (vbench).
+* SUPPLIES AND GROUND
+* vcc and vss each reach the macro through a stated 100 pH and 0.2 ohm, and
+* every bench source returns to node 0, so the common mode never sees an
+* ideal supply or ground. The sequencer cells have a source of their own
+* (vseq, also at vdd) so that the logic current is read apart, and the
+* bench's input drivers another (vbench).
 vcc vcc_source 0 {vdd}
 rsupply vcc_source vcc_feed 0.2
 lsupply vcc_feed vcc 100p
+rground vss vss_feed 0.2
+lground vss_feed 0 100p
 vddh vddh 0 {vddh}
 vseq vdd_seq 0 {vdd}
 vbench vdd_bench 0 {vdd}
@@ -16,11 +20,12 @@ rirefpar iref 0 1g
 
 * CLOCK AND CONTROLS
 * 500 MHz with 50 ps edges, rising at 1 ns + 2 ns k. Reset is released at
-* 2 ns. en and tx rise at 8 ns when wake = 1 and are sampled at 9 ns.
+* 0.5 ns and reaches the state flops at the 3 ns edge. en and tx rise at
+* 4 ns when wake = 1 and are sampled at 5 ns, and tx falls at tx_fall.
 vclk clk_source 0 pulse(0 {vdd} 1n 50p 50p 0.95n 2n)
-vrst rst_source 0 pwl(0 0 2n 0 2.05n {vdd})
-ven en_source 0 pwl(0 0 8n 0 8.05n {vdd*wake})
-vtx tx_source 0 pwl(0 0 8n 0 8.05n {vdd*wake})
+vrst rst_source 0 pwl(0 0 0.5n 0 0.55n {vdd})
+ven en_source 0 pwl(0 0 4n 0 4.05n {vdd*wake})
+vtx tx_source 0 pwl(0 0 4n 0 4.05n {vdd*wake} {tx_fall} {vdd*wake} {tx_fall+50p} 0)
 rclk clk_source clk_in 50
 rrst rst_source rst_in 50
 ren en_source en_in 50
@@ -30,17 +35,5 @@ xbrst rst_n rst_in vdd_bench 0 sg13g2_buf_2
 xben en en_in vdd_bench 0 sg13g2_buf_2
 xbtx tx tx_in vdd_bench 0 sg13g2_buf_2
 
-* SEQUENCER AS KIT CELLS
-xseq clk rst_n en tx tx_bias tx_on rx_bias rx_on vdd_seq 0 rostrx_seq_gates
-
-* RF PORTS
-* Terminated in 50 ohm a side, no tone.
-rcom_p com_p 0 50
-rcom_n com_n 0 50
-rant_p ant_p 0 50
-rant_n ant_n 0 50
-
 * DEVICE UNDER TEST
-xdut com_p com_n ant_p ant_n vcc vddh 0 iref tx_bias tx_on rx_bias rx_on rostrx
-
-.options method=gear reltol=1e-4
+xdut com_p com_n ant_p ant_n vcc vddh vss iref tx_bias tx_on rx_bias rx_on rostrx

@@ -2,8 +2,19 @@ rostrx sleep current from both rails, with the sequencer as kit cells
 
 * The logic current is simulated. The sequencer runs as its Yosys netlist of
 * kit cells with the 500 MHz clock running and en low, on its own source.
-.param wake=0
+.param wake=0 tx_fall=1u
 .include sequenced_top.inc
+
+* SEQUENCER AS KIT CELLS
+xseq clk rst_n en tx tx_bias tx_on rx_bias rx_on vdd_seq 0 rostrx_seq_gates
+
+* RF PORTS
+rcom_p com_p 0 50
+rcom_n com_n 0 50
+rant_p ant_p 0 50
+rant_n ant_n 0 50
+
+.options method=gear reltol=1e-4
 
 .control
 save vcc#branch vddh#branch vseq#branch vbench#branch v(tx_bias) v(rx_bias)

@@ -48,9 +48,9 @@ xckc vkb vss cap_cmim w=26u l=26u                                $ 1 pF
 xmnct gtx vkb ctx vss sg13_hv_nmos w=30u l=0.45u ng=3          $ holds the collector near vcc, kept small for its kick on vkb
 xqt ctx btx etx vss npn13G2 Nx=1   $ one emitter at 0.5 mA, the TX pairs' density
 xret etx vss vss rppd w=1.24u l=0.5u                            $ 160 ohm, as the pairs' emitter resistors
-xmft fdt ftx stx vss sg13_hv_nmos w=3u l=0.45u ng=1            $ 15 uA, 1/28 of the line driver, as the base currents
-xmdt fdt vss vddh vddh sg13_hv_pmos w=0.71u l=0.45u ng=1        $ 1/28 of the line driver's drain switch, same drop
-xrst stx vss vss rppd w=0.5u l=120.4u                           $ 62 kohm, 28 times the line driver's sink
+xmft fdt ftx stx vss sg13_hv_nmos w=6u l=0.45u ng=2            $ 30 uA, 1/28 of the line driver, as the base currents
+xmdt fdt vss vddh vddh sg13_hv_pmos w=1.43u l=0.45u ng=1        $ 1/28 of the line driver's drain switch, same drop
+xrst stx vss vss rppd w=1u l=120.4u                             $ 31 kohm, 28 times the line driver's sink
 xrbt stx btx vss rppd w=1u l=30.87u                             $ 8 kohm, as the stage 1 injection resistors x4
 xcbt stx btx cap_cmim w=10u l=10u                               $ 0.15 pF, puts the base pole outside the loop
 xmpt gtx tx_bias_n vss vss sg13_hv_nmos w=2u l=0.45u ng=1      $ G to vss while TX is off
@@ -59,9 +59,9 @@ xmpt gtx tx_bias_n vss vss sg13_hv_nmos w=2u l=0.45u ng=1      $ G to vss while 
 xmncr grx vkb crx vss sg13_hv_nmos w=30u l=0.45u ng=3   $ as the TX cascode
 xqr crx brx erx vss npn13G2 Nx=2   $ two emitters at 0.25 mA each, the RX pairs' density
 xrer erx vss vss rppd w=2.48u l=0.5u                            $ 80 ohm
-xmfr fdr frx srx vss sg13_hv_nmos w=6u l=0.45u ng=2            $ 30 uA, 1/14 of the line driver, as the base currents
-xmdr fdr vss vddh vddh sg13_hv_pmos w=1.43u l=0.45u ng=1        $ 1/14 of the line driver's drain switch
-xrsr srx vss vss rppd w=0.5u l=60.2u                            $ 31 kohm
+xmfr fdr frx srx vss sg13_hv_nmos w=12u l=0.45u ng=4           $ 60 uA, 1/14 of the line driver, as the base currents
+xmdr fdr vss vddh vddh sg13_hv_pmos w=2.86u l=0.45u ng=1        $ 1/14 of the line driver's drain switch
+xrsr srx vss vss rppd w=1u l=60.2u                              $ 15.5 kohm
 xrbr srx brx vss rppd w=1u l=15.3u                              $ 4 kohm
 xcbr srx brx cap_cmim w=14u l=14u                               $ 0.3 pF
 xmpr grx rx_bias_n vss vss sg13_hv_nmos w=2u l=0.45u ng=1   $ as the TX pull-down

@@ -6,13 +6,13 @@
 * 28 times the TX reference follower and 14 times the RX one, the ratios of
 * the pairs' base currents to the reference's, so the line sits at the
 * reference follower's output whatever the beta.
-xmf drain g line vss sg13_hv_nmos w=84u l=0.45u ng=28    $ 420 uA, 3 um fingers as the reference followers
-xrs line vss vss rppd w=7u l=60.2u                       $ 2.2 kohm, 1/28 of the TX reference's sink
+xmf drain g line vss sg13_hv_nmos w=168u l=0.45u ng=56   $ 840 uA, 3 um fingers as the reference followers; its 1/gm on the 2 pF line sets the line settling
+xrs line vss vss rppd w=14u l=60.2u                      $ 1.1 kohm, 1/28 of the TX reference's sink
 
 * SWITCHES
 * The drain switch and the pull-down share on_n, so the follower never
 * drives a held line and the pull-down never holds a driven one for longer
 * than an edge.
-xms drain on_n vddh vddh sg13_hv_pmos w=20u l=0.45u ng=2  $ about 0.15 V at 0.45 mA
+xms drain on_n vddh vddh sg13_hv_pmos w=40u l=0.45u ng=4  $ about 0.15 V at 0.9 mA
 xmp line on_n vss vss sg13_hv_nmos w=4u l=0.45u ng=1       $ empties 2 pF in about 1 ns
 .ends

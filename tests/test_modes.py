@@ -7,11 +7,19 @@ FREQUENCY = 28e9
 AMPLITUDE = 0.01
 
 
-def write_record(path, edge, tau, final_db, stop):
-    """Tone through a gain that rises from far below to final_db with time constant tau."""
-    time = np.arange(0, stop, 1e-12)
+def gain_curve(time, edge, tau, final_db, creep_db_per_ns=0.0):
+    """Gain that rises from far below to final_db with time constant tau,
+    with a slow creep in dB that ends 60 ns after the edge."""
+    after = np.clip(time - edge, 0, None)
     final = 10 ** (final_db / 20)
-    gain = np.where(time < edge, 1e-3, final * (1 - np.exp(-np.clip(time - edge, 0, None) / tau)) + 1e-3)
+    creep_db = -creep_db_per_ns * np.clip(60e-9 - after, 0, None) / 1e-9
+    return np.where(time < edge, 1e-3,
+                    (final * (1 - np.exp(-after / tau)) + 1e-3) * 10 ** (creep_db / 20))
+
+
+def write_record(path, edge, tau, final_db, stop, creep_db_per_ns=0.0):
+    time = np.arange(0, stop, 1e-12)
+    gain = gain_curve(time, edge, tau, final_db, creep_db_per_ns)
     vin = AMPLITUDE * np.sin(2 * np.pi * FREQUENCY * time)
     vout = gain * AMPLITUDE * np.sin(2 * np.pi * FREQUENCY * time + 0.7)
     np.savetxt(path, np.column_stack([time, vin, vout]))
@@ -68,4 +76,36 @@ def test_garbled_edge_file_fails(run, capsys):
 def test_missing_record_fails(run, capsys):
     (run / "rx.txt").unlink()
     status, values = figures(capsys, run)
+    assert status != 0 and not values
+
+
+def settling_of_curve(tau, final_db, creep_db_per_ns, final_delay):
+    """Settling time of gain_curve found on a fine grid, and its final gain."""
+    after = np.arange(0, final_delay, 1e-12)
+    gain_db = 20 * np.log10(gain_curve(after, 0.0, tau, final_db, creep_db_per_ns))
+    final_db_read = np.mean(gain_db[after >= final_delay - 2e-9])
+    outside = np.flatnonzero(np.abs(gain_db - final_db_read) > 1.0)
+    return after[outside[-1]], final_db_read
+
+
+def test_long_window_reports_the_creep(tmp_path, capsys):
+    write_record(tmp_path / "tx.txt", 5e-9, 1e-9, 18.0, 70e-9, creep_db_per_ns=0.01)
+    write_record(tmp_path / "rx.txt", 7e-9, 2e-9, 15.0, 72e-9)
+    (tmp_path / "edges.txt").write_text("wake_edge_s 5e-09\nchange_edge_s 7e-09\n")
+    status, values = figures(capsys, tmp_path, "--long-ns", "60")
+    assert status == 0
+    short_time, short_gain = settling_of_curve(1e-9, 18.0, 0.01, 25e-9)
+    long_time, long_gain = settling_of_curve(1e-9, 18.0, 0.01, 60e-9)
+    assert values["tx_gain_db"] == pytest.approx(short_gain, abs=0.03)
+    assert values["tx_gain_long_db"] == pytest.approx(long_gain, abs=0.03)
+    assert values["tx_gain_change_db"] == pytest.approx(0.35, abs=0.03)
+    assert values["wake_to_tx_ns"] == pytest.approx(short_time * 1e9, abs=0.06)
+    assert values["wake_to_tx_long_ns"] == pytest.approx(long_time * 1e9, abs=0.06)
+    assert values["wake_to_tx_change_ns"] == pytest.approx((long_time - short_time) * 1e9, abs=0.08)
+    assert values["rx_gain_change_db"] == pytest.approx(0.0, abs=0.02)
+    assert values["tx_to_rx_change_ns"] == pytest.approx(0.0, abs=0.04)
+
+
+def test_long_window_beyond_the_record_fails(run, capsys):
+    status, values = figures(capsys, run, "--long-ns", "70")
     assert status != 0 and not values

@@ -8,7 +8,7 @@ from meas.settle import SettleError, read_wrdata, settle
 
 FREQUENCY = 28e9
 EDGE = 10e-9
-STOP = 75e-9
+STOP = 40e-9
 AMPLITUDE = 0.01
 FINAL_DB = 18.0
 UNDER_1DB = 1 - 10 ** (-1 / 20)
@@ -58,6 +58,15 @@ def test_settle_from_below():
     assert result.final_gain_db == pytest.approx(FINAL_DB, abs=0.02)
 
 
+def test_final_gain_is_read_25_ns_after_the_edge():
+    def slope(time):
+        x = np.clip(time - EDGE, 0, None)
+        return 10 ** ((FINAL_DB + 0.02 * (x - 24.5e-9) / 1e-9) / 20)
+    result = settle(*record(slope), EDGE)
+    assert result.final_gain_db == pytest.approx(FINAL_DB, abs=0.02)
+    assert result.settle_time < 0.1e-9
+
+
 def test_factor_of_two_in_tau_is_seen():
     tau = 2e-9
     expected = tau * np.log((1 - 1e-3) / UNDER_1DB)
@@ -93,7 +102,7 @@ def test_gain_that_never_settles_fails():
 
 def test_record_too_short_fails():
     time, vin, vout = record(exponential(1e-3, 2e-9))
-    keep = time < 50e-9
+    keep = time < 34e-9
     with pytest.raises(SettleError, match="does not cover"):
         settle(time[keep], vin[keep], vout[keep], EDGE)
 
@@ -143,6 +152,6 @@ def test_never_settling_command_fails(tmp_path, capsys):
 def test_gain_entering_the_band_late_fails():
     def creep(time):
         x = np.clip(time - EDGE, 0, None)
-        return 10 ** ((FINAL_DB - 20 * np.clip(1 - x / 55e-9, 0, None)) / 20)
+        return 10 ** ((FINAL_DB - 8 * np.clip(1 - x / 22e-9, 0, None)) / 20)
     with pytest.raises(SettleError, match="does not settle"):
         settle(*record(creep), EDGE)

@@ -1,0 +1,91 @@
+* TIMING
+* The wake edge is at 5 ns. tx falls one window later, on the falling edge
+* before the change edge, and the run ends one window after the change edge.
+.param wake=1 tx_fall={5n + window} tone_swap={5.5n + window} stop={6.3n + 2*window}
+.param tone={14.142e-3*pow(10, (tone_dbm + 30)/20)}
+.include sequenced_top.inc
+
+* RF PORTS
+* 100 ohm differential at both ends. The com tone runs from 4.5 ns to the
+* swap and the ant tone from then on, so each source is a plain termination
+* while the other port is driven. Both gates switch at a zero of the tone.
+vgate_tx gate_tx 0 pwl(0 0 4.5n 0 4.51n 1 {tone_swap} 1 {tone_swap+10p} 0)
+vgate_rx gate_rx 0 pwl(0 0 {tone_swap} 0 {tone_swap+10p} 1)
+bcom_p scom_p 0 v=tone*sin(2*pi*28e9*time)*v(gate_tx)
+bcom_n scom_n 0 v=-tone*sin(2*pi*28e9*time)*v(gate_tx)
+bant_p sant_p 0 v=tone*sin(2*pi*28e9*time)*v(gate_rx)
+bant_n sant_n 0 v=-tone*sin(2*pi*28e9*time)*v(gate_rx)
+rcom_p scom_p com_p 50
+rcom_n scom_n com_n 50
+rant_p sant_p ant_p 50
+rant_n sant_n ant_n 50
+
+* SOLVER
+* Trapezoidal steps of at most 2 ps, 18 to a tone cycle. Gear's damping took
+* 1.2 dB off the TX gain at 2 ps, and the trapezoidal rule detunes the tanks
+* as the square of the step (0.46 dB of TX gain at slow_cold at 2.5 ps). KLU
+* factors this matrix about 20 times faster than the default solver.
+.options method=trap reltol=1e-3 klu
+
+.csparam half={vdd/2} half_high={vddh/2} window_s={window} stop_s={stop}
+.control
+set num_threads=1
+save v(clk) v(tx_bias) v(tx_on) v(rx_bias) v(rx_on)
+save v(com_p) v(com_n) v(ant_p) v(ant_n) v(scom_p) v(scom_n) v(sant_p) v(sant_n)
+save v(xdut.txb_h) v(xdut.txo_hn) v(xdut.rxb_h) v(xdut.rxo_hn)
+save v(xdut.btx) v(xdut.brx)
+tran 1p $&stop_s 0 2p
+
+* SAMPLING EDGES
+meas tran wake_edge when v(clk)=$&half rise=1 td=4.5n
+let change_after = wake_edge + window_s + 0.5n
+meas tran change_edge when v(clk)=$&half rise=1 td=$&change_after
+echo "wake_edge_s $&wake_edge" > edges.txt
+echo "change_edge_s $&change_edge" >> edges.txt
+
+* TONE RECORDS
+* Input is the incident wave at the driven port, half the source voltage.
+set wr_singlescale
+let a_com = (v(scom_p) - v(scom_n))/2
+let b_ant = v(ant_p) - v(ant_n)
+let a_ant = (v(sant_p) - v(sant_n))/2
+let b_com = v(com_p) - v(com_n)
+wrdata tx.txt a_com b_ant
+wrdata rx.txt a_ant b_com
+
+* WAKE CHAIN
+* Times from the sampling edge: the control at the macro pin, the shifted
+* control, and the line within 3 mV of its value one window later (the last
+* time before then that it is farther away).
+meas tran wake_bias_pin when v(tx_bias)=$&half rise=1
+meas tran wake_line_pin when v(tx_on)=$&half rise=1
+meas tran wake_line_shifted when v(xdut.txo_hn)=$&half_high fall=1
+let tx_final_at = wake_edge + window_s
+meas tran tx_line_final find v(xdut.btx) at=$&tx_final_at
+let tx_line_out = (abs(v(xdut.btx) - tx_line_final) gt 3m) * (time lt tx_final_at)
+let tx_line_in = vecmax(time*tx_line_out)
+let wake_clock_to_bias_ns = (wake_bias_pin - wake_edge)*1e9
+let wake_clock_to_on_ns = (wake_line_pin - wake_edge)*1e9
+let wake_shift_ns = (wake_line_shifted - wake_line_pin)*1e9
+let wake_line_settle_ns = (tx_line_in - wake_edge)*1e9
+print wake_clock_to_bias_ns wake_clock_to_on_ns wake_shift_ns wake_line_settle_ns
+
+* CHANGE CHAIN
+meas tran change_off_pin when v(tx_on)=$&half fall=1
+meas tran change_bias_pin when v(rx_bias)=$&half rise=1
+meas tran change_line_pin when v(rx_on)=$&half rise=1
+meas tran change_line_shifted when v(xdut.rxo_hn)=$&half_high fall=1
+let rx_final_at = change_edge + window_s
+meas tran rx_line_final find v(xdut.brx) at=$&rx_final_at
+let rx_line_out = (abs(v(xdut.brx) - rx_line_final) gt 3m) * (time lt rx_final_at)
+let rx_line_in = vecmax(time*rx_line_out)
+let change_clock_to_off_ns = (change_off_pin - change_edge)*1e9
+let change_clock_to_bias_ns = (change_bias_pin - change_edge)*1e9
+let change_clock_to_on_ns = (change_line_pin - change_edge)*1e9
+let change_shift_ns = (change_line_shifted - change_line_pin)*1e9
+let change_line_settle_ns = (rx_line_in - change_edge)*1e9
+print change_clock_to_off_ns change_clock_to_bias_ns change_clock_to_on_ns change_shift_ns change_line_settle_ns
+
+* SETTLED LINES
+print tx_line_final rx_line_final
+.endc

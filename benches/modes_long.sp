@@ -1,0 +1,10 @@
+rostrx whole circuit with the sequencer as kit cells, final gain 60 ns after each edge
+
+* The modes bench with its window stretched from 25 ns to 60 ns. meas.modes
+* reads both from the same records.
+.param tone_dbm=-55 window=60n
+.include modes.inc
+
+* SEQUENCER AS KIT CELLS
+xseq clk rst_n en tx tx_bias tx_on rx_bias rx_on vdd_seq 0 rostrx_seq_gates
+.end
