@@ -24,8 +24,10 @@ rant_n sant_n ant_n 50
 * Trapezoidal steps of at most 2 ps, 18 to a tone cycle. Gear's damping took
 * 1.2 dB off the TX gain at 2 ps, and the trapezoidal rule detunes the tanks
 * as the square of the step (0.46 dB of TX gain at slow_cold at 2.5 ps). KLU
-* factors this matrix about 20 times faster than the default solver.
-.options method=trap reltol=1e-3 klu
+* factors this matrix about 20 times faster than the default solver, but
+* found it singular at the operating point until every node got 1 Tohm to
+* ground.
+.options method=trap reltol=1e-3 klu rshunt=1e12
 
 .csparam half={vdd/2} half_high={vddh/2} window_s={window} stop_s={stop}
 .control
