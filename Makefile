@@ -70,9 +70,20 @@ smoke: build
 
 # Modes runs beside the one in CI, kept in build/modes/: the final gain read
 # 60 ns after each edge as well as 25 ns at the slow corners, a -30 dBm tone,
-# and the sequencer RTL in d_cosim in place of its kit cells.
+# and the sequencer RTL in d_cosim in place of its kit cells. signoff prints
+# only the first figures of a long run, so every figure of the long window is
+# read again from the run's records into a file of its own.
+LONG_CORNERS ?= slow_hot slow_cold
+
 longmodes: build
-	@./tools/sweep.sh $(CONFIG) "slow_hot slow_cold" "modes_long" build/modes
+	@for corner in $(LONG_CORNERS); do \
+	  ./tools/sweep.sh $(CONFIG) $$corner modes_long build/modes || exit 1; \
+	  run=build/signoff/rostrx.sim.modes_long/spec/modes_long/$$corner; \
+	  figures=build/modes/modes_long.$$corner.figures; \
+	  $(PYTHON) -m meas.modes --long-ns 60 --edges $$run/edges.txt --tx $$run/tx.txt \
+	    --rx $$run/rx.txt > $$figures || exit 1; \
+	  cat $$figures; \
+	done
 
 largemodes: build
 	@./tools/sweep.sh $(CONFIG) "$(CORNERS)" "modes_large" build/modes

@@ -1,6 +1,8 @@
 * TIMING
 * The wake edge is at 5 ns. tx falls one window later, on the falling edge
 * before the change edge, and the run ends one window after the change edge.
+* The window must be an odd number of nanoseconds, or tx falls on a rising
+* edge.
 .param wake=1 tx_fall={5n + window} tone_swap={5.5n + window} stop={6.3n + 2*window}
 .param tone={14.142e-3*pow(10, (tone_dbm + 30)/20)}
 .include sequenced_top.inc
