@@ -34,7 +34,7 @@ xmsd2 dmid rx_bias dump dmid sg13_hv_pmos w=40u l=0.45u ng=4   $ as xmsd1, so th
 * steering node moves little between modes.
 xmnd dump dump dq vss sg13_hv_nmos w=40u l=0.45u ng=4            $ Vgs near the reference followers'
 xqd dq dq de vss npn13G2 Nx=1                                    $ Vbe of the TX reference
-xrde de vss vss rppd w=1.24u l=0.5u                              $ 160 ohm
+xrde de vss vss rppd w=0.62u l=0.5u                              $ 320 ohm, as the TX reference
 
 * CASCODE BIAS
 * The bias diode sits on vcc at the cascodes' current density, so the
@@ -45,12 +45,17 @@ xmnk vkb vkb vcc vss sg13_hv_nmos w=3u l=0.45u ng=1              $ 50 uA, 1/10 o
 xckc vkb vss cap_cmim w=26u l=26u                                $ 1 pF
 
 * TX REFERENCE
+* The line followers are 28 and 14 times the reference followers, and they
+* also carry the pairs' base currents, which are 48 (TX) and 24 (RX) times
+* the references' own with stage 2 at Nx = 20. That leaves each line a little
+* below its reference base, which the pairs' emitter degeneration turns into
+* a small current error.
 xmnct gtx vkb ctx vss sg13_hv_nmos w=30u l=0.45u ng=3          $ holds the collector near vcc, kept small for its kick on vkb
 xqt ctx btx etx vss npn13G2 Nx=1   $ one emitter at 0.5 mA, the TX pairs' density
 xret etx vss vss rppd w=0.62u l=0.5u                            $ 320 ohm, as the pairs' emitter resistors
-xmft fdt ftx stx vss sg13_hv_nmos w=3u l=0.45u ng=1            $ 15 uA, 1/28 of the line driver, as the base currents
-xmdt fdt vss vddh vddh sg13_hv_pmos w=0.71u l=0.45u ng=1        $ 1/28 of the line driver's drain switch, same drop
-xrst stx vss vss rppd w=0.5u l=120.4u                           $ 62 kohm, 28 times the line driver's sink
+xmft fdt ftx stx vss sg13_hv_nmos w=6u l=0.45u ng=2            $ 30 uA, 1/28 of the line driver
+xmdt fdt vss vddh vddh sg13_hv_pmos w=1.43u l=0.45u ng=1        $ 1/28 of the line driver's drain switch, same drop
+xrst stx vss vss rppd w=1u l=120.4u                             $ 31 kohm, 28 times the line driver's sink
 xrbt stx btx vss rppd w=1u l=30.87u                             $ 8 kohm, as the stage 1 injection resistors x4
 xcbt stx btx cap_cmim w=10u l=10u                               $ 0.15 pF, puts the base pole outside the loop
 xmpt gtx tx_bias_n vss vss sg13_hv_nmos w=2u l=0.45u ng=1      $ G to vss while TX is off
@@ -59,9 +64,9 @@ xmpt gtx tx_bias_n vss vss sg13_hv_nmos w=2u l=0.45u ng=1      $ G to vss while 
 xmncr grx vkb crx vss sg13_hv_nmos w=30u l=0.45u ng=3   $ as the TX cascode
 xqr crx brx erx vss npn13G2 Nx=2   $ two emitters at 0.25 mA each, the RX pairs' density
 xrer erx vss vss rppd w=1.66u l=0.5u                            $ 120 ohm, 240 ohm an emitter as the pairs
-xmfr fdr frx srx vss sg13_hv_nmos w=6u l=0.45u ng=2            $ 30 uA, 1/14 of the line driver, as the base currents
-xmdr fdr vss vddh vddh sg13_hv_pmos w=1.43u l=0.45u ng=1        $ 1/14 of the line driver's drain switch
-xrsr srx vss vss rppd w=0.5u l=60.2u                            $ 31 kohm
+xmfr fdr frx srx vss sg13_hv_nmos w=12u l=0.45u ng=4           $ 60 uA, 1/14 of the line driver
+xmdr fdr vss vddh vddh sg13_hv_pmos w=2.86u l=0.45u ng=1        $ 1/14 of the line driver's drain switch
+xrsr srx vss vss rppd w=1u l=60.2u                              $ 15.5 kohm
 xrbr srx brx vss rppd w=1u l=15.3u                              $ 4 kohm
 xcbr srx brx cap_cmim w=14u l=14u                               $ 0.3 pF
 xmpr grx rx_bias_n vss vss sg13_hv_nmos w=2u l=0.45u ng=1   $ as the TX pull-down
