@@ -23,13 +23,15 @@ rant_p sant_p ant_p 50
 rant_n sant_n ant_n 50
 
 * SOLVER
-* Trapezoidal steps of at most 2 ps, 18 to a tone cycle. Gear's damping took
-* 1.2 dB off the TX gain at 2 ps, and the trapezoidal rule detunes the tanks
-* as the square of the step (0.46 dB of TX gain at slow_cold at 2.5 ps). KLU
-* factors this matrix about 20 times faster than the default solver, but
-* found it singular at the operating point until every node got 1 Tohm to
-* ground.
-.options method=trap reltol=1e-3 klu rshunt=1e12
+* Gear steps of at most 1 ps, 36 to a tone cycle. The trapezoidal rule blew
+* up from the operating point within 20 ps, at 0.2 ps steps too, on the dump
+* and idle npn13G2 devices, while Gear at 0.2 ps stayed quiet, so the fault is
+* numerical. Gear damps the tanks as the step grows: TX gain read 1.8, 0.9
+* and 0.3 dB below sparam at 2, 1.5 and 1 ps at tt. KLU factors this matrix
+* about 20 times faster than the default solver, but its operating point
+* failed (singular at tt, no convergence at slow_hot) until every node got
+* 1 Gohm to ground, about 1 nA at these voltages.
+.options method=gear reltol=1e-3 klu rshunt=1e9
 
 .csparam half={vdd/2} half_high={vddh/2} window_s={window} stop_s={stop}
 .control
@@ -38,7 +40,7 @@ save v(clk) v(tx_bias) v(tx_on) v(rx_bias) v(rx_on)
 save v(com_p) v(com_n) v(ant_p) v(ant_n) v(scom_p) v(scom_n) v(sant_p) v(sant_n)
 save v(xdut.txb_h) v(xdut.txo_hn) v(xdut.rxb_h) v(xdut.rxo_hn)
 save v(xdut.btx) v(xdut.brx)
-tran 1p $&stop_s 0 2p
+tran 1p $&stop_s 0 1p
 
 * SAMPLING EDGES
 meas tran wake_edge when v(clk)=$&half rise=1 td=4.5n
