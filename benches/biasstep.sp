@@ -10,19 +10,20 @@ biref iref 0 i=5u*(temper+273.15)/300.15
 rpar iref 0 1g
 
 * LINE LOAD
-* Stand-in for the core's bias network on one line.
+* Stand-in for the core's bias network on one line, with the TX pairs'
+* sizes.
 .subckt lineload line vcc vss
 xcd line vss cap_cmim w=36u l=36u                  $ 2 pF line decoupling
 xq1p vcc b1p e1 vss npn13G2 Nx=4
 xq1n vcc b1n e1 vss npn13G2 Nx=4
 xr1p line b1p vss rppd w=1u l=7.512u               $ 2 kohm
 xr1n line b1n vss rppd w=1u l=7.512u
-xre1 e1 vss vss rppd w=9.92u l=0.5u                $ 20 ohm
-xq2p vcc b2p e2 vss npn13G2 Nx=10
-xq2n vcc b2n e2 vss npn13G2 Nx=10
-xr2p line b2p vss rppd w=1u l=2.841u               $ 800 ohm
-xr2n line b2n vss rppd w=1u l=2.841u
-xre2 e2 vss vss rppd w=24.8u l=0.5u                $ 8 ohm
+xre1 e1 vss vss rppd w=4.97u l=0.5u                $ 40 ohm, 320 ohm an emitter
+xq2p vcc b2p e2 vss npn13G2 Nx=20
+xq2n vcc b2n e2 vss npn13G2 Nx=20
+xr2p line b2p vss rppd w=1u l=1.284u               $ 400 ohm
+xr2n line b2n vss rppd w=1u l=1.284u
+xre2 e2 vss vss rppd w=24.84u l=0.5u               $ 8 ohm
 .ends
 
 * CONTROL PATH

@@ -128,3 +128,89 @@ still open in signoff/pending.
        inductance in place. Fixed. A shared tap node then oscillated near 39 GHz in common mode, so each tap also got its own 5 ohm feed (Design notes). The README states the 100 pH supply limit.
 
 The level-shift delay at slow_cold could not be worked by hand. The modes bench measures it at 0.55 ns at tt, 0.68 ns at slow_cold and 0.75 ns at slow_hot, inside the 0.8 ns budget.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and run at the corners named in each
+case. The findings below were met on the schematic before the core was
+drawn, then run again on the extracted core. "Extraction" means every locked
+row simulated the Magic extraction of the drawn core at all four corners
+(`signoff sim signoff/rostrx.toml BENCH --corner C`, collected in the
+results table of the README).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - C1
+     - Common-mode stability rested on an ideal macro ground. With vss fed
+       like vcc, TX common-mode K at fast_cold fell to 0.46 near 47 GHz and
+       RX to 1.02.
+     - high
+     - Every RF, modes, power and sleep bench feeds vss through 100 pH and
+       0.2 ohm, with every source returning to the bench ground. The pairs'
+       emitter degeneration rose to 320 ohm an emitter in TX and 240 in RX,
+       with the references degenerated alike (Design notes, Common-mode loop
+       through the vss feed). The README states both feed limits.
+     - sparam, cmkick and modes at every corner with the vss feed.
+       C1_STATUS
+   * - C2
+     - modes drove -30 dBm, past compression, so its settled gains were
+       0.9 and 2.5 dB below sparam's.
+     - high
+     - modes drives -55 dBm available, more than 20 dB below the input
+       compression point at fast_cold. The -30 dBm run is `make largemodes`.
+     - modes and sparam at every corner, settled gains within 0.5 dB.
+       C2_STATUS
+   * - C3
+     - The modes bench took about 16 CPU-minutes a run and timed out at
+       30 minutes on a busy machine.
+     - high
+     - The final gain is read 25 ns after each edge, the lead-in is 5 ns,
+       and the run is 56 ns instead of 132 ns. `make longmodes` records the
+       60 ns window at slow_hot and slow_cold.
+     - C3_STATUS
+   * - C4
+     - An ideal delay (d_cosim bridges) stood between the sequencer and the
+       analog blocks.
+     - medium
+     - modes runs the sequencer's kit-cell netlist, as power and sleep do.
+       The d_cosim run is `make cosimmodes`, a cross-check only.
+     - modes at every corner prints clock-to-pin from transistors.
+       C4_STATUS
+   * - C5
+     - OP1dB was 0.44 dBm at fast_cold, and stage 2's peak Vce was near
+       BVCEO with no row holding it.
+     - medium
+     - Stage 2 at Nx = 20 with a lower load line and a 10 ohm ant feed
+       (Design notes, Compression at the cold corners). The project row
+       stage2_vce_peak holds the peak Vce up to 3 dB of compression at or
+       under 1.4 V, the BVCEO minimum of the SG13G2 Process Specification,
+       Rev. 1.2, section 3.1.
+     - compression at every corner. C5_STATUS
+   * - C6
+     - tx_to_rx was 9.34 ns at slow_hot, with no margin for extraction.
+     - medium
+     - Line followers, sinks and drain switches doubled, reference followers
+       scaled to keep their ratio.
+     - modes at every corner. C6_STATUS
+   * - C7
+     - The headline isolation came from exact symmetry.
+     - low
+     - Until the core was drawn the stage carried 1 fF on each crossing. The
+       extraction now carries the drawn crossings, and the mismatch worst
+       case is quoted beside the corner figure.
+     - sparam with 20 mismatch samples. C7_STATUS
+   * - C8
+     - The half-emitter model fault cannot fail tx_gain.
+     - medium
+     - The fault is to name the row that it fails, and the model bench is to
+       print the model figure that moves.
+     - Not built. It waits for the model bench and is listed in
+       signoff/pending.

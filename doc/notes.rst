@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Failures met while building the first cut, each with its cause and fix.
-Figures are from schematic runs at tt unless a corner is named.
+Failures met while building the chain, each with its cause and fix, and the
+recorded attempts at targets that were missed. Figures are from schematic
+runs at tt unless a corner or the extraction is named. "sim X" is
+`signoff sim signoff/rostrx.toml X` at the corner named.
 
 Signal path
 -----------
@@ -36,6 +38,61 @@ Second analysis from a wrong operating point
    -0.08 V, so the baseline was still settling when the kick came. Every
    later analysis now starts with reset, after the alterparam that sets its
    mode.
+
+Common-mode loop through the vss feed
+   With vss fed through 100 pH and 0.2 ohm like vcc, and the ports returning
+   to the bench ground, TX common-mode K at fast_cold fell from 1.91 to 0.46
+   near 47 GHz and RX to 1.02 (sim sparam). The ports' common-mode current
+   returns through the vss feed and closes a loop around the stages. Extra
+   resistance at the tank taps, a split com load resistor and a damped
+   capacitor from vcc to vss each moved K by 0.2 or less in scratch copies.
+   Emitter degeneration was the knob that worked. The emitter resistors went
+   from 160 ohm an emitter to 320 ohm in TX and 240 ohm in RX. At first only
+   the pairs were degenerated, so stage 1 fell to 1.2 mA a device, because
+   the references kept 160 ohm. The references now carry the same
+   degeneration (320 ohm on the TX reference, 120 ohm on the two-emitter RX
+   reference), and every pair runs at its reference's density again.
+
+Compression at the cold corners
+   Compression is set by stage 2's current, whose collector current reaches
+   zero each cycle at 1 dB, and the peak collector-emitter voltage is the DC
+   Vce plus the swing. Stage 2 now has Nx = 20 at 0.5 mA an emitter, the
+   ant port capacitors grew to about 250 fF to lower its load line, and the
+   ant tap feed is 10 ohm, which takes 200 mV off the collectors in TX.
+   Attempts at +2 dBm that missed at the cold corners, as OP1dB at slow_cold
+   and fast_cold (sim compression, schematic unless marked):
+
+   - Nx 14, 152 fF ant capacitors, 15 ohm ant feed, no extra degeneration:
+     1.40 and 1.10 dBm, with common-mode K unmet.
+   - The same with stage 1 degenerated 4 times: -0.57 and 0.17 dBm.
+   - The same with a 26 ohm feed: slow_hot starved, -0.06 dBm and a least
+     Vce of 0.55 V.
+   - Stage 1 degenerated 3 times, stage 2 1.25 times, Nx 16: -0.68 and
+     -1.17 dBm.
+   - Both stages degenerated twice, Nx 20: -2.0 and -3.2 dBm.
+   - Nx 16 with 200 ohm an emitter, on the extraction before the tanks were
+     retuned: -0.60 dBm at slow_cold, which failed tx_op1db.
+   - Nx 20 with the references degenerated, old tanks, 154 fF: 0.41 dBm at
+     slow_hot, 1.16 at slow_cold and 2.53 at fast_cold, with a peak Vce of
+     1.445 V at fast_cold (extraction).
+   - The present circuit (extraction): OP1DB_SENTENCE
+
+   slow_hot is limited by saturation. Its DC Vce is about 0.65 V because the
+   feed and emitter drops follow the PTAT current. A collector drop that does
+   not follow that current was not tried.
+
+Peak collector-emitter voltage
+   The process specification's BVCEO (open base) is 1.4 V at least. Stage
+   2's bases see the mid tank, a high impedance at resonance, through the
+   coupling capacitors, and the bias line only through 8 kohm an emitter, so
+   the open-base figure is the one that applies. The first round reached
+   1.48 V at fast_cold up to 3 dB of compression. The lower load line and
+   the 10 ohm ant feed above brought it under the limit (VCE_SENTENCE).
+
+Common-mode K margin
+   We aimed for K of 1.5 at every corner. Stage 1 degenerated 3 times with
+   stage 2 1.25 times gave 1.50 on the schematic but took OP1dB below 0 dBm.
+   The present degeneration gives K_SENTENCE.
 
 Bias generator and line drivers
 -------------------------------
@@ -75,9 +132,46 @@ Reference thermal tail
    biasstep), against the 1 ns of line rise in the wake budget. The line
    settles electrically in about 2 ns. The remainder is the Nx = 1
    reference's own self-heating tail, about 10 ns in the model against about
-   4 ns for the pairs, which G and the line follow at about 1 mV/K. This is
-   open. A longer reference precharge or a reference with the pairs' thermal
-   time constant would remove it.
+   4 ns for the pairs, which G and the line follow at about 1 mV/K. The tail
+   remains. The line followers, their sinks and drain switches were doubled,
+   with the reference followers kept at a ratio of 28 (TX) and 14 (RX),
+   which brought the RX bases within 3 mV 1.28 ns sooner in a trial at tt.
+   TX to RX is now TXRX_SENTENCE.
+
+Drawn core
+----------
+
+Detuned tanks after extraction
+   The drawn core adds 9 fF at com, 21 fF at mid and 14 fF at ant on each
+   node against the estimates of 5, 8 and 8 fF, so at tt the TX gain peaked
+   at 23.9 GHz (scratch sweeps on the extraction). Lcom, Lmid and Lant went
+   to 215, 100 and 96 pH.
+
+Long mid wiring in the first drawing
+   The first extraction had 39 fF on mid, and the core's own bench gave
+   24.6 dB of TX gain and -77 dB of isolation at tt. Narrower tracks and
+   emitter straps, shorter node bars and one collector tap per device at the
+   end nearer the stage centre brought mid to 21 fF, the gain to 27.7 dB and
+   the isolation to -99 dB.
+
+DRC and LVS on the way
+   - The injection resistors sat too close to the npn13G2 outline (pSD.b,
+     EXTB.c) and now keep 0.6 um.
+   - A rounding slip drew 1 x 1 via stacks with pads too small for M2.d to
+     M4.d.
+   - A collector tap pad came within 0.16 um of the emitter fingers (M1.b),
+     and a base stack within 0.29 um of the wide emitter Metal2 (M2.f).
+   - With larger emitter resistors the vss spine met a taller resistor head
+     through a 0.07 um neck (M1.a), so it got connector columns.
+   - Resistors placed by their exact widths left shapes off the 5 nm grid
+     once a width such as 4.9675 um was rounded by the PCell. The script now
+     places each resistor by the size that the PCell draws.
+   - The n half's emitter straps stopped short of the resistor head, so LVS
+     found unmatched emitter nets. They now reach it.
+
+Probes on the flat extraction
+   The extracted core is flat, so a probe of stage 2's emitter node became
+   xs2_etx instead of xs2.etx and the compression bench lost its Vce columns.
 
 Sequencer
 ---------
@@ -104,3 +198,25 @@ Benches and scripts
   line settling time is now taken with vector comparisons instead.
 - Yosys check -assert saw the mapped cells' outputs as undriven until the
   Liberty was read with read_liberty -lib.
+- With the vss feed, trapezoidal integration stopped with a timestep too
+  small in cmkick and in compression at the cold corners, so both use Gear.
+  At fast_cold the corners of the trapezoidal kick then stopped cmkick too,
+  after the design change of stage 2. The kick is now a Gaussian of the same
+  charge and 6 ps width, whose spectrum stays within 5 dB of flat to 47 GHz.
+- In modes, Gear with 2 ps steps read the TX gain 1.2 dB low, so the first
+  fast bench used the trapezoidal rule. After the bias and core changes the
+  trapezoidal rule blew up from the operating point within 20 ps at every
+  corner, on the dump transistor and on idle npn13G2 devices. Gear at
+  0.2 ps stayed quiet from the same point, so the fault is numerical. Gear at
+  2, 1.5 and 1 ps read TX 1.8, 0.9 and 0.3 dB below sparam at tt, so modes
+  uses 1 ps.
+- KLU found the modes matrix singular at the operating point, and later the
+  operating point at slow_hot did not converge with it. Every node now has
+  1 Gohm to ground (rshunt), about 1 nA.
+- A 60 ns window put tx's fall on a rising clock edge, so the change edge came
+  a cycle late. The long window is 61 ns, and every window must be an odd
+  number of nanoseconds.
+- signoff's summary line drops figures from long runs, so `make longmodes`
+  writes every figure of the long window to a file of its own.
+- Stopping the bench clock between the edges that the sequencer needs saved
+  3% of a Gear modes run (384 against 396 CPU-s at tt) and was dropped.
