@@ -29,14 +29,14 @@ still open in signoff/pending.
      - One shared emitter resistor per pair, mirrored in the references.
        Centre-tapped tanks with coupled halves (k = 0.7).
      - cmkick bench (cm_decay) with differential-only terminations.
-       Run at every corner on the schematic: 86.8 dB or more, the ring falls to the 1 uV floor (sim cmkick).
+       Run at every corner on the extracted core with the vss feed: 98.8 dB or more, the ring falls to the 1 uV floor (sim cmkick).
    * - R2
      - A two-port of differential ports never drives common mode, so K can
        pass while R1 oscillates.
      - medium
      - sparam uses four single-ended ports, converted to mixed mode. K and
        delta are the worse of differential and common mode.
-     - sparam bench. Run at every corner: common-mode K is 3.04 at tt and 1.91 at fast_cold (sim sparam). In a scratch copy at tt with the emitter resistors shorted and the tank halves uncoupled (k = 0.01), tx_k fell to 0.46 and cm_decay to 0.0 dB, so both rows see the loop. With only the emitter resistors shorted, tx_k was 1.18 and cm_decay 85.8 dB, because the damped tap feeds also load the common mode.
+     - sparam bench. Run at every corner on the extracted core: K, the least of differential and common mode, is 1.71 at tt and 1.52 at fast_cold (sim sparam). On the first cut, in a scratch copy at tt with the emitter resistors shorted and the tank halves uncoupled (k = 0.01), tx_k fell to 0.46 and cm_decay to 0.0 dB, so both rows see the loop. That scratch check was not repeated on the present circuit.
    * - R3
      - The break is bypassed through en or reset: en low for one cycle with tx
        flipped gave 2 ns of off time, and a reset pulse mid-TX gave less.
@@ -54,7 +54,7 @@ still open in signoff/pending.
        resistor. The line driver is a second follower on G, outside the loop.
        The reference is precharged one cycle before its line.
      - biasloop (bias_loop_margin) and the modes bench, which prints each
-       step. Phase margin 69.1 to 73.3 deg over the four corners (sim biasloop). The modes bench prints each step of the wake chain.
+       step. Phase margin 73.3 to 81.2 deg over the four corners (sim biasloop). The modes bench prints each step of the wake chain.
    * - R5
      - With the mirror steered to neither reference, its output went into
        triode and closing a switch kicked the mirror gate by 0.2 to 0.3 V.
@@ -62,7 +62,7 @@ still open in signoff/pending.
      - Make-before-break steering into a dump branch near the reference
        collector voltage.
      - biasstep bench at slow_cold and fast_cold, x100 drain current within
-       2% of final 1 ns after each switch. Worst error 1 ns after a switch is 0.19% at slow_cold and 0.26% at fast_cold (sim biasstep, make steps).
+       2% of final 1 ns after each switch. Worst error 1 ns after a switch is 0.16% at slow_cold and 0.23% at fast_cold (sim biasstep).
    * - R6
      - The follower fights the line pull-down, and G floats in every .op once
        its mode ends.
@@ -70,27 +70,27 @@ still open in signoff/pending.
      - G is pulled to vss when its mode is off, and the line follower's drain
        switch opens with the pull-down.
      - biasstep prints V(G) and the idle line in sleep and in each mode.
-       The idle G and the idle line stay below 1 uV in sleep and in the other mode at both cold corners (sim biasstep, make steps).
+       The idle G and the idle line stay below 1 uV in sleep and in the other mode at both cold corners (sim biasstep).
    * - R7
      - The TX to RX budget had no margin (typical clock-to-output, unequal
        settle, base lag ignored).
      - medium
      - New budget with slow Liberty clock-to-output, equal settle in both
        directions and the base lag counted.
-     - modes bench prints the time of each step. Met at every corner on the schematic: sleep to TX 5.84, 6.34, 6.48 and 5.34 ns and TX to RX 8.52, 9.34, 9.09 and 7.73 ns at tt, slow_hot, slow_cold and fast_cold (sim modes). Clock edge to the macro pin is 0.71 ns, not the 0.5 ns budgeted, and the TX line settles more slowly than budgeted (Design notes, Reference thermal tail).
+     - modes bench prints the time of each step. Met at every corner on the extracted core with the kit-cell sequencer: sleep to TX 3.91, 4.48, 4.48 and 3.34 ns and TX to RX 7.30, 7.98, 7.88 and 6.63 ns at tt, slow_hot, slow_cold and fast_cold (sim modes). Clock edge to the macro pin is 0.14 to 0.27 ns from transistors, and the TX line settles more slowly than budgeted (Design notes, Reference thermal tail).
    * - R8
      - With PTAT bias, stage 2 had only 3.1 mA a side at -40 C against 3.3 to
        3.6 mA peak for 0 dBm.
      - medium
      - Stage 2 at Nx = 10, 3.9 mA a side at -40 C.
-     - compression bench, which also prints the least Vce. Met at every corner: 0.44 dBm at fast_cold and 0.64 dBm at slow_cold, least Vce 0.60 V at slow_cold (sim compression).
+     - compression bench, which also prints the least Vce. Met at every corner on the extracted core with stage 2 at Nx = 20: 1.50 dBm at slow_hot and 1.85 dBm at fast_cold the lowest, least Vce 0.36 V at slow_hot (sim compression).
    * - R9
      - Swapping only stage 1's RX collectors leaves the chain near -34 to
        -52 dB, so the planted fault is not caught.
      - high
      - The fault is planted in the shared stage cell, and later in the layout
        script too.
-     - faults check on tx_isolation. Planted as a [[fault]] in the stage cell. In our chain it leaves tx_isolation at -32 to -35 dB, which passes, but common-mode and differential K go negative (-1.02 at tt), so the entry names tx_k. The layout half waits for the layout script.
+     - faults check on tx_isolation. Planted as a [[fault]] that patches the stage cell and the layout script together, so LVS still matches and the extraction carries it. In a patched copy at tt the extraction gave tx_isolation -33.5 dB, which passes, and tx_k -2.44, so the entry names tx_k.
    * - R10
      - The model bench refits a faulted netlist, so model and transistors move
        together.
@@ -109,7 +109,7 @@ still open in signoff/pending.
        the sleep and cold modes runs start.
      - medium
      - The cold modes deck and the sleep deck are run first as smoke runs.
-     - make smoke. Both cold modes runs and the sleep runs at 85 C finished at every corner tried with no stall, each modes run in about 16 minutes of CPU.
+     - make smoke. Both cold modes runs and the sleep runs at 85 C finished at every corner with no stall on the extracted core (sim modes, sim sleep). The same decks on the core's schematic, which has lost its wire loads, stop in the first nanosecond (Design notes, Benches and scripts).
    * - S1
      - Each tank half had the series R of Q 12 on its own inductance, which
        gives a differential Q of 12 x 1.7 = 20.4 and flatters gain, noise
@@ -117,7 +117,7 @@ still open in signoff/pending.
      - high
      - Each half carries 2 pi f0 L (1 + k) / 12, so the differential Q is 12
        at 28 GHz.
-     - tank bench and tests/test_ind_ct.py. Fixed in cells/ind_ct.sp. The project rows tank_q_low and tank_q_high hold the three tanks' differential Q within 2% of 12 at every corner (sim tank, 12.00 at tt), and tests/test_ind_ct.py checks the same on the bare model.
+     - tank bench and tests/test_ind_ct.py. Fixed in cells/ind_ct.sp. The project rows tank_q_low and tank_q_high hold the three tanks' differential Q within 2% of 12 at every corner (sim tank, 12.00 at tt with the present 215, 100 and 96 pH), and tests/test_ind_ct.py checks the same on the bare model.
    * - S2
      - Common-mode stability rested on an ideal AC ground at the coil centre
        taps. A tap lead of 84 pH moves the common-mode resonance onto 28 GHz.
@@ -125,9 +125,9 @@ still open in signoff/pending.
      - ind_ct has a tap lead inductance, each tap has cap_cmim decoupling to
        vss, and the benches feed vcc through a stated supply inductance.
      - sparam (common-mode K and delta) and cmkick with the tap and supply
-       inductance in place. Fixed. A shared tap node then oscillated near 39 GHz in common mode, so each tap also got its own 5 ohm feed (Design notes). The README states the 100 pH supply limit.
+       inductance in place. Fixed. A shared tap node then oscillated near 39 GHz in common mode, so each tap also got its own rppd feed (Design notes). The README states the 100 pH supply and ground limits.
 
-The level-shift delay at slow_cold could not be worked by hand. The modes bench measures it at 0.55 ns at tt, 0.68 ns at slow_cold and 0.75 ns at slow_hot, inside the 0.8 ns budget.
+The level-shift delay at slow_cold could not be worked by hand. The modes bench measures it at 0.45 ns at tt, 0.55 ns at slow_cold and 0.65 ns at slow_hot, inside the 0.8 ns budget (sim modes).
 
 Review of the first cut
 -----------------------
@@ -159,7 +159,7 @@ results table of the README).
        with the references degenerated alike (Design notes, Common-mode loop
        through the vss feed). The README states both feed limits.
      - sparam, cmkick and modes at every corner with the vss feed.
-       C1_STATUS
+       Met on the extracted core: K 1.52 at fast_cold, the least, and cm_decay 98.8 dB or more at every corner (sim sparam, sim cmkick). The 1.5 margin on K is met.
    * - C2
      - modes drove -30 dBm, past compression, so its settled gains were
        0.9 and 2.5 dB below sparam's.
@@ -167,7 +167,7 @@ results table of the README).
      - modes drives -55 dBm available, more than 20 dB below the input
        compression point at fast_cold. The -30 dBm run is `make largemodes`.
      - modes and sparam at every corner, settled gains within 0.5 dB.
-       C2_STATUS
+       Met: settled TX and RX gains within 0.42 dB of sparam at every corner, the largest difference TX at slow_hot (sim modes, sim sparam). The solver had to change for it (Design notes, Benches and scripts).
    * - C3
      - The modes bench took about 16 CPU-minutes a run and timed out at
        30 minutes on a busy machine.
@@ -175,7 +175,7 @@ results table of the README).
      - The final gain is read 25 ns after each edge, the lead-in is 5 ns,
        and the run is 56 ns instead of 132 ns. `make longmodes` records the
        60 ns window at slow_hot and slow_cold.
-     - C3_STATUS
+     - Partly met. A modes run is 56 ns and took 396 CPU-s at tt on a quiet machine and 450 to 480 CPU-s with seven runs sharing the machine, under half of its 30 minutes but about 40% of the first cut rather than a third, because Gear at 1 ps replaced the trapezoidal rule (Design notes). With the final gain read 60 ns after each edge (make longmodes, 1,030 to 1,050 CPU-s each), the TX and RX final gains moved by -0.006 and +0.004 dB at slow_hot and by -0.011 and +0.002 dB at slow_cold, and both settling times were unchanged.
    * - C4
      - An ideal delay (d_cosim bridges) stood between the sequencer and the
        analog blocks.
@@ -183,7 +183,7 @@ results table of the README).
      - modes runs the sequencer's kit-cell netlist, as power and sleep do.
        The d_cosim run is `make cosimmodes`, a cross-check only.
      - modes at every corner prints clock-to-pin from transistors.
-       C4_STATUS
+       Met: clock-to-pin is 0.14 ns at fast_cold to 0.27 ns at slow_hot (sim modes).
    * - C5
      - OP1dB was 0.44 dBm at fast_cold, and stage 2's peak Vce was near
        BVCEO with no row holding it.
@@ -193,20 +193,20 @@ results table of the README).
        stage2_vce_peak holds the peak Vce up to 3 dB of compression at or
        under 1.4 V, the BVCEO minimum of the SG13G2 Process Specification,
        Rev. 1.2, section 3.1.
-     - compression at every corner. C5_STATUS
+     - compression at every corner. OP1dB is 1.50 dBm at slow_hot and 1.85 dBm at fast_cold at the least, above the 0 dBm row but short of the +2 dBm margin there, after the attempts listed in the Design notes. Peak Vce up to 3 dB of compression is 1.359 V at fast_cold at most, under 1.4 V at every corner (sim compression).
    * - C6
      - tx_to_rx was 9.34 ns at slow_hot, with no margin for extraction.
      - medium
      - Line followers, sinks and drain switches doubled, reference followers
        scaled to keep their ratio.
-     - modes at every corner. C6_STATUS
+     - modes at every corner. Met: tx_to_rx is 7.98 ns at slow_hot at most (sim modes).
    * - C7
      - The headline isolation came from exact symmetry.
      - low
      - Until the core was drawn the stage carried 1 fF on each crossing. The
        extraction now carries the drawn crossings, and the mismatch worst
        case is quoted beside the corner figure.
-     - sparam with 20 mismatch samples. C7_STATUS
+     - sparam with 20 mismatch samples. With the estimated crossings the schematic gave -74.0 and -68.0 dB at tt and -54.4 and -54.7 dB worst over the mismatch samples. On the extraction: -94.6 and -104.9 dB at tt, -88.7 dB at slow_hot the worst corner, and -61.5 and -63.3 dB worst over the 20 mismatch samples (sim sparam).
    * - C8
      - The half-emitter model fault cannot fail tx_gain.
      - medium

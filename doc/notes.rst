@@ -75,7 +75,9 @@ Compression at the cold corners
    - Nx 20 with the references degenerated, old tanks, 154 fF: 0.41 dBm at
      slow_hot, 1.16 at slow_cold and 2.53 at fast_cold, with a peak Vce of
      1.445 V at fast_cold (extraction).
-   - The present circuit (extraction): OP1DB_SENTENCE
+   - The present circuit (extraction): 4.09 dBm at tt, 1.50 dBm at
+     slow_hot, 2.31 dBm at slow_cold and 1.85 dBm at fast_cold. The +2 dBm margin is missed at
+     slow_hot and fast_cold. The 0 dBm row holds at every corner.
 
    slow_hot is limited by saturation. Its DC Vce is about 0.65 V because the
    feed and emitter drops follow the PTAT current. A collector drop that does
@@ -87,12 +89,15 @@ Peak collector-emitter voltage
    coupling capacitors, and the bias line only through 8 kohm an emitter, so
    the open-base figure is the one that applies. The first round reached
    1.48 V at fast_cold up to 3 dB of compression. The lower load line and
-   the 10 ohm ant feed above brought it under the limit (VCE_SENTENCE).
+   the 10 ohm ant feed above brought it under the limit (1.303 V at tt and
+   1.359 V at fast_cold, the highest, sim compression on the extraction).
 
 Common-mode K margin
    We aimed for K of 1.5 at every corner. Stage 1 degenerated 3 times with
    stage 2 1.25 times gave 1.50 on the schematic but took OP1dB below 0 dBm.
-   The present degeneration gives K_SENTENCE.
+   The present degeneration gives 1.71 at tt and 1.52 at fast_cold, the least,
+   on the extraction (sim sparam), and 1.41 at the worst of the 20 mismatch
+   samples at fast_cold.
 
 Bias generator and line drivers
 -------------------------------
@@ -136,7 +141,8 @@ Reference thermal tail
    remains. The line followers, their sinks and drain switches were doubled,
    with the reference followers kept at a ratio of 28 (TX) and 14 (RX),
    which brought the RX bases within 3 mV 1.28 ns sooner in a trial at tt.
-   TX to RX is now TXRX_SENTENCE.
+   TX to RX is now 7.30 ns at tt and 7.98 ns at slow_hot on the
+   extraction (sim modes).
 
 Drawn core
 ----------
@@ -220,3 +226,12 @@ Benches and scripts
   writes every figure of the long window to a file of its own.
 - Stopping the bench clock between the edges that the sequencer needs saved
   3% of a Gear modes run (384 against 396 CPU-s at tt) and was dropped.
+- The modes run misses its run-time target of a third of the first cut's
+  16 CPU-minutes (about 320 CPU-s). Attempts at tt on the extracted core,
+  CPU-s and TX gain against sparam: the trapezoidal rule at 2 ps, 225 s
+  and 0.16 dB on the first-cut circuit, but it blows up on the present one;
+  Gear at 2 ps, 215 s and 1.8 dB low; Gear at 1.5 ps, 274 s and 0.9 dB low;
+  Gear at 1 ps, 396 s and 0.3 dB low, which is kept because the settled
+  gains must agree with sparam within 0.5 dB; the clock stopped between the
+  edges that the sequencer needs, 384 s. Seven runs sharing the machine took
+  450 to 480 CPU-s each, under half of the 30-minute limit.

@@ -15,9 +15,9 @@ reference, line drivers release the bias lines, and a mode sequencer on the
 state in which every pair is off.
 
 ```
-          rostrx_core
+          rostrx_core (drawn)
  com_p/n ─Cs─┬─ stage 1 ─┬─ stage 2 ─┬─Cs─ ant_p/n
-            Lcom        Lmid        Lant        centre-tapped, Q 12, each tap fed through 5 ohm
+            Lcom        Lmid        Lant        centre-tapped, Q 12, each tap fed through its own rppd
                btx, brx bias lines to both stages
                      ▲                 ▲
           rostrx_linedrv (TX)   rostrx_linedrv (RX)
@@ -27,67 +27,112 @@ state in which every pair is off.
                      rostrx_seq ◄── clk (500 MHz), rst_n, en, tx
 ```
 
-## Results at typical
+Stage 1 has Nx = 4 and stage 2 Nx = 20 in each device, both at 0.5 mA an
+emitter in TX and 0.25 mA in RX. Each pair shares one emitter resistor of
+320 ohm an emitter in TX and 240 ohm in RX, which degenerates the common
+mode, and the references carry the same degeneration so that the pairs run
+at their density.
 
-Schematic transistors at tt (1.2 V, 3.3 V, 27 C), with estimated wire
-loads and the 100 pH supply feed below. Each figure is from
-`signoff sim signoff/rostrx.toml BENCH --corner tt`, with the bench named in
-the table, and nothing here comes from an extracted layout or the model yet.
+## Results
 
-| row | limit | tt figure | bench (run) | source |
-| --- | --- | --- | --- | --- |
-| TX gain at 28 GHz | at least 14 dB | 33.0 dB | sparam | schematic |
-| RX gain at 28 GHz | at least 12 dB | 27.5 dB | sparam | schematic |
-| TX reverse isolation, 26.5 to 29.5 GHz | at most -30 dB | -112.1 dB | sparam | schematic |
-| RX reverse isolation, 26.5 to 29.5 GHz | at most -30 dB | -108.5 dB | sparam | schematic |
-| TX K, least of dd and cc, 1 to 80 GHz | at least 1 | 3.04 | sparam | schematic |
-| TX delta, largest of dd and cc | at most 1 | 0.99984 (at 1 GHz) | sparam | schematic |
-| RX K | at least 1 | 4.43 | sparam | schematic |
-| RX delta | at most 1 | 0.99984 (at 1 GHz) | sparam | schematic |
-| common-mode ring decay after 10 ns | at least 20 dB | 86.8 dB (to the 1 uV floor) | cmkick | schematic |
-| bias loop phase margin | at least 45 deg | 70.1 deg | biasloop | schematic |
-| RX noise figure at 28 GHz | at most 6.5 dB | 3.24 dB | noise | schematic |
-| TX output 1 dB compression | at least 0 dBm | 2.73 dBm | compression | schematic |
-| sleep to TX, gain within 1 dB | at most 10 ns | 5.84 ns | modes | schematic |
-| TX to RX with the break | at most 10 ns | 8.52 ns | modes | schematic |
-| TX power, both rails | at most 40 mW | 20.4 mW | power | schematic |
-| settled TX gain, whole circuit in transient | at least 14 dB | 32.1 dB | modes | schematic |
-| settled RX gain, whole circuit in transient | at least 12 dB | 25.0 dB | modes | schematic |
-| TX gain, 20 mismatch samples | at least 14 dB | 30.6 dB worst | sparam | schematic |
-| RX gain, 20 mismatch samples | at least 12 dB | 25.7 dB worst | sparam | schematic |
-| TX isolation, 20 mismatch samples | at most -30 dB | -65.9 dB worst | sparam | schematic |
-| RX isolation, 20 mismatch samples | at most -30 dB | -61.3 dB worst | sparam | schematic |
-| tank differential Q at 28 GHz (project row) | 11.76 to 12.24 | 12.00 | tank | tank model |
-| sequencer testbench failures | 0 | 0 | sequencer | RTL in Icarus |
-| unknown outputs after reset | 0 | 0 | sequencer | RTL in Icarus |
-| model against transistors, TX gain | at most 1 dB | not built | | |
-| routed sequencer, violations and slack | 0, 0 ns | not built | | |
-| S11 and S22 in band (stretch) | at most -10 dB | -11.4, -9.5, -11.3, -9.4 dB | sparam | schematic |
-| sleep current at 85 C (stretch) | at most 10 uA | 653 uA | sleep | schematic |
+Every locked row simulates the Magic extraction of the drawn core
+(capacitance only), with the rest of the top cell as a schematic. Each
+figure below is from `signoff sim signoff/rostrx.toml BENCH --corner C`, one
+bench at one corner, with the bench named in the table. The extraction
+columns give the figure at tt and the worst of the four corners (tt,
+slow_hot, slow_cold, fast_cold). The schematic column is the core's
+schematic at tt (`--schematic`), which has no wire loads now that the core
+is drawn. The transient benches stop on that schematic in the first
+nanosecond with a timestep too small on an idle stage 1 device, while the
+extraction runs cleanly (Design notes, Benches and scripts), so those
+entries give no figure.
+
+| row | limit | schematic, tt | extraction, tt | extraction, worst | bench |
+| --- | --- | --- | --- | --- | --- |
+| TX gain at 28 GHz | at least 14 dB | 30.9 dB | 30.6 dB | 26.0 dB (slow_hot) | sparam |
+| RX gain at 28 GHz | at least 12 dB | 21.1 dB | 23.1 dB | 22.0 dB (slow_hot) | sparam |
+| TX reverse isolation, 26.5 to 29.5 GHz | at most -30 dB | -101.1 dB | -94.6 dB | -88.7 dB (slow_hot) | sparam |
+| RX reverse isolation, 26.5 to 29.5 GHz | at most -30 dB | -109.6 dB | -104.9 dB | -94.3 dB (slow_cold) | sparam |
+| TX K, least of dd and cc, 1 to 80 GHz | at least 1 | 1.45 | 1.71 | 1.52 (fast_cold) | sparam |
+| TX delta, largest of dd and cc | at most 1 | 0.99935 | 0.99935 | 0.99947 (fast_cold) | sparam |
+| RX K | at least 1 | 1.61 | 1.93 | 1.71 (fast_cold) | sparam |
+| RX delta | at most 1 | 0.99934 | 0.99934 | 0.99947 (fast_cold) | sparam |
+| common-mode ring decay after 10 ns | at least 20 dB | stops | 98.9 dB | 98.8 dB (slow_cold) | cmkick |
+| bias loop phase margin | at least 45 deg | no core in the bench | 75.5 deg | 73.3 deg (slow_cold) | biasloop |
+| RX noise figure at 28 GHz | at most 6.5 dB | 3.44 dB | 3.23 dB | 3.85 dB (slow_hot) | noise |
+| TX output 1 dB compression | at least 0 dBm | stops | 4.09 dBm | 1.50 dBm (slow_hot) | compression |
+| stage 2 peak Vce up to 3 dB of compression (project row) | at most 1.4 V | stops | 1.303 V | 1.359 V (fast_cold) | compression |
+| sleep to TX, gain within 1 dB | at most 10 ns | stops | 3.91 ns | 4.48 ns (slow_cold) | modes |
+| TX to RX with the break | at most 10 ns | stops | 7.30 ns | 7.98 ns (slow_hot) | modes |
+| TX power, both rails, tt only | at most 40 mW | 33.7 mW | 33.7 mW | | power |
+| settled TX gain, whole circuit in transient | at least 14 dB | stops | 30.3 dB | 25.6 dB (slow_hot) | modes |
+| settled RX gain, whole circuit in transient | at least 12 dB | stops | 23.2 dB | 22.0 dB (slow_hot) | modes |
+| TX gain, 20 mismatch samples at tt | at least 14 dB | 28.7 dB worst | 28.3 dB worst | | sparam |
+| RX gain, 20 mismatch samples | at least 12 dB | 19.0 dB worst | 21.4 dB worst | | sparam |
+| TX isolation, 20 mismatch samples | at most -30 dB | -64.0 dB worst | -61.5 dB worst | | sparam |
+| RX isolation, 20 mismatch samples | at most -30 dB | -66.2 dB worst | -63.3 dB worst | | sparam |
+| tank differential Q at 28 GHz (project row) | 11.76 to 12.24 | 12.00 | 12.00 | run at tt only | tank |
+| core TX isolation with its tanks (core configuration) | at most -30 dB | | | -91.6 dB (slow_hot) | core_sparam |
+| sequencer testbench failures | 0 | 0 | | | sequencer (RTL in Icarus) |
+| unknown outputs after reset | 0 | 0 | | | sequencer (RTL in Icarus) |
+| model against transistors, TX gain | at most 1 dB | not built | | | |
+| routed sequencer, violations and slack | 0, 0 ns | not built | | | |
+| S11, S22 in band, TX then RX (stretch) | at most -10 dB | -8.4, -11.3, -6.3, -7.5 dB | -12.5, -21.5, -10.1, -8.5 dB | -8.8, -14.8, -6.7 (fast_cold), -7.8 dB (slow_cold) | sparam |
+| sleep current at 85 C (stretch) | at most 10 uA | | 653 uA | 658 uA (fast_cold) | sleep |
+
+The core's row comes from `signoff run signoff/rostrx_core.toml`, which
+also holds the core to DRC in the kit's deck and to LVS. The whole-circuit
+transient rows read the settled gain 25 ns after each edge with a -55 dBm
+tone, and their settled gains agree with sparam's within 0.42 dB at every
+corner. With the final gain read 60 ns after each edge instead
+(`make longmodes`), the TX and RX final gains moved by -0.006 and
++0.004 dB at slow_hot and by -0.011 and +0.002 dB at slow_cold, and both
+settling times were unchanged to 0.1 ps.
 
 The sleep figure is the sum of vddh (663 uA, the mirror, its cascode bias
 and the dump), vcc (-59 uA, because the cascode bias diode returns 50 uA
-from vddh into vcc) and the sequencer's own cells (49 uA). The logic current
-is simulated: the sequencer runs as its Yosys netlist of kit cells with the
-500 MHz clock running and en low, on a supply of its own. The 21 uA that the
-bench's clock driver spends on the clock pin is printed apart and not
+from vddh into vcc) and the sequencer's own cells (49 uA) at tt. The logic
+current is simulated, with the sequencer as its Yosys netlist of kit cells,
+the 500 MHz clock running and en low, on a supply of its own. The 21 uA that
+the bench's clock driver spends on the clock pin is printed apart and not
 counted. The power bench counts the sequencer's cells in the same way.
 
-In the modes bench the wake chain at tt took 0.71 ns from the sampling edge
-to tx_bias at the macro pin, 0.55 ns through the level shifter, and the TX
-line was within 3 mV of its final value 6.13 ns after the edge. For TX to RX,
-rx_on reached the pin 4.71 ns after the edge and the RX line settled at
-8.49 ns.
+In the modes bench at slow_hot, tx_bias reaches the macro pin 0.27 ns after
+the sampling edge through the kit-cell sequencer, the level shifter adds
+0.65 ns, and the TX line is within 3 mV of its final value 7.3 ns after the
+edge. For TX to RX, rx_on reaches the pin 4.26 ns after the edge and the RX
+line settles at 8.0 ns.
 
-The whole sign-off (`make signoff`, as CI runs it) met every row that has a
-bench at all four corners and ended SIGNOFF OPEN, with only the items of
-signoff/pending left. Its worst figures over the corners were TX gain 28.9
-dB and NF 3.82 dB at slow_hot, TX isolation -99.8 dB and RX isolation -94.4
-dB at slow_cold, TX K 1.91 and OP1dB 0.44 dBm at fast_cold, and bias loop
-margin 69.1 deg at slow_cold. The thinnest margins are TX to RX at slow_hot
-and slow_cold (9.34 and 9.09 ns, sim modes), the TX output compression point
-at the cold corners (0.44 dBm at fast_cold and 0.64 dBm at slow_cold, sim
-compression) and common-mode K at fast_cold (1.91, sim sparam).
+### Design margins
+
+Beyond the specification's limits we held the schematic and the extraction
+to a set of margins. Each missed one is recorded with its attempts in the
+design notes.
+
+| margin | target | extraction, worst | status |
+| --- | --- | --- | --- |
+| K, differential and common mode | 1.5 or more | 1.52 (fast_cold) | met |
+| common-mode ring decay | 40 dB or more | 98.8 dB | met |
+| TX output 1 dB compression | +2 dBm or more | 1.50 dBm (slow_hot), 1.85 dBm (fast_cold) | missed at two corners |
+| TX to RX | 8.5 ns or less | 7.98 ns (slow_hot) | met |
+| modes settled gains against sparam | within 0.5 dB | 0.42 dB (slow_hot) | met |
+| CPU time of one modes run | a third of the first cut's 16 minutes | 396 CPU-s at tt, about 40% | missed |
+
+## Layout
+
+The core is drawn by layout/rostrx_core.py from the kit's PCells, and
+`make gds` writes build/gds/rostrx_core.gds. It is 209.1 um by 73.8 um,
+15,423 um2 as signoff measures it. The p and n halves are mirrored about the
+centre line, with the vss spine, the emitter resistors and the crossings on
+it. In each stage and half the TX device sits on the com side and the RX
+device on the ant side, each coupling capacitor over its base with its
+injection resistor beside it. The TX collectors cross to the other half at
+the stage centre, and the RX collectors run back to their own node. The two
+line decoupling capacitors sit left of com, out of the signal path. The
+picture below is drawn by layout/rostrx_core_png.py from the built GDS
+(`make picture`).
+
+![rostrx_core layout](doc/rostrx_core_layout.png)
 
 ## Ports
 
@@ -105,16 +150,19 @@ compression) and common-mode K at fast_cold (1.91, sim sparam).
 | tx | digital input | 1 selects TX, 0 selects RX, synchronous to clk |
 
 The analog top cell (cells/rostrx.sp) takes the sequencer's four outputs
-(tx_bias, tx_on, rx_bias, rx_on) on kit buffers. In the whole-circuit bench
-the sequencer RTL drives them through ngspice d_cosim, and in the power and
-sleep benches its Yosys netlist of kit cells (cells/rostrx_seq_gates.sp,
-generated by tools/synth_seq.sh) drives them, so that its current is
-simulated.
+(tx_bias, tx_on, rx_bias, rx_on) on kit buffers. In the whole-circuit,
+power and sleep benches the sequencer's Yosys netlist of kit cells
+(cells/rostrx_seq_gates.sp, generated by tools/synth_seq.sh) drives them, so
+that its clock-to-output and its current are simulated. The RTL in d_cosim
+is a cross-check only (`make cosimmodes`).
 
-vcc must reach the macro with no more than 100 pH and 0.2 ohm of feed, as
-every bench assumes. Each tank tap has its own damped decoupling and its own
-5 ohm feed from vcc, because three taps on one node made the chain oscillate
-in common mode near 39 GHz (Design notes).
+vcc and vss must each reach the macro with no more than 100 pH and 0.2 ohm
+of feed, as every bench assumes, with the RF ports returning to the board
+ground beyond the vss feed. The common mode's stability was shown with both
+feeds in place. Each tank tap has its own damped decoupling and its own
+rppd feed from vcc (5 ohm at com and mid, 10 ohm at ant), because three taps
+on one node made the chain oscillate in common mode near 39 GHz (Design
+notes).
 
 ## Sequencer
 
@@ -131,23 +179,34 @@ released through a two-flop synchroniser.
 ## Using it
 
 Two commands do all the set-up, from a clone on a machine that carries the
-kit, ngspice, Icarus, Verilator, Yosys and signoff:
+kit, ngspice, Icarus, Verilator, Yosys, KLayout with its Python module (in
+$PYTHON_EXE), Magic, Netgen and signoff:
 
     make         # builds, then runs every bench at tt and prints the rows
     make test    # the measurement, sequencer and netlist tests
 
 `make` installs the Python packages of requirements.txt into build/venv,
-builds the sequencer's co-simulation library and runs each bench through
-`signoff sim`. Other targets are `make signoff` (every configuration in
-signoff/, as CI runs it), `make corners` (every bench at every corner),
-`make steps` (bias steps, the co-simulated and the gate-level sequencer at
-every corner), `make smoke` (the cold modes runs and the sleep run), and
-`make netlist` (rewrites the gate-level sequencer after an RTL change).
+builds the sequencer's co-simulation library, draws the core's GDS and runs
+each bench through `signoff sim`. Other targets are:
+
+| target | what it does |
+| --- | --- |
+| `make signoff` | every configuration in signoff/, as CI runs it |
+| `make gds`, `make picture` | the core's GDS, and its picture in doc/ |
+| `make corners` | every bench at every corner |
+| `make steps` | bias steps, the co-simulated and the gate-level sequencer at every corner |
+| `make smoke` | the cold modes runs and the sleep run |
+| `make longmodes` | modes with the final gain also read 60 ns after each edge, at slow_hot and slow_cold |
+| `make largemodes` | modes with a -30 dBm tone, in compression, at every corner |
+| `make cosimmodes` | modes with the sequencer RTL in d_cosim, at every corner |
+| `make netlist` | rewrites the gate-level sequencer after an RTL change |
 
 The project needs `signoff`, the sign-off tool installed on this machine.
 It runs the benches at the specification's corners, with a 20-sample
 mismatch run on gains and isolation, and holds every figure to the
-specification's limits. Only a run whose last line is SIGNOFF PASS is signed
+specification's limits. signoff/rostrx.toml holds the locked rows, whose
+benches simulate the extracted core, and signoff/rostrx_core.toml holds the
+drawn core to DRC, LVS and its own isolation row. Only a run whose last line is SIGNOFF PASS is signed
 off. A run that ends SIGNOFF OPEN has failed only on items listed in
 signoff/pending, which CI prints and which holds every row and part of the
 specification not met or not built yet.
@@ -163,5 +222,6 @@ specification not met or not built yet.
 | meas/ | measurement scripts run after the decks |
 | tests/ | pytest tests, the sequencer testbenches, cases and planted faults |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and the layout picture |
+| layout/ | the core's layout script and the script of its picture |
 | tools/ | the gate-level netlist generator and the bench sweep |
