@@ -1,4 +1,4 @@
-.subckt rostrx_stage a_p a_n b_p b_n btx brx vss nx=4 re_tx=160 re_rx=160
+.subckt rostrx_stage a_p a_n b_p b_n btx brx vss nx=4 re_tx=320 re_rx=240
 
 * The pairs are crossed (a_p drives b_n, b_p drives a_p), so for differential
 * signals the idle pair's base-collector capacitance sits across the same
@@ -16,17 +16,18 @@
 * Every size scales with nx. With re_tx and re_rx at the references' values
 * (TX 320, RX 240 ohm an emitter), each device runs at its reference's current
 * density (TX 0.5 mA, RX 0.25 mA an emitter). A larger value degenerates the
-* common mode harder and lowers the density. A one-resistor .op at tt gives rppd 256.9 ohm/um
-* plus 70.2 ohm of heads at w = 1 um, and 198.7 ohm um / w at l = 0.5 um.
+* common mode harder and lowers the density. A one-resistor .op at tt gives
+* rppd 256.9 ohm/um plus 70.2 ohm of heads at w = 1 um, and 198.7 ohm um / w
+* at l = 0.5 um.
 
 * TX PAIR
 xctx_p a_p btx_p cap_cmim w={5u*sqrt(nx)} l={5u*sqrt(nx)}   ; 38 fF an emitter, about 5x Cbe, base RC 0.36 ns
 xctx_n a_n btx_n cap_cmim w={5u*sqrt(nx)} l={5u*sqrt(nx)}
-xqtx_p b_n btx_p etx vss npn13G2 Nx={nx}   ; Nx 4 or 16 from the core, with re_tx sets the pair current
+xqtx_p b_n btx_p etx vss npn13G2 Nx={nx}   ; Nx 4 or 20 from the core, with re_tx sets the pair current
 xqtx_n b_p btx_n etx vss npn13G2 Nx={nx}
 xrtx_p btx btx_p vss rppd w=1u l={(8000/nx - 70.2)/256.9*1u}  ; 8 kohm/nx, as the reference's base resistor
 xrtx_n btx btx_n vss rppd w=1u l={(8000/nx - 70.2)/256.9*1u}
-xretx etx vss vss rppd w={397.4u*nx/re_tx} l=0.5u             ; re_tx/(2 nx) for the pair, 80 ohm/nx at 160 ohm an emitter
+xretx etx vss vss rppd w={397.4u*nx/re_tx} l=0.5u             ; re_tx/(2 nx) for the pair, 160 ohm/nx at 320 ohm an emitter
 
 * RX PAIR
 xcrx_p b_p brx_p cap_cmim w={5u*sqrt(nx)} l={5u*sqrt(nx)}
