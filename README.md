@@ -62,7 +62,7 @@ entries give no figure.
 | RX noise figure at 28 GHz | at most 6.5 dB | 3.44 dB | 3.23 dB | 3.85 dB (slow_hot) | noise |
 | TX output 1 dB compression | at least 0 dBm | stops | 4.09 dBm | 1.50 dBm (slow_hot) | compression |
 | stage 2 peak Vce up to 3 dB of compression (project row) | at most 1.4 V | stops | 1.303 V | 1.359 V (fast_cold) | compression |
-| sleep to TX, gain within 1 dB | at most 10 ns | stops | 3.91 ns | 4.48 ns (slow_cold) | modes |
+| sleep to TX, gain within 1 dB | at most 10 ns | stops | 3.91 ns | 4.48 ns (slow_hot, slow_cold) | modes |
 | TX to RX with the break | at most 10 ns | stops | 7.30 ns | 7.98 ns (slow_hot) | modes |
 | TX power, both rails, tt only | at most 40 mW | 33.7 mW | 33.7 mW | | power |
 | settled TX gain, whole circuit in transient | at least 14 dB | stops | 30.3 dB | 25.6 dB (slow_hot) | modes |
@@ -81,7 +81,14 @@ entries give no figure.
 | sleep current at 85 C (stretch) | at most 10 uA | | 653 uA | 658 uA (fast_cold) | sleep |
 
 The core's row comes from `signoff run signoff/rostrx_core.toml`, which
-also holds the core to DRC in the kit's deck and to LVS. The whole-circuit
+also holds the core to DRC in the kit's deck and to LVS. CI's `make signoff`
+on this tree (605 s and 48 CPU-minutes on 8 cores, from a clean clone) gave
+the same worst figures, ended SIGNOFF OPEN for signoff/rostrx.toml with only
+the items of signoff/pending failing, and SIGNOFF PASS for
+signoff/rostrx_core.toml. The planted stage fault took tx_k to -2.67 on the
+extraction. signoff's own table labels the rows of a configuration of kind
+models "on the schematic", while each run's cells.spice records that
+rostrx_core was extracted by Magic. The whole-circuit
 transient rows read the settled gain 25 ns after each edge with a -55 dBm
 tone, and their settled gains agree with sparam's within 0.42 dB at every
 corner. With the final gain read 60 ns after each edge instead
