@@ -90,7 +90,7 @@ still open in signoff/pending.
      - high
      - The fault is planted in the shared stage cell, and later in the layout
        script too.
-     - faults check on tx_isolation. Planted as a [[fault]] that patches the stage cell and the layout script together, so LVS still matches and the extraction carries it. In a patched copy at tt the extraction gave tx_isolation -33.5 dB, which passes, and tx_k -2.44, so the entry names tx_k.
+     - faults check on tx_isolation. Planted as a [[fault]] that patches the stage cell and the layout script together, so LVS still matches and the extraction carries it. The faults check of CI's make signoff on the present circuit caught it on tx_k, -2.67 at fast_cold and -2.41 at best over the four corners on the extraction. tx_isolation under the fault was read only on an earlier state of this circuit (patched copy at tt, -33.5 dB, which passes), so the entry names tx_k.
    * - R10
      - The model bench refits a faulted netlist, so model and transistors move
        together.
@@ -206,7 +206,7 @@ results table of the README).
      - Until the core was drawn the stage carried 1 fF on each crossing. The
        extraction now carries the drawn crossings, and the mismatch worst
        case is quoted beside the corner figure.
-     - sparam with 20 mismatch samples. With the estimated crossings the schematic gave -74.0 and -68.0 dB at tt and -54.4 and -54.7 dB worst over the mismatch samples. On the extraction: -94.6 and -104.9 dB at tt, -88.7 dB at slow_hot the worst corner, and -61.5 and -63.3 dB worst over the 20 mismatch samples (sim sparam).
+     - sparam with 20 mismatch samples. With the estimated crossings, the schematic of an earlier state (stage 2 at Nx = 16, before the drawing) gave -74.0 and -68.0 dB at tt and -54.4 and -54.7 dB worst over the mismatch samples. On the extraction: -94.6 and -104.9 dB at tt, -88.7 dB at slow_hot the worst corner, and -61.5 and -63.3 dB worst over the 20 mismatch samples (sim sparam).
    * - C8
      - The half-emitter model fault cannot fail tx_gain.
      - medium
