@@ -10,7 +10,7 @@ CORNER ?= tt
 COSIM := build/cosim/rostrx_seq_cosim.so
 PYTHON_EXE ?= python3
 
-.PHONY: all build cosim netlist bench test signoff pending corners steps smoke longmodes largemodes cosimmodes gds picture clean
+.PHONY: all build cosim netlist bench test signoff pending corners steps smoke longmodes largemodes cosimmodes gds picture flow clean
 
 all: bench
 
@@ -91,6 +91,12 @@ largemodes: build
 
 cosimmodes: build
 	@./tools/sweep.sh $(CONFIG) "$(CORNERS)" "modes_cosim" build/modes
+
+# LOGIC FLOW
+# The sequencer through the stock OpenROAD flow into build/flow/, with its
+# violations, slow and fast slack and register counts.
+flow: $(VENV)/ready
+	$(PYTHON) flow/seq_flow.py
 
 # LAYOUT
 # The core's GDS from the kit's PCells, and its picture in doc/.

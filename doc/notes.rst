@@ -187,6 +187,79 @@ Reset release
    pulse shorter than a cycle still holds both lines down for at least two
    full cycles after it.
 
+Sequencer flow
+--------------
+
+The sequencer goes through the kit's stock OpenROAD flow for ihp-sg13g2 at
+500 MHz, run outside the install by `make flow` or the bench flow. The run
+lives under build/flow (or the signoff run folder). The bench then times
+6_final.odb with 6_final.sdc and 6_final.spef once for each corner, in an
+OpenROAD session that has only that corner's Liberty loaded and the 5%
+derate set.
+
+The settings that mattered:
+
+- A 100 by 100 um die with the core 17.5 um in from each edge. A core under
+  about 54 um wide leaves no room for the stock TopMetal1 grid.
+- CORNERS = slow fast, slow first, with a hold margin of 50 ps. Without
+  CORNERS the flow repairs at typical only.
+- Clock tree leaves of 8 sinks at most and a buffer distance of 100 um,
+  because the Liberty fanout limit of 8 binds clock nets too.
+- Routing tracks on the cells' grid (0.48 um by 0.42 um on Metal1 to
+  Metal5) and a global routing layer adjustment of 0.3.
+- Fill without decaps, which stay clean when placed before detailed routing.
+- Port budgets count from the mean clock arrival at the registers, which is
+  known only once the tree is built. CTS timing repair is skipped, and
+  POST_CTS_TCL reads the SDC again before repair_timing.
+
+The SDC budgets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Budget
+     - Reason
+   * - en, tx
+     - input delay 1.0 ns max, 0 ns min
+     - launched by the beamformer's registers on the same clock, which take
+       half the period to reach the macro edge; they may change right at
+       the edge, so every hold margin is the macro's own
+   * - rst_n
+     - 2.0 ns max delay, no removal check
+     - asynchronous, and its release is taken through two flops
+   * - tx_bias, tx_on, rx_bias, rx_on
+     - output delay 1.5 ns max, 0 ns min
+     - 0.5 ns from the clock, the clock-to-output budget of the wake timing;
+       the bias lines are not clocked
+   * - every input, every output
+     - sg13g2_buf_2 driver, 20 fF load
+     - the benches' drivers, and one buf_4 at the macro edge with up to
+       about 100 um of wire
+
+Figures from `signoff sim signoff/rostrx.toml flow --corner tt`: no routing
+or antenna violations, 0.0385 ns of slack at slow (setup, on the outputs;
+hold 0.264 ns) and 0.1127 ns at fast (hold; setup 0.308 ns), and 6
+registers in the routed design as in the gate netlist. The run took 94 s of
+wall time and 110 CPU-s. The outputs' 0.5 ns budget binds at slow. In a
+scratch run with a 0.2 ns clock, setup slack fell to -1.544 ns at slow and
+-1.098 ns at fast, so the figures respond to the constraint.
+
+Traps met:
+
+- The flow's own synthesis maps the RTL differently from
+  tools/synth_seq.sh (a nor4 in the next-state logic, for one), so the bench
+  compares the register count of the two netlists, not their gates.
+- The route metrics carry the antenna keys twice, once from the router and
+  once from the final antenna check. The last pair is the one read.
+- A probe session that ran detailed_route on the globally routed database
+  alone ended after its guide set-up, with no report and exit status 0. The
+  bench therefore requires every line that it reads (both worst slacks and
+  zero unannotated drivers after the SPEF) and never trusts the exit status
+  alone.
+- A setup margin of 0.1 ns in the flow's timing repair did not help: the
+  routed slow slack fell to 0.032 ns, so the default margin is kept.
+
 Benches and scripts
 -------------------
 
