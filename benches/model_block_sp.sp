@@ -1,0 +1,28 @@
+rostrx core with its tanks and reference lines, S-parameters in TX and RX for the model fit
+
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include model_block.inc
+
+* PORTS
+v1 com_p 0 dc 0 ac 1 portnum 1 z0 50
+v2 com_n 0 dc 0 ac 1 portnum 2 z0 50
+v3 ant_p 0 dc 0 ac 1 portnum 3 z0 50
+v4 ant_n 0 dc 0 ac 1 portnum 4 z0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* TX
+sp lin 161 20g 36g
+wrdata block_sp_tx.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+
+* RX
+alterparam txmode=0
+reset
+sp lin 161 20g 36g
+wrdata block_sp_rx.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+quit
+.endc
+.end
