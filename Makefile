@@ -4,18 +4,18 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/rostrx.toml
-BENCHES := tank sparam cmkick noise compression biasloop power sleep sequencer modes
+BENCHES := tank sparam cmkick noise compression biasloop power sleep sequencer modes model
 CORNERS := tt slow_hot slow_cold fast_cold
 CORNER ?= tt
 COSIM := build/cosim/rostrx_seq_cosim.so
 PYTHON_EXE ?= python3
 
-.PHONY: all build cosim netlist bench test signoff pending corners steps smoke longmodes largemodes cosimmodes gds picture clean
+.PHONY: all build cosim netlist bench test signoff pending corners steps smoke longmodes largemodes cosimmodes gds picture clean va modelrecords
 
 all: bench
 
 # BUILD
-build: $(VENV)/ready cosim gds
+build: $(VENV)/ready cosim gds va
 
 # Python packages of the measurement scripts, beside those of the machine.
 $(VENV)/ready: requirements.txt
@@ -27,6 +27,13 @@ cosim: $(COSIM)
 
 $(COSIM): rtl/rostrx_seq.sv cosim/rostrx_seq_cosim.v cosim/build.sh
 	./cosim/build.sh $@
+
+# The Verilog-A model, for any CPU.
+va: build/va/rostrx.osdi
+
+build/va/rostrx.osdi: model/rostrx.va
+	mkdir -p $(dir $@)
+	openvaf $< --target_cpu generic -o $@
 
 # Rewrites the committed gate-level sequencer after an RTL change.
 netlist:
@@ -91,6 +98,23 @@ largemodes: build
 
 cosimmodes: build
 	@./tools/sweep.sh $(CONFIG) "$(CORNERS)" "modes_cosim" build/modes
+
+# MODEL RECORDS
+# The model fitted by the model bench at each corner, swept from 20 to 36 GHz,
+# driven to saturation and given two tones, with its figures in build/model/.
+MODEL_CORNERS ?= tt
+
+modelrecords: build
+	@mkdir -p build/model
+	@for corner in $(MODEL_CORNERS); do \
+	  ./tools/sweep.sh $(CONFIG) $$corner model build/model || exit 1; \
+	  run=build/signoff/rostrx.sim.model/spec/model/$$corner; \
+	  cp $$run/model_params.txt build/model/model_params.$$corner.txt || exit 1; \
+	  figures=build/model/model_records.$$corner.figures; \
+	  $(PYTHON) benches/model_records.py $$run build/model --name $$corner > $$figures || exit 1; \
+	  cat $$figures; \
+	done
+	$(PYTHON) tools/model_plot.py build/model tt doc/model_tx.png
 
 # LAYOUT
 # The core's GDS from the kit's PCells, and its picture in doc/.

@@ -129,45 +129,16 @@ def main():
             ["block_tone_tx.txt", "block_tone_rx.txt"], env)
     block_compression = compression(folder, "block")
 
-    # FIT
-    params = fit.fit_linear(frequency, s_tx, s_rx)
-    for mode, out in (("tx", "ant"), ("rx", "com")):
-        load = fit.port(fit.F0, {"g": params[f"{mode}_g{out}"], "c": params[f"{mode}_c{out}"],
-                                 "gl": params[f"{mode}_gl{out}"]}) + 1 / fit.Z0
-        h2 = fit.resonator(fit.F0, params[f"{mode}_f2"], params[f"{mode}_q2"])
-        point = block_compression[mode]
-        params.update({f"{mode}_{key}": value for key, value in fit.fit_compression(
-            point["op1db_dbm"], point["ampm_1db_deg"], h2, load).items()})
-    (folder / "model_card.inc").write_text(fit.model_card(params))
-    fit.write_params(folder / "model_params.txt", params)
-
-    # MODEL RUNS
-    env["MODEL_OSDI"] = str(compile_model(folder))
-    ngspice(BENCHES / "model_va_sp.sp", folder, ["model_sp_tx.txt", "model_sp_rx.txt"], env)
-    ngspice(BENCHES / "model_va_tone.sp", folder, ["model_tone_tx.txt", "model_tone_rx.txt"], env)
-    model = {"tx": gains_at_f0(folder / "model_sp_tx.txt"), "rx": gains_at_f0(folder / "model_sp_rx.txt")}
-    model_compression = compression(folder, "model")
-
-    # WHOLE CHAIN
-    ngspice(BENCHES / "model_top.sp", folder, ["top_sp_tx.txt", "top_sp_rx.txt"], env)
-    top = {"tx": gains_at_f0(folder / "top_sp_tx.txt"), "rx": gains_at_f0(folder / "top_sp_rx.txt")}
-
-    # FIGURES
-    figure("tx_gain_error_db", abs(model["tx"]["tx"] - top["tx"]["tx"]))
-    figure("model_tx_gain_db", model["tx"]["tx"])
-    figure("transistor_tx_gain_db", top["tx"]["tx"])
-    figure("rx_gain_error_db", abs(model["rx"]["rx"] - top["rx"]["rx"]))
-    figure("model_rx_gain_db", model["rx"]["rx"])
-    figure("transistor_rx_gain_db", top["rx"]["rx"])
     figure("block_tx_gain_db", block["tx"])
     figure("block_rx_gain_db", block["rx"])
-    figure("model_tx_isolation_db", model["tx"]["tx_isolation"])
-    figure("model_rx_isolation_db", model["rx"]["rx_isolation"])
     for mode in ("tx", "rx"):
         figure(f"block_{mode}_op1db_dbm", block_compression[mode]["op1db_dbm"])
-        figure(f"model_{mode}_op1db_dbm", model_compression[mode]["op1db_dbm"])
         figure(f"block_{mode}_ampm_1db_deg", block_compression[mode]["ampm_1db_deg"])
-        figure(f"model_{mode}_ampm_1db_deg", model_compression[mode]["ampm_1db_deg"])
+
+    # FIT
+    # The figures are printed before the checks, so that a fault shows which
+    # fitted value moved.
+    params = fit.fit_linear(frequency, s_tx, s_rx)
     for mode in ("tx", "rx"):
         p = {key[3:]: value for key, value in params.items() if key.startswith(mode + "_")}
         figure(f"fit_{mode}_gm_ms", p["gm"] * 1e3)
@@ -177,14 +148,49 @@ def main():
         figure(f"fit_{mode}_q2", p["q2"])
         figure(f"fit_{mode}_tau_ps", p["tau"] * 1e12)
         figure(f"fit_{mode}_shape_error_db", p["shape_error_db"])
-        figure(f"fit_{mode}_isat_ma", p["isat"] * 1e3)
-        figure(f"fit_{mode}_kpm", p["kpm"])
         figure(f"fit_{mode}_grev_us", p["grev"] * 1e6)
         figure(f"fit_{mode}_crev_af", p["crev"] * 1e18)
         for side in ("com", "ant"):
             figure(f"fit_{mode}_g{side}_ms", p[f"g{side}"] * 1e3)
             figure(f"fit_{mode}_c{side}_ff", p[f"c{side}"] * 1e15)
             figure(f"fit_{mode}_gl{side}_ms", p[f"gl{side}"] * 1e3)
+    fit.check_passive(params)
+
+    for mode, out in (("tx", "ant"), ("rx", "com")):
+        load = fit.port(fit.F0, {"g": params[f"{mode}_g{out}"], "c": params[f"{mode}_c{out}"],
+                                 "gl": params[f"{mode}_gl{out}"]}) + 1 / fit.Z0
+        h2 = fit.resonator(fit.F0, params[f"{mode}_f2"], params[f"{mode}_q2"])
+        point = block_compression[mode]
+        params[f"{mode}_op1db"] = point["op1db_dbm"]
+        params[f"{mode}_ampm_1db"] = point["ampm_1db_deg"]
+        params.update({f"{mode}_{key}": value for key, value in fit.fit_compression(
+            point["op1db_dbm"], point["ampm_1db_deg"], h2, load).items()})
+        figure(f"fit_{mode}_isat_ma", params[f"{mode}_isat"] * 1e3)
+        figure(f"fit_{mode}_kpm", params[f"{mode}_kpm"])
+    (folder / "model_card.inc").write_text(fit.model_card(params))
+    fit.write_params(folder / "model_params.txt", params)
+
+    # MODEL RUNS
+    env["MODEL_OSDI"] = str(compile_model(folder))
+    ngspice(BENCHES / "model_va_sp.sp", folder, ["model_sp_tx.txt", "model_sp_rx.txt"], env)
+    ngspice(BENCHES / "model_va_tone.sp", folder, ["model_tone_tx.txt", "model_tone_rx.txt"], env)
+    model = {"tx": gains_at_f0(folder / "model_sp_tx.txt"), "rx": gains_at_f0(folder / "model_sp_rx.txt")}
+    model_compression = compression(folder, "model")
+    figure("model_tx_isolation_db", model["tx"]["tx_isolation"])
+    figure("model_rx_isolation_db", model["rx"]["rx_isolation"])
+    for mode in ("tx", "rx"):
+        figure(f"model_{mode}_op1db_dbm", model_compression[mode]["op1db_dbm"])
+        figure(f"model_{mode}_ampm_1db_deg", model_compression[mode]["ampm_1db_deg"])
+
+    # WHOLE CHAIN
+    ngspice(BENCHES / "model_top.sp", folder, ["top_sp_tx.txt", "top_sp_rx.txt"], env)
+    top = {"tx": gains_at_f0(folder / "top_sp_tx.txt"), "rx": gains_at_f0(folder / "top_sp_rx.txt")}
+    figure("tx_gain_error_db", abs(model["tx"]["tx"] - top["tx"]["tx"]))
+    figure("model_tx_gain_db", model["tx"]["tx"])
+    figure("transistor_tx_gain_db", top["tx"]["tx"])
+    figure("rx_gain_error_db", abs(model["rx"]["rx"] - top["rx"]["rx"]))
+    figure("model_rx_gain_db", model["rx"]["rx"])
+    figure("transistor_rx_gain_db", top["rx"]["rx"])
     return 0
 
 

@@ -116,6 +116,8 @@ def fit_forward(frequency, y):
             if best is None or result.cost < best.cost:
                 best = result
     p, _ = shape(best.x)
+    if p["f1"] > p["f2"]:   # the lower resonator goes ahead of the tanh
+        p["f1"], p["q1"], p["f2"], p["q2"] = p["f2"], p["q2"], p["f1"], p["q1"]
     p["rms_error_db"] = float(np.sqrt(np.mean(best.fun[:len(f)] ** 2)) * 20 / math.log(10))
     return p
 
@@ -140,9 +142,15 @@ def fit_port(frequency, y):
                         options={"xatol": 1e-18}).x
     p = solve(c)
     p["gl"] = max(p["gl"], 0.0)
-    if p["g"] <= 0:
-        raise MeasurementError(f"port conductance {p['g']:.3g} S is not positive")
     return p
+
+
+def check_passive(params):
+    """A port with negative conductance would make the model oscillate on its own."""
+    for key in (f"{mode}_g{side}" for mode in ("tx", "rx") for side in ("com", "ant")):
+        if params[key] <= 0:
+            raise MeasurementError(f"{key}: port conductance {params[key]:.3g} S is not positive,"
+                                   " so the block is active at that port")
 
 
 def fit_reverse(frequency, y):
