@@ -114,7 +114,7 @@ modelrecords: build
 	  $(PYTHON) benches/model_records.py $$run build/model --name $$corner > $$figures || exit 1; \
 	  cat $$figures; \
 	done
-	$(PYTHON) tools/model_plot.py build/model tt doc/model_tx.png
+	$(PYTHON) tools/model_plot.py build/model tt doc/model_tt.png
 
 # LAYOUT
 # The core's GDS from the kit's PCells, and its picture in doc/.

@@ -176,6 +176,13 @@ def main():
     ngspice(BENCHES / "model_va_tone.sp", folder, ["model_tone_tx.txt", "model_tone_rx.txt"], env)
     model = {"tx": gains_at_f0(folder / "model_sp_tx.txt"), "rx": gains_at_f0(folder / "model_sp_rx.txt")}
     model_compression = compression(folder, "model")
+    for mode, s_block in (("tx", s_tx), ("rx", s_rx)):
+        frequency_model, s_model = fit.differential(folder / f"model_sp_{mode}.txt")
+        if not np.array_equal(frequency, frequency_model):
+            raise MeasurementError("model and block sweeps differ")
+        band = (frequency >= 26.5e9) & (frequency <= 29.5e9)
+        error = fit.transducer_gain(s_model, mode) - fit.transducer_gain(s_block, mode)
+        figure(f"model_{mode}_band_error_db", float(np.max(np.abs(error[band]))))
     figure("model_tx_isolation_db", model["tx"]["tx_isolation"])
     figure("model_rx_isolation_db", model["rx"]["rx_isolation"])
     for mode in ("tx", "rx"):

@@ -135,7 +135,10 @@ def main(argv=None):
                     zip(frequency / 1e9, gain, phase))
         for ghz in range(20, 37, 2):
             print(f"{mode}_gain_{ghz}ghz_db = {np.interp(ghz * 1e9, frequency, gain):.6g}")
-            print(f"{mode}_phase_{ghz}ghz_deg = {np.interp(ghz * 1e9, frequency, phase):.6g}")
+            wrapped = (np.interp(ghz * 1e9, frequency, phase) + 180) % 360 - 180
+            print(f"{mode}_phase_{ghz}ghz_deg = {wrapped:.6g}")
+        slope = np.gradient(np.radians(phase), 2 * np.pi * frequency)
+        print(f"{mode}_group_delay_28ghz_ps = {-np.interp(fit.F0, frequency, slope) * 1e12:.6g}")
 
     # AM-AM AND AM-PM
     if any(f"{mode}_op1db" not in params for mode, _, _ in MODES):
@@ -149,8 +152,9 @@ def main(argv=None):
         print(f"{mode}_ampm_1db_deg = {point['ampm_1db_deg']:.6g}")
         print(f"{mode}_psat_dbm = {max(row[1] for row in amam[mode]):.6g}")
         last = amam[mode][-1]
-        print(f"{mode}_compression_at_{last[0]:.0f}dbm_in_db = {last[2]:.6g}")
-        print(f"{mode}_phase_at_{last[0]:.0f}dbm_in_deg = {last[3]:.6g}")
+        print(f"{mode}_last_input_dbm = {last[0]:.6g}")
+        print(f"{mode}_last_compression_db = {last[2]:.6g}")
+        print(f"{mode}_last_phase_deg = {last[3]:.6g}")
 
     # TWO TONES
     tones = two_tone(folder, gains, params)

@@ -179,6 +179,175 @@ Probes on the flat extraction
    The extracted core is flat, so a probe of stage 2's emitter node became
    xs2_etx instead of xs2.etx and the compression bench lost its Vce columns.
 
+Behavioural model
+-----------------
+
+model/rostrx.va describes the macro between com and ant as a
+short-circuit admittance matrix of two differential ports, one matrix a
+mode, chosen by the mode terminal (TX above 0.6 V). In each mode the forward
+term is two unit-peak resonators and a first-order all-pass around a tanh
+with a small quadrature term for AM-PM, the reverse term is a conductance
+and a capacitance, and each port is a conductance, a capacitance and a
+lossy inductive branch of Q 30. The inductive branch stands in where the
+port is inductive at 28 GHz (TX com, RX ant), because a negative
+capacitance would make the model unstable in a transient run.
+
+The model bench (sim model) fits every parameter at its corner from two
+block runs, compiles the model with OpenVAF into the run folder, runs it,
+and compares it with the whole chain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - Run
+     - Circuit
+     - Fitted from it
+   * - .sp, 20 to 36 GHz, TX and RX
+     - extracted core with its tanks, tap feeds and port capacitors, and
+       the bench's own TX and RX references in place of the bias cell and
+       line drivers
+     - each port's conductance and inductive branch exactly at 28 GHz and
+       its capacitance from the susceptance over 24 to 32 GHz, the reverse
+       term at 28 GHz, and the forward resonators over 24 to 32 GHz with
+       the gain and phase exact at 28 GHz
+   * - held 28 GHz tones, 1 dB steps of 0.5 ns, TX and RX
+     - the same block, 100 ohm differential source and load
+     - the output 1 dB point and the phase change there, which set the tanh
+       limit and the quadrature term through the tanh's describing function
+   * - .sp at 27.5 to 28.5 GHz, TX and RX
+     - the top cell with the static controls and the vcc and vss feeds of
+       the sparam bench
+     - nothing, it is the reference for model_agreement
+
+The forward resonators are fitted to the admittance that, with the fitted
+ports, gives the block's own forward S-parameter. Fitted to the block's
+forward admittance instead, the model's gain left the block's by up to
+1.6 dB within 26.5 to 29.5 GHz, because a conductance, a capacitance and one
+inductive branch follow each port only near 28 GHz.
+
+Model against the transistors at 28 GHz (sim model at each corner, on the
+extracted core). One run takes 24 to 29 CPU-s, extraction included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - TX model
+     - TX chain
+     - TX error
+     - RX error
+     - Block TX OP1dB
+     - Model TX OP1dB
+   * - tt
+     - 30.25 dB
+     - 30.57 dB
+     - 0.31 dB
+     - 0.23 dB
+     - 3.67 dBm
+     - 3.60 dBm
+   * - slow_hot
+     - 25.73 dB
+     - 26.00 dB
+     - 0.27 dB
+     - 0.53 dB
+     - 1.89 dBm
+     - 1.95 dBm
+   * - slow_cold
+     - 28.95 dB
+     - 29.23 dB
+     - 0.27 dB
+     - 0.21 dB
+     - 1.78 dBm
+     - 1.72 dBm
+   * - fast_cold
+     - 32.57 dB
+     - 32.68 dB
+     - 0.10 dB
+     - 0.04 dB
+     - 1.70 dBm
+     - 1.62 dBm
+
+The error is the block's, because the model meets the block within 0.13 dB
+from 26.5 to 29.5 GHz at every corner. The chain's gain is 0.04 to 0.53 dB
+above the block's, which has the bench's references in place of the bias
+cell and its line drivers.
+
+The held-tone OP1dB of the block is a model figure and differs from the
+compression bench's, which ramps 1 dB/ns through the whole chain for 40 ns:
+3.67 against 4.09 dBm at tt and 1.89 against 1.50 dBm at slow_hot. The held
+tones cost about 12 ns of transient a mode against 40 ns for TX alone. We
+have not separated the part of the difference due to the ramp from that due
+to the reference lines.
+
+Records of the model fitted at tt (`make modelrecords`, which reruns sim
+model at tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - TX
+     - RX
+   * - Gain at 28 GHz
+     - 30.25 dB
+     - 22.90 dB
+   * - Gain at 24 and 32 GHz
+     - 27.24 and 26.01 dB
+     - 17.83 and 22.00 dB
+   * - Group delay at 28 GHz
+     - 65.6 ps
+     - 62.0 ps
+   * - Output 1 dB compression
+     - 3.61 dBm
+     - -11.17 dBm
+   * - AM-PM at the 1 dB point
+     - 1.6 deg
+     - 1.0 deg
+   * - Saturated output
+     - 10.5 dBm
+     - -4.9 dBm
+   * - OIP3, two tones 100 MHz apart
+     - 13.4 dBm
+     - -1.3 dBm
+   * - IIP3
+     - -16.8 dBm
+     - -24.2 dBm
+
+The third-order products rise 2.99 dB/dB in both modes. Beyond 24 to 32 GHz
+the model's gain leaves the block's by up to 1.5 dB at 20 and 36 GHz. Past
+the 1 dB point the shape of AM-AM is the tanh's and AM-PM is the quadrature
+term's, which grows with the compression, so neither is a transistor figure
+there. Up to the 1 dB point the model's compression follows the block's held
+tones within 0.11 dB in TX and 0.03 dB in RX (sim model at tt).
+doc/model_tt.png is drawn from these records.
+
+Failures met while building the model:
+
+- OpenVAF's laplace_nd drops the highest numerator coefficient when the
+  numerator and denominator have the same order. The all-pass
+  (1 - s tau)/(1 + s tau) gave 1/(1 + s tau) and a high-pass gave zero. The
+  all-pass is now written 2/(1 + s tau) - 1, and every laplace_nd is
+  strictly proper. tau = 0 put a zero leading coefficient in the
+  denominator and made the operating point NaN, so tau has a floor of
+  1e-16 s.
+- numparam pasted {1-txmode} into a B-source expression without
+  parentheses, giving 1 - 1*v(level_rx), and the source put out 2.3 V in
+  place of 2.8 mV. B sources now use the bare parameter name.
+- A reference device switched off by its current source stopped the block's
+  operating point ("The temperature limiting function received NaN"),
+  because npn13G2 self-heating stalls at zero current. Both references keep
+  their current, and the idle one is cut from its line by 1 Gohm.
+- The PWL corners of the first staircase stopped the fast_cold block run
+  with a timestep too small on an idle stage 1 RX device. The steps are now
+  tanh edges of 20 ps.
+- The trapezoidal rule stopped the block within 50 ps, so the held tones use
+  Gear at 1 ps. Gear reads the small-signal gain 0.5 dB below .sp there, but
+  a 0.5 ps step moved the 1 dB point by only 0.03 dB at tt, so the loss lies
+  ahead of the limiting stage and 1 ps is kept. The model's own held tones
+  need 0.2 ps with the trapezoidal rule: at 1 ps its 1 dB point read
+  0.24 dB low at tt.
+
 Sequencer
 ---------
 

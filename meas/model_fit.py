@@ -65,6 +65,10 @@ def allpass(frequency, tau):
 
 
 def forward(frequency, p):
+    return forward_response(frequency, p)
+
+
+def forward_response(frequency, p):
     return (p["gm"] * allpass(frequency, p["tau"]) * resonator(frequency, p["f1"], p["q1"])
             * resonator(frequency, p["f2"], p["q2"]))
 
@@ -159,24 +163,53 @@ def fit_reverse(frequency, y):
 
 
 def fit_linear(frequency, s_tx, s_rx):
-    """Every small-signal parameter of both modes from the block's two sweeps."""
-    y_tx, y_rx = admittance(s_tx), admittance(s_rx)
+    """Every small-signal parameter of both modes from the block's two sweeps.
+
+    The ports and the reverse term are fitted first. The forward term is then
+    fitted to the admittance that, with those ports, gives the block's own
+    forward S-parameter, so that the port fits' errors across the band do not
+    show up in the model's gain.
+    """
+    y0 = 1 / Z0
+    s2 = 2j * math.pi * frequency
     params = {}
-    for mode, y, forward_index, reverse_index in (("tx", y_tx, (1, 0), (0, 1)),
-                                                   ("rx", y_rx, (0, 1), (1, 0))):
-        fwd = fit_forward(frequency, y[:, forward_index[0], forward_index[1]])
+    for mode, s, forward_index, reverse_index in (("tx", s_tx, (1, 0), (0, 1)),
+                                                   ("rx", s_rx, (0, 1), (1, 0))):
+        y = admittance(s)
         rev = fit_reverse(frequency, y[:, reverse_index[0], reverse_index[1]])
         com = fit_port(frequency, y[:, 0, 0])
         ant = fit_port(frequency, y[:, 1, 1])
+        reverse = rev["g"] + s2 * rev["c"]
+        loop = (y0 + port(frequency, com)) * (y0 + port(frequency, ant))
+        s_forward = s[:, forward_index[0], forward_index[1]]
+        fwd = fit_forward(frequency, s_forward * loop / (s_forward * reverse - 2 * y0))
         for name in ("gm", "f1", "q1", "f2", "q2", "tau"):
             params[f"{mode}_{name}"] = fwd[name]
         params[f"{mode}_grev"], params[f"{mode}_crev"] = rev["g"], rev["c"]
-        for name, fit in (("com", com), ("ant", ant)):
-            params[f"{mode}_g{name}"] = fit["g"]
-            params[f"{mode}_c{name}"] = fit["c"]
-            params[f"{mode}_gl{name}"] = fit["gl"]
+        for name, fitted in (("com", com), ("ant", ant)):
+            params[f"{mode}_g{name}"] = fitted["g"]
+            params[f"{mode}_c{name}"] = fitted["c"]
+            params[f"{mode}_gl{name}"] = fitted["gl"]
         params[f"{mode}_shape_error_db"] = fwd["rms_error_db"]
     return params
+
+
+def scattering(y, z0=Z0):
+    identity = np.eye(2)
+    return np.array([(identity - z0 * m) @ np.linalg.inv(identity + z0 * m) for m in y])
+
+
+def model_admittance(frequency, params, mode):
+    """The model's short-circuit admittance matrix in one mode, small signal."""
+    p = {key[3:]: value for key, value in params.items() if key.startswith(mode + "_")}
+    s2 = 2j * math.pi * frequency
+    y = np.zeros((len(frequency), 2, 2), complex)
+    y[:, 0, 0] = port(frequency, {"g": p["gcom"], "c": p["ccom"], "gl": p["glcom"]})
+    y[:, 1, 1] = port(frequency, {"g": p["gant"], "c": p["cant"], "gl": p["glant"]})
+    forward, reverse = ((1, 0), (0, 1)) if mode == "tx" else ((0, 1), (1, 0))
+    y[:, forward[0], forward[1]] = forward_response(frequency, p)
+    y[:, reverse[0], reverse[1]] = p["grev"] + s2 * p["crev"]
+    return y
 
 
 # HELD TONES

@@ -84,6 +84,30 @@ def test_reverse_recovered():
     assert fit.fit_reverse(FREQUENCY, y) == pytest.approx({"g": 3e-7, "c": -2e-18}, rel=1e-6)
 
 
+def known_mode(mode):
+    params = {f"{mode}_{key}": value for key, value in known_forward(-0.8).items()}
+    params.update({f"{mode}_gcom": 9e-3, f"{mode}_ccom": 10e-15, f"{mode}_glcom": 0.05,
+                   f"{mode}_gant": 5e-3, f"{mode}_cant": 60e-15, f"{mode}_glant": 0.3,
+                   f"{mode}_grev": 2e-7, f"{mode}_crev": -1e-18})
+    return params
+
+
+def test_linear_fit_reproduces_both_modes():
+    known = {**known_mode("tx"), **known_mode("rx")}
+    s_tx = fit.scattering(fit.model_admittance(FREQUENCY, known, "tx"))
+    s_rx = fit.scattering(fit.model_admittance(FREQUENCY, known, "rx"))
+    fitted = fit.fit_linear(FREQUENCY, s_tx, s_rx)
+    for mode, s, index in (("tx", s_tx, (1, 0)), ("rx", s_rx, (0, 1))):
+        again = fit.scattering(fit.model_admittance(FREQUENCY, fitted, mode))
+        error = 20 * np.log10(np.abs(again[:, index[0], index[1]] / s[:, index[0], index[1]]))
+        assert np.max(np.abs(error)) < 0.01
+        assert fitted[f"{mode}_gm"] == pytest.approx(-0.8, rel=1e-3)
+        assert fitted[f"{mode}_gant"] == pytest.approx(5e-3, rel=1e-3)
+    # TX forward is s21 and RX forward is s12: a swap must show
+    assert abs(s_tx[:, 1, 0]).max() > 100 * abs(s_tx[:, 0, 1]).max()
+    assert abs(s_rx[:, 0, 1]).max() > 100 * abs(s_rx[:, 1, 0]).max()
+
+
 def test_admittance_of_a_matched_through():
     # 100 ohm in series between the ports: y11 = y22 = 1/100, y21 = -1/100
     s = np.array([[[1 / 3, 2 / 3], [2 / 3, 1 / 3]]])
