@@ -78,6 +78,26 @@ def tone_amplitude(time, signal, frequency):
     return abs(2 / len(time) * np.sum(signal * np.exp(-2j * np.pi * frequency * time)))
 
 
+def intercept(time, signal, ptone, start=2.5e-9, window=20e-9, step=0.2e-12):
+    """Tone and product power at the output, OIP3 and IIP3 in dBm, from a two-tone record.
+
+    The window must hold whole cycles of both tones and both products, and
+    ptone is the available power of each tone at the input.
+    """
+    if time[0] > start or time[-1] < start + window - step:
+        raise MeasurementError("the two-tone record does not cover its window")
+    grid = start + np.arange(int(round(window / step))) * step
+    sampled = np.interp(grid, time, signal)
+    tones = [tone_amplitude(grid, sampled, f) for f in TONES]
+    products = [tone_amplitude(grid, sampled, f) for f in PRODUCTS]
+    if min(products) <= 0:
+        raise MeasurementError("no third-order product in the record")
+    fundamental = 10 * math.log10(np.mean(np.square(tones)) / (2 * fit.Z0) / 1e-3)
+    product = 10 * math.log10(np.mean(np.square(products)) / (2 * fit.Z0) / 1e-3)
+    oip3 = fundamental + (fundamental - product) / 2
+    return fundamental, product, oip3, oip3 - (fundamental - ptone)
+
+
 def two_tone(folder, gains, params):
     result = {}
     for mode, _, load in MODES:
@@ -89,17 +109,9 @@ def two_tone(folder, gains, params):
             (folder / "twotone.txt").unlink(missing_ok=True)
             run(BENCHES / "model_va_twotone.sp", folder, ["twotone.txt"])
             columns = read_columns(folder / "twotone.txt", ("time", load))
-            grid = 2e-9 + np.arange(100000) * 0.2e-12
-            signal = np.interp(grid, columns["time"], columns[load])
-            tones = [tone_amplitude(grid, signal, f) for f in TONES]
-            products = [tone_amplitude(grid, signal, f) for f in PRODUCTS]
-            fundamental = 10 * math.log10(np.mean(np.square(tones)) / (2 * fit.Z0) / 1e-3)
-            product = 10 * math.log10(np.mean(np.square(products)) / (2 * fit.Z0) / 1e-3)
-            oip3 = fundamental + (fundamental - product) / 2
-            rows.append((ptone, fundamental, product, oip3, oip3 - (fundamental - ptone)))
-        slope = (rows[-1][2] - rows[0][2]) / (rows[-1][0] - rows[0][0])
+            rows.append((ptone, *intercept(columns["time"], columns[load], ptone)))
         result[mode] = rows
-        result[mode + "_slope"] = slope
+        result[mode + "_slope"] = (rows[-1][2] - rows[0][2]) / (rows[-1][0] - rows[0][0])
     return result
 
 

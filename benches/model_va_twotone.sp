@@ -5,7 +5,7 @@ rostrx Verilog-A model, two tones 100 MHz apart about 28 GHz
 * TONES
 * Written by the records script for each run: txmode and ptone, the available
 * power of each tone in dBm. A 20 ns window holds whole cycles of both tones
-* and of both third-order products.
+* and of both third-order products from 2.5 ns.
 .include twotone_level.inc
 .param fa=27.95g fb=28.05g
 vmode mode 0 {1.2*txmode}
@@ -27,7 +27,7 @@ pre_osdi $MODEL_OSDI
 set wr_singlescale
 set wr_vecnames
 save com_p com_n ant_p ant_n
-tran 0.2p 22n 2n 0.2p
+tran 0.2p 23n 2n 0.2p
 let vcom = v(com_p) - v(com_n)
 let vant = v(ant_p) - v(ant_n)
 wrdata twotone.txt vcom vant
