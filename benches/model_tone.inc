@@ -1,6 +1,6 @@
 * LEVELS
-* Written by the model bench for each corner: the available power in dBm of
-* each mode's staircase (vlevel_tx, vlevel_rx, PWL sources) and tstop.
+* Written for each run: the available power in dBm of each mode's staircase
+* (level_tx, level_rx) and tstop.
 .include tone_levels.inc
 
 * SOURCE AND LOAD

@@ -292,6 +292,9 @@ model at tt):
    * - Gain at 28 GHz
      - 30.25 dB
      - 22.90 dB
+   * - Phase at 28 GHz
+     - 56.7 deg
+     - 91.4 deg
    * - Gain at 24 and 32 GHz
      - 27.24 and 26.01 dB
      - 17.83 and 22.00 dB

@@ -10,18 +10,20 @@
 //   i1 = y1 v1 + y12 v2
 //   i2 = y21 v1 + y2 v2
 //
-// Each port is y = g + s c + gl / (1 + s tau_port), a conductance, a
-// capacitance and a lossy inductive branch of Q 30 at f0. The branch takes the
-// place of a negative capacitance, which would make the model unstable in a
-// transient run.
-//
 // whose forward term (y21 in TX, y12 in RX) is
 //
 //   y = H2(s) isat F(gm A(s) H1(s) v / isat)
+//   F(u) = tanh(u) + kpm / (2 pi f0) d/dt (u - tanh(u))
 //
-// with H1 and H2 unit-peak resonators, A a first-order all-pass for the phase
-// at f0, and F a tanh with a quadrature term for AM-PM. The reverse term is
-// g + s c. Every parameter is fitted at one corner by the model bench.
+// with H1 and H2 unit-peak resonators and A a first-order all-pass that sets
+// the phase at f0. The reverse term is g + s c. Each port is
+//
+//   y = g + s c + gl / (1 + s tau_port)
+//
+// a conductance, a capacitance and a lossy inductive branch of Q 30 at f0.
+// The branch takes the place of a negative capacitance, which would make the
+// model unstable in a transient run. Every parameter is fitted at one corner
+// by the model bench.
 
 module rostrx(com_p, com_n, ant_p, ant_n, mode);
     inout com_p, com_n, ant_p, ant_n;
