@@ -116,6 +116,7 @@ modelrecords: build
 	  ./tools/sweep.sh $(CONFIG) $$corner model build/model || exit 1; \
 	  run=build/signoff/rostrx.sim.model/spec/model/$$corner; \
 	  cp $$run/model_params.txt build/model/model_params.$$corner.txt || exit 1; \
+	  cp $$run/model_card.inc build/model/model_card.$$corner.inc || exit 1; \
 	  figures=build/model/model_records.$$corner.figures; \
 	  $(PYTHON) benches/model_records.py $$run build/model --name $$corner > $$figures || exit 1; \
 	  cat $$figures; \
