@@ -100,5 +100,40 @@ gds:
 picture: gds
 	$(PYTHON_EXE) layout/rostrx_core_png.py build/gds/rostrx_core.gds doc/rostrx_core_layout.png
 
+# PLOTS AND TOUCHSTONE
+# Datasheet plots in doc/ and Touchstone files in build/touchstone/. Each
+# target runs its benches again through signoff sim and keeps their records in
+# build/runs/, with the figures read off each plot beside them.
+RUNS := build/runs
+KEEP := ./tools/keep_runs.sh $(CONFIG)
+
+.PHONY: plots plot-sparam plot-noise plot-compression plot-modes touchstone
+
+plots: plot-sparam plot-noise plot-compression plot-modes
+
+plot-sparam: build
+	@$(KEEP) "$(CORNERS)" sparam $(RUNS)
+	$(PYTHON) -m plots.sparam $(RUNS) doc/rostrx_sparam.png > $(RUNS)/sparam.figures
+	@cat $(RUNS)/sparam.figures
+
+plot-noise: build
+	@$(KEEP) "$(CORNERS)" noise_band $(RUNS)
+	$(PYTHON) -m plots.noise $(RUNS) --png doc/rostrx_noise.png > $(RUNS)/noise_band.figures
+	@cat $(RUNS)/noise_band.figures
+
+plot-compression: build
+	@$(KEEP) tt compression $(RUNS)
+	$(PYTHON) -m plots.compression $(RUNS) doc/rostrx_compression.png > $(RUNS)/compression.figures
+	@cat $(RUNS)/compression.figures
+
+plot-modes: build
+	@$(KEEP) tt modes $(RUNS)
+	$(PYTHON) -m plots.modes $(RUNS) doc/rostrx_modes.png > $(RUNS)/modes.figures
+	@cat $(RUNS)/modes.figures
+
+touchstone: build
+	@$(KEEP) "$(CORNERS)" sparam $(RUNS)
+	$(PYTHON) -m plots.touchstone $(RUNS) build/touchstone
+
 clean:
 	rm -rf build
