@@ -96,7 +96,7 @@ still open in signoff/pending.
        together.
      - medium
      - The fault names tx_gain, and the model bench prints its fitted TX gain.
-     - faults check on tx_gain. Not built yet: the model does not exist, and the fault is listed in signoff/pending.
+     - faults check. TX gain keeps about 12 dB of margin at its worst corner, so halving stage 2's TX emitters cannot fail tx_gain. The fault stage2_half_emitters names tx_k instead, and the model bench prints the block and fitted figures that move (review row C8).
    * - R11
      - The sleep figure ignores the sequencer's flops, about 10 uA each at
        500 MHz.

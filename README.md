@@ -35,6 +35,9 @@ at their density.
 
 ## Results
 
+The datasheet (doc/datasheet.md) gives each figure's minimum, typical
+and maximum over the corners, the model's figures and the plots.
+
 Every locked row simulates the Magic extraction of the drawn core
 (capacitance only), with the rest of the top cell as a schematic. Each
 figure below is from `signoff sim signoff/rostrx.toml BENCH --corner C`, one
@@ -75,8 +78,10 @@ entries give no figure.
 | core TX isolation with its tanks (core configuration) | at most -30 dB | | | -91.6 dB (slow_hot) | core_sparam |
 | sequencer testbench failures | 0 | 0 | | | sequencer (RTL in Icarus) |
 | unknown outputs after reset | 0 | 0 | | | sequencer (RTL in Icarus) |
-| model against transistors, TX gain | at most 1 dB | not built | | | |
-| routed sequencer, violations and slack | 0, 0 ns | not built | | | |
+| model against transistors, TX gain at 28 GHz | at most 1 dB | | 0.31 dB | 0.31 dB (tt) | model |
+| routed sequencer, routing and antenna violations | 0 | 0 | | | flow |
+| routed sequencer, slow corner slack, 5% derate | at least 0 ns | 0.039 ns | | | flow |
+| routed sequencer, fast corner slack, 5% derate | at least 0 ns | 0.113 ns | | | flow |
 | S11, S22 in band, TX then RX (stretch) | at most -10 dB | -8.4, -11.3, -6.3, -7.5 dB | -12.5, -21.5, -10.1, -8.5 dB | -8.8, -14.8, -6.7 (fast_cold), -7.8 dB (slow_cold) | sparam |
 | sleep current at 85 C (stretch) | at most 10 uA | | 653 uA | 658 uA (fast_cold) | sleep |
 
@@ -183,6 +188,43 @@ After any line falls, from a change of tx, en low or reset, both lines stay
 down for at least two full cycles. Reset is asserted asynchronously and
 released through a two-flop synchroniser.
 
+## Behavioural model
+
+model/rostrx.va is a Verilog-A model of the macro between com and ant, for
+system decks where the transistors are too slow. It is a two-port admittance
+matrix for each mode, chosen by a mode terminal (TX above 0.6 V), with a
+band-pass forward term around a tanh that sets the 1 dB compression point,
+a reverse term and the port impedances. `make build` compiles it with
+OpenVAF into build/va/rostrx.osdi. The model bench (`signoff sim
+signoff/rostrx.toml model --corner C`) fits every parameter at its corner
+from .sp and held-tone runs of the extracted core with its tanks, runs the
+fitted model and the whole transistor chain at 28 GHz, and prints
+tx_gain_error_db with both gains beside it. The fitted card is
+model_card.inc in the bench's run folder, and `make modelrecords` keeps it
+as build/model/model_card.tt.inc. In another deck:
+
+    .include model_card.tt.inc
+    vmode mode 0 1.2                     ; 1.2 V for TX, 0 V for RX
+    n1 com_p com_n ant_p ant_n mode rostrx_fit
+    .control
+    pre_osdi rostrx.osdi
+    .endc
+
+The model has no noise, no supplies and no time behaviour of the mode
+change. Its figures in the datasheet are labelled as model figures.
+
+## Routed sequencer
+
+`make flow` (and the flow bench) takes rtl/rostrx_seq.sv through the kit's
+stock OpenROAD flow for ihp-sg13g2 at 500 MHz in build/flow/, with the slow
+and fast Liberty as its two corners and a 5% derate in flow/rostrx_seq.sdc.
+It prints the routing DRC and antenna violations, the worst of setup and
+hold at each corner (each timed in an OpenROAD session of its own Liberty
+alone) and the routed register count beside that of
+cells/rostrx_seq_gates.sp. The flow's make lvs fails as installed and is
+not used. The analog benches keep simulating the Yosys netlist of kit
+cells, not the routed netlist.
+
 ## Using it
 
 Two commands do all the set-up, from a clone on a machine that carries the
@@ -207,6 +249,10 @@ each bench through `signoff sim`. Other targets are:
 | `make largemodes` | modes with a -30 dBm tone, in compression, at every corner |
 | `make cosimmodes` | modes with the sequencer RTL in d_cosim, at every corner |
 | `make netlist` | rewrites the gate-level sequencer after an RTL change |
+| `make flow` | the sequencer through the stock OpenROAD flow, with its violations and slack |
+| `make modelrecords` | the model fitted at tt, swept from 20 to 36 GHz, to saturation and with two tones, into build/model/ |
+| `make plots` | the datasheet's plots in doc/, from signoff sim runs kept in build/runs/ |
+| `make touchstone` | .s4p files of both modes at every corner in build/touchstone/ |
 
 The project needs `signoff`, the sign-off tool installed on this machine.
 It runs the benches at the specification's corners, with a 20-sample
@@ -229,6 +275,9 @@ specification not met or not built yet.
 | meas/ | measurement scripts run after the decks |
 | tests/ | pytest tests, the sequencer testbenches, cases and planted faults |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, design notes and the layout picture |
+| doc/ | datasheet, design review, design notes and plots |
 | layout/ | the core's layout script and the script of its picture |
-| tools/ | the gate-level netlist generator and the bench sweep |
+| model/ | the Verilog-A model |
+| flow/ | the sequencer's stock flow script, its configuration and SDC |
+| plots/ | the datasheet's plot scripts and the Touchstone writer |
+| tools/ | the gate-level netlist generator, the bench sweeps and the model plot |

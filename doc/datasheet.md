@@ -1,0 +1,217 @@
+# rostrx datasheet
+
+rostrx is a 28 GHz bi-directional amplifier for one element of a 5G NR
+phased-array beamformer, a hard macro on IHP SG13G2. One chain of two
+stages carries the TX signal from the beamformer side (com) to the antenna
+side (ant) and the RX signal back through the same transistors and tanks,
+so the element needs no TX/RX switch. Each stage holds two equal npn13G2
+differential pairs, one biased for TX and one for RX, cross-coupled so that
+the idle pair's base-collector capacitance cancels the active pair's (Pang
+et al., "A 28-GHz CMOS Phased-Array Beamformer Utilizing Neutralized
+Bi-Directional Technique Supporting Dual-Polarized MIMO for 5G NR", IEEE
+JSSC 2020, Section III-A). An sg13_hv bias generator steers a PTAT current
+into the TX or the RX reference, source-follower line drivers precharge the
+bias lines, and a mode sequencer on the 500 MHz beamformer clock puts a
+two-cycle break between modes. In sleep every pair is off.
+
+```
+          rostrx_core (drawn, 209.1 x 73.8 um)
+ com_p/n ─Cs─┬─ stage 1 ─┬─ stage 2 ─┬─Cs─ ant_p/n
+            Lcom        Lmid        Lant        centre-tapped, Q 12, outside the core
+               btx, brx bias lines to both stages
+                     ▲                 ▲
+          rostrx_linedrv (TX)   rostrx_linedrv (RX)
+                     ▲                 ▲
+                     rostrx_bias ◄── iref (PTAT, 5 uA at 27 C)
+                          ▲ tx_bias, tx_on, rx_bias, rx_on (kit buffers, level shifters)
+                     rostrx_seq ◄── clk (500 MHz), rst_n, en, tx
+```
+
+## Ports
+
+| port | type | function |
+| --- | --- | --- |
+| com_p, com_n | RF | 100 ohm differential, TX input and RX output, DC blocked |
+| ant_p, ant_n | RF | 100 ohm differential, TX output and RX input, DC blocked |
+| vcc | supply | stages, line decoupling, kit buffers and sequencer, 1.2 V |
+| vddh | supply | bias generator, line drivers and level shifters, 3.3 V |
+| vss | ground | |
+| iref | analog input | PTAT reference current, sunk from the pin, 5 uA at 27 C |
+| clk | digital input | 500 MHz clock of the beamformer |
+| rst_n | digital input | asynchronous reset, active low, released through two flops |
+| en | digital input | 1 wakes the chain, 0 puts it to sleep, sampled on clk |
+| tx | digital input | 1 selects TX, 0 selects RX, sampled on clk |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+| --- | --- | --- | --- | --- |
+| vcc | 1.14 | 1.2 | 1.26 | V |
+| vddh | 3.14 | 3.3 | 3.46 | V |
+| junction temperature | -40 | 27 | 85 | C |
+| iref, proportional to absolute temperature | | 5.0 at 27 C | | uA |
+| clk frequency | | 500 | | MHz |
+| vcc feed, series inductance and resistance | | | 100, 0.2 | pH, ohm |
+| vss feed, series inductance and resistance | | | 100, 0.2 | pH, ohm |
+| RF source and load, differential | | 100 | | ohm |
+
+The stability of the common mode was shown with both feeds in place and the
+RF ports returning to the board ground beyond the vss feed. Other feeds
+were not simulated. The corners that every figure
+below is held at are tt (tt models, 1.2 V, 3.3 V, 27 C), slow_hot (ss and
+worst-case passives, 1.14 V, 3.14 V, 85 C), slow_cold (as slow_hot at
+-40 C) and fast_cold (ff and best-case passives, 1.26 V, 3.46 V, -40 C).
+
+## Absolute limits
+
+| parameter | limit | basis |
+| --- | --- | --- |
+| stage 2 TX peak collector-emitter voltage | 1.4 V | npn13g2 BVCEO minimum (SG13G2 Process Specification, Rev. 1.2, section 3.1). The simulated peak stays at or under 1.359 V up to 3 dB of output compression at every corner. |
+| npn13G2 collector-base voltage | 3.8 V | BVCBO minimum, same section. No node of the stages is biased near it. |
+| TX input power | 3 dB compression | the peak Vce row was simulated up to 3 dB of compression, reached at -20.1 dBm available at com at tt and -24.6 dBm at fast_cold (compression records). Stronger drive is not covered. |
+| vcc, vddh | the operating maxima above | nothing was simulated beyond 1.26 V and 3.46 V |
+
+## Electrical characteristics
+
+Every transistor figure is from `signoff sim signoff/rostrx.toml BENCH
+--corner C` at the four corners, with the Magic extraction of the drawn
+core (capacitance only) and the rest of the top cell as a schematic, on the
+tree of this datasheet. Minimum and maximum are over the four corners,
+typical is tt. The mismatch rows are the worst of 20 fixed-seed samples at
+tt. Model figures are from `make modelrecords` at tt.
+
+| parameter | conditions | min | typ | max | unit | limit | source, bench |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| TX gain | 28 GHz, com to ant | 26.0 | 30.6 | 32.7 | dB | 14 min | extraction, sparam |
+| RX gain | 28 GHz, ant to com | 22.0 | 23.1 | 23.1 | dB | 12 min | extraction, sparam |
+| TX reverse isolation | worst of 26.5 to 29.5 GHz | -97.2 | -94.6 | -88.7 | dB | -30 max | extraction, sparam |
+| RX reverse isolation | worst of 26.5 to 29.5 GHz | -106.8 | -104.9 | -94.3 | dB | -30 max | extraction, sparam |
+| TX gain, mismatch | 28 GHz, 20 samples at tt | 28.3 | | 32.0 | dB | 14 min | extraction, sparam |
+| RX gain, mismatch | 28 GHz, 20 samples at tt | 21.4 | | 24.0 | dB | 12 min | extraction, sparam |
+| TX isolation, mismatch | 20 samples at tt | | | -61.5 | dB | -30 max | extraction, sparam |
+| RX isolation, mismatch | 20 samples at tt | | | -63.3 | dB | -30 max | extraction, sparam |
+| Rollett K, TX | least of differential and common mode, 1 to 80 GHz | 1.52 | 1.71 | | | 1 min | extraction, sparam |
+| Rollett K, RX | as TX | 1.71 | 1.93 | | | 1 min | extraction, sparam |
+| mu and mu', both modes | 1 to 80 GHz | 1.00005 | | | | | extraction, sparam (plot) |
+| RX noise figure | 28 GHz | 2.63 | 3.23 | 3.85 | dB | 6.5 max | extraction, noise |
+| RX noise figure | worst of 26.5 to 29.5 GHz | 2.76 | 3.38 | 3.99 | dB | | extraction, noise_band |
+| TX output 1 dB compression | 28 GHz | 1.50 | 4.09 | 4.09 | dBm | 0 min | extraction, compression |
+| stage 2 peak Vce | up to 3 dB of compression | | 1.303 | 1.359 | V | 1.4 max | extraction, compression |
+| common-mode ring decay | 10 ns after a kick at mid and ant | 98.8 | 98.9 | | dB | 20 min | extraction, cmkick |
+| bias loop phase margin | TX and RX reference loops, the worse | 73.3 | 75.5 | 81.2 | deg | 45 min | schematic, biasloop |
+| TX power | vcc and vddh, sequencer included | 25.3 | 33.7 | 37.8 | mW | 40 max at tt | extraction, power |
+| sleep current | vcc and vddh at 85 C | 646.8 | 652.8 | 657.7 | uA | 10 max, stretch | extraction, sleep |
+| TX com return loss | worst in band | | -12.5 | -8.8 | dB | -10 max, stretch | extraction, sparam |
+| TX ant return loss | worst in band | | -21.5 | -14.8 | dB | -10 max, stretch | extraction, sparam |
+| RX com return loss | worst in band | | -10.1 | -6.7 | dB | -10 max, stretch | extraction, sparam |
+| RX ant return loss | worst in band | | -8.5 | -7.8 | dB | -10 max, stretch | extraction, sparam |
+| model against transistors | TX gain at 28 GHz | 0.10 | 0.31 | 0.31 | dB | 1 max | model and extraction, model |
+| TX gain and phase | 24, 28, 32 GHz | | 27.2, 30.3 and 56.7 deg, 26.0 | | dB | | model |
+| RX gain and phase | 24, 28, 32 GHz | | 17.8, 22.9 and 91.4 deg, 22.0 | | dB | | model |
+| group delay | 28 GHz, TX and RX | | 65.6, 62.0 | | ps | | model |
+| TX output 1 dB compression | 28 GHz | | 3.6 | | dBm | | model |
+| RX output 1 dB compression | 28 GHz | | -11.2 | | dBm | | model |
+| AM-PM at 1 dB compression | TX and RX | | 1.6, 1.0 | | deg | | model |
+| TX, RX output third-order intercept | two tones 100 MHz apart at 28 GHz | | 13.4, -1.3 | | dBm | | model |
+| TX, RX input third-order intercept | as above | | -16.8, -24.2 | | dBm | | model |
+
+Gains and isolation are differential, between 100 ohm terminations. The
+model's 1 dB compression points come from its tanh limit, fitted to held
+tones on the core, so the TX figure sits 0.5 dB under the compression
+bench's ramp at tt. Past the 1 dB point the model's AM-AM and AM-PM follow
+the tanh and its quadrature term, not the transistors.
+
+![S-parameters, K and mu of both modes](rostrx_sparam.png)
+
+![RX noise figure from 20 to 36 GHz](rostrx_noise.png)
+
+![TX output power and gain against input power](rostrx_compression.png)
+
+![Model gain, AM-AM and AM-PM](model_tt.png)
+
+## Mode changes and sequencer timing
+
+The sequencer samples en and tx on the rising edge of clk. A line rises only
+after its reference has been up for one full cycle, and after any line
+falls both lines stay down for at least two full cycles.
+
+| transition | edge k | edge k+1 | edge k+2 |
+| --- | --- | --- | --- |
+| sleep to TX | tx_bias rises | tx_on rises | |
+| TX to RX | tx_on, tx_bias fall | rx_bias rises | rx_on rises |
+| any mode to sleep | both fall | | |
+
+| parameter | conditions | min | typ | max | unit | limit | source, bench |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| sleep to TX | from the sampling edge, gain within 1 dB of final | 3.34 | 3.91 | 4.48 | ns | 10 max | extraction and kit-cell sequencer, modes |
+| TX to RX, break included | as above | 6.63 | 7.30 | 7.98 | ns | 10 max | extraction and kit-cell sequencer, modes |
+| settled TX gain in transient | 25 ns after the edge, -55 dBm tone | 25.6 | 30.3 | 32.7 | dB | 14 min | extraction, modes |
+| settled RX gain in transient | as above | 22.0 | 23.2 | 23.2 | dB | 12 min | extraction, modes |
+| routed sequencer, slow corner slack | worst of setup and hold, 5% derate | | 0.039 | | ns | 0 min | flow |
+| routed sequencer, fast corner slack | as above | | 0.113 | | ns | 0 min | flow |
+| routed sequencer, routing DRC and antenna violations | | | 0 | | | 0 max | flow |
+
+The flow figures are from `signoff sim signoff/rostrx.toml flow`, the
+kit's stock OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) Liberty, each corner timed in its own session. The outputs have a
+0.5 ns clock-to-output budget, and that budget sets the slow corner's
+slack.
+
+![Gain after the wake and after the TX to RX edge](rostrx_modes.png)
+
+## Behavioural model
+
+model/rostrx.va (OpenVAF) describes the macro between com and ant as a
+two-port admittance matrix for each mode, chosen by the mode terminal (TX
+above 0.6 V). The forward term is two resonators and an all-pass around a
+tanh, the reverse term a conductance and a capacitance, and each port a
+conductance, a capacitance and a lossy inductive branch. The model bench
+fits every parameter at its corner from runs of the extracted core with
+its tanks, and writes the card as model_card.inc in its run folder.
+`make modelrecords` copies it to build/model/model_card.tt.inc. To use it
+in another deck:
+
+```
+.include model_card.tt.inc
+vmode mode 0 1.2                     ; 1.2 V for TX, 0 V for RX
+n1 com_p com_n ant_p ant_n mode rostrx_fit
+.control
+pre_osdi rostrx.osdi                 ; build/va/rostrx.osdi from make build
+.endc
+```
+
+The model holds TX gain within 0.31 dB of the whole transistor chain at
+28 GHz at every corner (0.10 to 0.31 dB) and the model's gain within
+0.13 dB of the block's across 26.5 to 29.5 GHz. Outside 24 to 32 GHz it
+departs from the block by up to 1.5 dB and 15 degrees. It has no noise and
+no supply or bias terminals, and it does not model the mode change in
+time: the mode terminal switches the matrix within about 20 mV.
+
+## Layout
+
+The core (two stages, their injection resistors, coupling capacitors and
+emitter resistors, and the line decoupling) is drawn by
+layout/rostrx_core.py from the kit's PCells and measures 209.1 by 73.8 um,
+15,423 um2. It passes the kit's DRC deck and LVS against cells/rostrx_core.sp
+in `signoff run signoff/rostrx_core.toml`. The tanks, port capacitors, bias
+generator, line drivers, level shifters and sequencer are not drawn. The
+sequencer was placed and routed by the stock flow in a 100 by 100 um die
+for its timing and violation figures only.
+
+![rostrx_core layout](rostrx_core_layout.png)
+
+## Not met
+
+- Sleep current is about 650 uA at 85 C against the 10 uA stretch target,
+  because the mirror and the dump branch keep running on vddh in sleep so
+  that the wake never waits on iref, and the sequencer's clock draws about
+  50 uA.
+- In-band return loss misses the -10 dB stretch target at ant in RX at every
+  corner (-7.8 to -9.4 dB), at com in TX at the three outer corners (-8.8
+  to -9.96 dB) and at com in RX at fast_cold (-6.7 dB), because one match
+  serves both modes and the ant load line was lowered for compression.
+- TX output 1 dB compression is above the 0 dBm limit at every corner but
+  below our own +2 dBm margin at slow_hot (1.50 dBm) and fast_cold
+  (1.85 dBm).
+- The tanks, port capacitors, bias cells and sequencer are schematics in
+  every figure above, and only the core is extracted.
