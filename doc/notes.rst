@@ -471,6 +471,11 @@ Benches and scripts
   writes every figure of the long window to a file of its own.
 - Stopping the bench clock between the edges that the sequencer needs saved
   3% of a Gear modes run (384 against 396 CPU-s at tt) and was dropped.
+- In the noise sweep around the band, wrdata refused a 33-point vector named
+  kelvin, because kelvin is also an ngspice constant (-273.15) and the two
+  lengths differed. The sweep names its columns source_kelvin and
+  source_ohm. The one-point noise bench keeps its names and agrees with the
+  sweep at 28 GHz to five digits (3.2264 dB at tt).
 - The modes run misses its run-time target of a third of the first cut's
   16 CPU-minutes (about 320 CPU-s). Attempts at tt on the extracted core,
   CPU-s and TX gain against sparam: the trapezoidal rule at 2 ps, 225 s
