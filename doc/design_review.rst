@@ -214,4 +214,4 @@ results table of the README).
        the Nx = 20 idle RX pair, and names tx_k, the row that it fails. The
        model bench prints the block and fitted figures before its checks, so
        the model figure that moves is printed.
-     - Met on a patched copy after make gds, whose LVS matched with 10 and 20 emitters: tx_k is -75.1 at tt and -57.4 at fast_cold against 1.71 and 1.52 clean, and rx_s22 is +1.7 dB at tt (sim sparam). tx_op1db still passes, 3.43 dBm at tt and 5.20 dBm at slow_hot against 4.09 and 1.50 dBm clean (sim compression), with the pair's emitter and injection resistors at their Nx = 20 sizes. The model bench stops on the patched copy because the fitted RX ant port conductance turns negative, -1.31 mS at tt against 4.75 mS clean and -0.20 mS at slow_hot, so model_agreement is not measured. Before it stops it prints the block TX gain, 24.91 against 30.25 dB, the fitted TX ant port conductance, 39.9 against 10.2 mS, and the fitted TX OP1dB, 2.70 against 3.67 dBm at tt (3.93 against 1.89 dBm at slow_hot) (sim model). The faults check itself has not been run.
+     - Met on a patched copy after make gds, whose LVS matched with 10 and 20 emitters: tx_k is -75.1 at tt and -57.4 at fast_cold against 1.71 and 1.52 clean, and rx_s22 is +1.7 dB at tt (sim sparam). tx_op1db still passes, 3.43 dBm at tt and 5.20 dBm at slow_hot against 4.09 and 1.50 dBm clean (sim compression), with the pair's emitter and injection resistors at their Nx = 20 sizes. The model bench stops on the patched copy because the fitted RX ant port conductance turns negative, -1.31 mS at tt against 4.75 mS clean and -0.20 mS at slow_hot, so model_agreement is not measured. Before it stops it prints the block TX gain, 24.91 against 30.25 dB, the fitted TX ant port conductance, 39.9 against 10.2 mS, and the fitted TX OP1dB, 2.70 against 3.67 dBm at tt (3.93 against 1.89 dBm at slow_hot) (sim model). The faults check of CI's make signoff caught it on tx_k at every corner, -120.7 at slow_cold to -57.4 on the extraction.

@@ -86,12 +86,14 @@ entries give no figure.
 | sleep current at 85 C (stretch) | at most 10 uA | | 653 uA | 658 uA (fast_cold) | sleep |
 
 The core's row comes from `signoff run signoff/rostrx_core.toml`, which
-also holds the core to DRC in the kit's deck and to LVS. CI's `make signoff`
-on this tree (605 s and 48 CPU-minutes on 8 cores, from a clean clone) gave
-the same worst figures, ended SIGNOFF OPEN for signoff/rostrx.toml with only
-the items of signoff/pending failing, and SIGNOFF PASS for
-signoff/rostrx_core.toml. The planted stage fault took tx_k to -2.67 on the
-extraction. signoff's own table labels the rows of a configuration of kind
+also holds the core to DRC in the kit's deck and to LVS. `.ci/run` on this
+tree, from a clean clone with an empty HOME, took 988 s and 90 CPU-minutes
+(user and system time of the whole run) on 8 cores, gave the same worst
+figures and ended SIGNOFF PASS for both signoff/rostrx.toml and
+signoff/rostrx_core.toml, with only the stretch rows missed. The planted
+faults were caught: the RX collector swap took tx_k to -2.67 at worst and
+the half-emitter fault to -120.7, both on the extraction, and the
+sequencer's one-cycle break gave 140 testbench failures. signoff's own table labels the rows of a configuration of kind
 models "on the schematic", while each run's cells.spice records that
 rostrx_core was extracted by Magic. The whole-circuit
 transient rows read the settled gain 25 ns after each edge with a -55 dBm
