@@ -1,4 +1,5 @@
 import re
+import sys
 from pathlib import Path
 
 import matplotlib
@@ -105,3 +106,16 @@ def interp_at(frequency, values, at):
 
 def shade_band(axis):
     axis.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.9", zorder=0)
+
+
+# FIGURES
+def print_figures(program, compute, errors=(MeasurementError,)):
+    """Run compute and print its figures, or its error, as a script's exit code."""
+    try:
+        values = compute()
+    except errors as error:
+        print(f"plots.{program}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0

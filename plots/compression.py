@@ -6,7 +6,7 @@ import numpy as np
 
 from meas.common import MeasurementError
 from meas.compression import LOAD, REFERENCE, compression_point, demodulate, read_waveform
-from plots.common import deck_params, footnote, run_folder, save
+from plots.common import deck_params, footnote, print_figures, run_folder, save
 
 SOURCE = 100.0          # differential source resistance of the deck, ohm
 RAMP = ("fin", "hold", "rate", "pstart")
@@ -103,14 +103,7 @@ def main(argv=None):
     parser.add_argument("runs", help="folder of kept runs (compression.tt)")
     parser.add_argument("png")
     args = parser.parse_args(argv)
-    try:
-        values = plot(args.runs, args.png)
-    except MeasurementError as error:
-        print(f"plots.compression: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("compression", lambda: plot(args.runs, args.png))
 
 
 if __name__ == "__main__":

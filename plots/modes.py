@@ -7,7 +7,7 @@ import numpy as np
 from meas.common import MeasurementError
 from meas.modes import read_edges
 from meas.settle import BAND_DB, FINAL_DELAY, SettleError, cycle_gain, read_wrdata, settle
-from plots.common import footnote, run_folder, save
+from plots.common import footnote, print_figures, run_folder, save
 
 BEFORE = 0.3e-9   # shown before each edge; both tones start 0.5 ns ahead of it
 NOMINAL = "tt"
@@ -72,14 +72,7 @@ def main(argv=None):
     parser.add_argument("runs", help="folder of kept runs (modes.tt)")
     parser.add_argument("png")
     args = parser.parse_args(argv)
-    try:
-        values = plot(args.runs, args.png)
-    except (MeasurementError, SettleError) as error:
-        print(f"plots.modes: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("modes", lambda: plot(args.runs, args.png), errors=(MeasurementError, SettleError))
 
 
 if __name__ == "__main__":

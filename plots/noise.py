@@ -8,7 +8,7 @@ import numpy as np
 
 from meas.common import MeasurementError, read_columns
 from meas.noise import noise_figure_db
-from plots.common import CORNERS, footnote, interp_at, run_folder, save, shade_band
+from plots.common import CORNERS, footnote, interp_at, print_figures, run_folder, save, shade_band
 
 RECORD = "noise_band_rx.txt"
 POINTS = (26.5e9, 28e9, 29.5e9)
@@ -85,17 +85,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if not args.folder:
         parser.error("no folder given and SIGNOFF_DIR is not set")
-    try:
-        if args.png:
-            values = plot(args.folder, args.png, args.corners.split(","))
-        else:
-            values = figures(*read_band(Path(args.folder) / RECORD))
-    except MeasurementError as error:
-        print(f"plots.noise: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    if args.png:
+        return print_figures("noise", lambda: plot(args.folder, args.png, args.corners.split(",")))
+    return print_figures("noise", lambda: figures(*read_band(Path(args.folder) / RECORD)))
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import numpy as np
 
 from meas.common import MeasurementError
 from meas.sparam import db, mixed_mode, read_matrix, span_mask, stability
-from plots.common import BAND, CORNERS, footnote, interp_at, run_folder, save, shade_band
+from plots.common import BAND, CORNERS, footnote, interp_at, print_figures, run_folder, save, shade_band
 
 MODES = ("tx", "rx")
 NOMINAL = "tt"
@@ -135,14 +135,7 @@ def main(argv=None):
     parser.add_argument("png")
     parser.add_argument("--corners", default=",".join(CORNERS))
     args = parser.parse_args(argv)
-    try:
-        values = plot(args.runs, args.png, args.corners.split(","))
-    except MeasurementError as error:
-        print(f"plots.sparam: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("sparam", lambda: plot(args.runs, args.png, args.corners.split(",")))
 
 
 if __name__ == "__main__":
