@@ -10,7 +10,7 @@ CORNER ?= tt
 COSIM := build/cosim/rostrx_seq_cosim.so
 PYTHON_EXE ?= python3
 
-.PHONY: all build cosim netlist bench test signoff pending corners steps smoke longmodes largemodes cosimmodes gds picture flow va modelrecords clean
+.PHONY: all build cosim netlist bench test signoff pending corners steps smoke longmodes largemodes cosimmodes crossed gds picture flow va modelrecords clean
 
 all: bench
 
@@ -98,6 +98,23 @@ largemodes: build
 
 cosimmodes: build
 	@./tools/sweep.sh $(CONFIG) "$(CORNERS)" "modes_cosim" build/modes
+
+# Crossed corners (corners/crossed_corners.toml): the specification's ranges
+# crossed beyond the four locked corners (slow and cold at high supply, fast
+# and hot at low supply, and resistors and capacitors against the transistors
+# at the extremes). Each block's shortest bench and every row's bench run
+# once at each crossing, without mismatch samples, into build/crossed/; CI
+# runs none of them. signoff sim runs CROSSED_JOBS ngspice runs at a time.
+CROSSED := x_slow_cold_high,x_fast_hot_low,x_slow_hot_fastrc,x_slow_cold_fastrc,x_fast_cold_slowrc,x_fast_hot_low_slowrc
+CROSSED_BENCHES := tank biasloop biasstep logic sparam cmkick noise compression power sleep modes model
+CROSSED_JOBS ?= 4
+
+crossed: build
+	signoff sim corners/crossed_core.toml core_sparam --corner $(CROSSED) \
+	  --samples 0 -j $(CROSSED_JOBS) --out build/crossed/core
+	signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) \
+	  --samples 0 -j $(CROSSED_JOBS) --out build/crossed/top
+	@cat build/crossed/core/spec/table.md build/crossed/top/spec/table.md
 
 # LOGIC FLOW
 # The sequencer through the stock OpenROAD flow into build/flow/, with its
