@@ -78,6 +78,9 @@ Compression at the cold corners
    - The present circuit (extraction): 4.09 dBm at tt, 1.50 dBm at
      slow_hot, 2.31 dBm at slow_cold and 1.85 dBm at fast_cold. The +2 dBm margin is missed at
      slow_hot and fast_cold. The 0 dBm row holds at every corner.
+   - The same circuit at the six crossed corners (`make crossed`, on the
+     extraction): 1.87 dBm at x_fast_cold_slowrc is the least, so the row
+     holds there too and the margin is missed there as well.
 
    slow_hot is limited by saturation. Its DC Vce is about 0.65 V because the
    feed and emitter drops follow the PTAT current. A collector drop that does
@@ -93,11 +96,16 @@ Peak collector-emitter voltage
    1.359 V at fast_cold, the highest, sim compression on the extraction).
 
 Common-mode K margin
-   We aimed for K of 1.5 at every corner. Stage 1 degenerated 3 times with
+   The aim was K of 1.5 at every corner. Stage 1 degenerated 3 times with
    stage 2 1.25 times gave 1.50 on the schematic but took OP1dB below 0 dBm.
    The present degeneration gives 1.71 at tt and 1.52 at fast_cold, the least,
    on the extraction (sim sparam), and 1.41 at the worst of the 20 mismatch
    samples at fast_cold.
+   At the crossed corner x_fast_hot_low (ff transistors and best-case
+   resistors and capacitors, 1.14 V and 3.14 V, 85 C; `make crossed`) it is
+   1.49, in common mode near 43 GHz, against 1.69 at x_fast_hot_low_slowrc,
+   the same crossing with worst-case resistors and capacitors. The K row
+   (above 1) holds there, and the circuit was not changed for the margin.
 
 Bias generator and line drivers
 -------------------------------

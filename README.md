@@ -117,17 +117,29 @@ the sampling edge through the kit-cell sequencer, the level shifter adds
 edge. For TX to RX, rx_on reaches the pin 4.26 ns after the edge and the RX
 line settles at 8.0 ns.
 
+### Crossed corners
+
+Beyond the four corners that CI holds, `make crossed` ran every row's bench
+and each block's shortest bench once at six crossings of the
+specification's ranges (corners/crossed_corners.toml): slow and cold at the
+high supplies, fast and hot at the low supplies, and the resistors and
+capacitors against the transistors at each extreme, without mismatch
+samples. Every row held at all six, and only the stretch rows missed, as at
+the four corners. The least figures were TX gain 25.7 dB, RX gain 20.1 dB,
+K 1.49 and OP1dB 1.87 dBm; the datasheet (Crossed corners) gives each
+crossing and each row's worst figure with its place. CI runs none of these.
+
 ### Design margins
 
-Beyond the specification's limits we held the schematic and the extraction
-to a set of margins. Each missed one is recorded with its attempts in the
+Beyond the specification's limits the schematic and the extraction were
+held to a set of margins. Each missed one is recorded with its attempts in the
 design notes.
 
 | margin | target | extraction, worst | status |
 | --- | --- | --- | --- |
-| K, differential and common mode | 1.5 or more | 1.52 (fast_cold) | met |
+| K, differential and common mode | 1.5 or more | 1.52 (fast_cold) | met at the four corners; 1.49 at the crossed corner x_fast_hot_low |
 | common-mode ring decay | 40 dB or more | 98.8 dB | met |
-| TX output 1 dB compression | +2 dBm or more | 1.50 dBm (slow_hot), 1.85 dBm (fast_cold) | missed at two corners |
+| TX output 1 dB compression | +2 dBm or more | 1.50 dBm (slow_hot), 1.85 dBm (fast_cold) | missed at two corners and at the crossed corner x_fast_cold_slowrc (1.87 dBm) |
 | TX to RX | 8.5 ns or less | 7.98 ns (slow_hot) | met |
 | modes settled gains against sparam | within 0.5 dB | 0.42 dB (slow_hot) | met |
 | CPU time of one modes run | a third of the first cut's 16 minutes | 396 CPU-s at tt, about 40% | missed |
@@ -250,6 +262,7 @@ each bench through `signoff sim`. Other targets are:
 | `make longmodes` | modes with the final gain also read 60 ns after each edge, at slow_hot and slow_cold |
 | `make largemodes` | modes with a -30 dBm tone, in compression, at every corner |
 | `make cosimmodes` | modes with the sequencer RTL in d_cosim, at every corner |
+| `make crossed` | every row's bench and each block's shortest bench at six crossed corners (corners/crossed_corners.toml), outside CI |
 | `make netlist` | rewrites the gate-level sequencer after an RTL change |
 | `make flow` | the sequencer through the stock OpenROAD flow, with its violations and slack |
 | `make modelrecords` | the model fitted at tt, swept from 20 to 36 GHz, to saturation and with two tones, into build/model/ |
@@ -277,6 +290,7 @@ specification not met or not built yet.
 | meas/ | measurement scripts run after the decks |
 | tests/ | pytest tests, the sequencer testbenches, cases and planted faults |
 | signoff/ | the configuration, the locked limits and the pending list |
+| corners/ | the crossed corners and the configurations that add them, for `make crossed` (not run by CI) |
 | doc/ | datasheet, design review, design notes and plots |
 | layout/ | the core's layout script and the script of its picture |
 | model/ | the Verilog-A model |

@@ -200,6 +200,79 @@ for its timing and violation figures only.
 
 ![rostrx_core layout](rostrx_core_layout.png)
 
+## Crossed corners
+
+The four corners above move process, supplies, temperature and passives
+together. Six crossings of the same ranges were run once beyond them, from
+corners/crossed_corners.toml, by `make crossed` on commit 5ac7457 (13.9
+minutes wall and 90 CPU-minutes with seven runs at a time). Each run is
+`signoff sim` of the project's configuration with these corners added; CI
+runs none of them, and the four corners that CI holds are unchanged.
+
+| crossing | MOS, npn | resistors, capacitors | vcc, vddh | temperature |
+| --- | --- | --- | --- | --- |
+| x_slow_cold_high | ss, wcs | wcs | 1.26, 3.46 V | -40 C |
+| x_fast_hot_low | ff, bcs | bcs | 1.14, 3.14 V | 85 C |
+| x_slow_hot_fastrc | ss, wcs | bcs | 1.14, 3.14 V | 85 C |
+| x_slow_cold_fastrc | ss, wcs | bcs | 1.14, 3.14 V | -40 C |
+| x_fast_cold_slowrc | ff, bcs | wcs | 1.26, 3.46 V | -40 C |
+| x_fast_hot_low_slowrc | ff, bcs | wcs | 1.14, 3.14 V | 85 C |
+
+At each crossing ran every row's bench (sparam, cmkick, noise,
+compression, power, sleep, modes, model) and each block's shortest bench:
+tank for the tank model, core_sparam for the drawn core on its own
+extraction (corners/crossed_core.toml), biasloop and biasstep for the bias
+generator, line drivers and level shifters, and logic for the gate-level
+sequencer. The core is the Magic extraction and the other cells are
+schematics, as in the table above. No mismatch samples were drawn.
+
+Every row of the specification and every project row held at all six
+crossings. Only the stretch rows missed, as they do at the four corners.
+
+| row | limit | worst of the crossings | where | worst of the four corners |
+| --- | --- | --- | --- | --- |
+| TX gain | 14 dB min | 25.7 dB | x_slow_hot_fastrc | 26.0 dB |
+| RX gain | 12 dB min | 20.1 dB | x_slow_hot_fastrc | 22.0 dB |
+| TX reverse isolation | -30 dB max | -91.3 dB | x_fast_hot_low | -88.7 dB |
+| RX reverse isolation | -30 dB max | -98.1 dB | x_fast_hot_low_slowrc | -94.3 dB |
+| core TX isolation with its tanks | -30 dB max | -92.0 dB | x_fast_hot_low | |
+| Rollett K, TX and RX | 1 min | 1.49, 1.66 | x_fast_hot_low | 1.52, 1.71 |
+| delta, TX and RX | 1 max | 0.99947 | x_slow_cold_fastrc | 0.99947 |
+| common-mode ring decay | 20 dB min | 98.8 dB | x_slow_cold_fastrc | 98.8 dB |
+| bias loop phase margin | 45 deg min | 73.5 deg | x_slow_cold_fastrc | 73.3 deg |
+| RX noise figure | 6.5 dB max | 4.02 dB | x_slow_hot_fastrc | 3.85 dB |
+| TX output 1 dB compression | 0 dBm min | 1.87 dBm | x_fast_cold_slowrc | 1.50 dBm |
+| stage 2 peak Vce | 1.4 V max | 1.308 V | x_slow_cold_high | 1.359 V |
+| sleep to TX | 10 ns max | 4.23 ns | x_slow_cold_high | 4.48 ns |
+| TX to RX with the break | 10 ns max | 7.88 ns | x_fast_hot_low_slowrc | 7.98 ns |
+| settled transient gain, TX and RX | 14, 12 dB min | 25.3, 20.2 dB | x_slow_hot_fastrc | |
+| TX power (a row at tt alone) | 40 mW max at tt | 38.2 mW | x_slow_hot_fastrc | 37.8 mW |
+| model against transistors | 1 dB max | 0.46 dB | x_slow_hot_fastrc | 0.31 dB |
+| tank Q, lowest and highest | 11.76 to 12.24 | 12.0 | every crossing | 12.0 |
+| TX com, TX ant return loss (stretch) | -10 dB max | -10.0, -14.8 dB | x_slow_cold_high, x_slow_hot_fastrc | -8.8, -14.8 dB |
+| RX com, RX ant return loss (stretch) | -10 dB max | -6.9, -7.8 dB | x_fast_hot_low, x_slow_cold_high | -6.7, -7.8 dB |
+| sleep current at 85 C (stretch) | 10 uA max | 658.6 uA | x_fast_cold_slowrc | 657.7 uA |
+
+The blocks without rows kept working at every crossing (biasstep and
+logic). One nanosecond after each steering edge the mirror current was
+within 0.78 % of its settled value (x_slow_hot_fastrc; 605 uA hot and
+388 uA cold). The TX and RX lines came within 3 mV of their final values
+4.76 and 2.77 ns after their edges at most, and the idle and sleeping lines
+stayed within 2 uV of ground. The level shifters took 0.89 ns at most. The
+gate-level sequencer made no sequence error, with 0.27 ns at most from the
+clock to its outputs.
+
+The OP1dB margin of +2 dBm that the design aims at is missed at
+x_fast_cold_slowrc (1.87 dBm), as at slow_hot and fast_cold. The lowest
+gains and the highest noise figure and TX power are all at
+x_slow_hot_fastrc; the runs do not separate the causes.
+
+Not run at the crossings: the npn corners crossed against the MOS corners,
+mismatch samples, the model records and the plots. On the core's schematic
+(`--schematic`) the compression bench stopped with a timestep too small at
+all six crossings, as it does at tt and slow_hot, so the schematic gives no
+compression figure there (Results in the README).
+
 ## Not met
 
 - Sleep current is about 650 uA at 85 C against the 10 uA stretch target,
@@ -212,6 +285,6 @@ for its timing and violation figures only.
   serves both modes and the ant load line was lowered for compression.
 - TX output 1 dB compression is above the 0 dBm limit at every corner but
   below our own +2 dBm margin at slow_hot (1.50 dBm) and fast_cold
-  (1.85 dBm).
+  (1.85 dBm), and at the crossing x_fast_cold_slowrc (1.87 dBm).
 - The tanks, port capacitors, bias cells and sequencer are schematics in
   every figure above, and only the core is extracted.
