@@ -86,10 +86,10 @@ entries give no figure.
 | sleep current at 85 C (stretch) | at most 10 uA | | 653 uA | 658 uA (fast_cold) | sleep |
 
 The core's row comes from `signoff run signoff/rostrx_core.toml`, which
-also holds the core to DRC in the kit's deck and to LVS. `.ci/run` on this
-tree, from a clean clone with an empty HOME, took 988 s and 90 CPU-minutes
-(user and system time of the whole run) on 8 cores, gave the same worst
-figures and ended SIGNOFF PASS for both signoff/rostrx.toml and
+also holds the core to DRC in the kit's deck and to LVS. `.ci/run` on
+commit 4a54c3a, from a clean clone with an empty HOME, took 673 s and
+52 CPU-minutes (user and system time of the whole run) on 8 cores, gave the
+same worst figures and ended SIGNOFF PASS for both signoff/rostrx.toml and
 signoff/rostrx_core.toml, with only the stretch rows missed. The planted
 faults were caught: the RX collector swap took tx_k to -2.67 at worst and
 the half-emitter fault to -120.7, both on the extraction, and the
