@@ -4,7 +4,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/rostrx.toml
-BENCHES := tank sparam cmkick noise compression biasloop power sleep sequencer flow modes model
+BENCHES := modes compression flow model cmkick sparam power sleep noise biasloop sequencer tank
 CORNERS := tt slow_hot slow_cold fast_cold
 CORNER ?= tt
 COSIM := build/cosim/rostrx_seq_cosim.so
@@ -40,7 +40,8 @@ netlist:
 	./tools/synth_seq.sh
 
 # MAIN JOB
-# Every bench at one corner with its rows printed as a table.
+# Every bench at one corner, side by side on every core (JOBS=N for fewer),
+# longest first, with a line as each ends and then its rows as tables.
 bench: build
 	@./tools/sweep.sh $(CONFIG) "$(CORNER)" "$(BENCHES)" build/bench
 
@@ -86,7 +87,7 @@ LONG_CORNERS ?= slow_hot slow_cold
 longmodes: build
 	@for corner in $(LONG_CORNERS); do \
 	  ./tools/sweep.sh $(CONFIG) $$corner modes_long build/modes || exit 1; \
-	  run=build/signoff/rostrx.sim.modes_long/spec/modes_long/$$corner; \
+	  run=build/modes/modes_long.$$corner/spec/modes_long/$$corner; \
 	  figures=build/modes/modes_long.$$corner.figures; \
 	  $(PYTHON) -m meas.modes --long-ns 60 --edges $$run/edges.txt --tx $$run/tx.txt \
 	    --rx $$run/rx.txt > $$figures || exit 1; \
@@ -131,7 +132,7 @@ modelrecords: build
 	@mkdir -p build/model
 	@for corner in $(MODEL_CORNERS); do \
 	  ./tools/sweep.sh $(CONFIG) $$corner model build/model || exit 1; \
-	  run=build/signoff/rostrx.sim.model/spec/model/$$corner; \
+	  run=build/model/model.$$corner/spec/model/$$corner; \
 	  cp $$run/model_params.txt build/model/model_params.$$corner.txt || exit 1; \
 	  cp $$run/model_card.inc build/model/model_card.$$corner.inc || exit 1; \
 	  figures=build/model/model_records.$$corner.figures; \

@@ -34,10 +34,26 @@ DWELL_NS = 0.5
 EDGE_PS = 20       # tanh steps: PWL corners stalled the cold idle devices
 
 
+# PRINTED FIGURES
+# signoff shows the first figures of a run on its one line, so the model's and
+# the chain's gains lead. On a failure the figures found so far are printed
+# before the error, so that a fault shows which fitted value moved.
+HEADLINE = ("model_tx_gain_db", "model_rx_gain_db", "transistor_tx_gain_db",
+            "transistor_rx_gain_db", "tx_gain_error_db", "rx_gain_error_db",
+            "block_tx_gain_db", "block_rx_gain_db")
+FIGURES = {}
+
+
 def figure(name, value):
     if not math.isfinite(value):
         raise MeasurementError(f"{name} is not finite")
-    print(f"{name} = {value:.6g}")
+    FIGURES[name] = value
+
+
+def print_figures(figures=FIGURES):
+    first = [name for name in HEADLINE if name in figures]
+    for name in first + [name for name in figures if name not in first]:
+        print(f"{name} = {figures[name]:.6g}")
 
 
 def check_log(text, what):
@@ -203,7 +219,10 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        status = main()
     except (MeasurementError, OSError, ValueError, RuntimeError) as error:
+        print_figures()
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
+    print_figures()
+    sys.exit(status)

@@ -1,5 +1,6 @@
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -16,6 +17,7 @@ CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 BAND = (26.5e9, 29.5e9)
 EXTRACTED = "* rostrx_core, extracted by Magic"
 PALETTE = 128  # colours of the written PNG, to keep it small
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "rostrx.limits.toml"
 
 # SPICE NUMBERS
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
@@ -49,6 +51,21 @@ def deck_params(path, names):
     if missing:
         raise MeasurementError(f"{path}: no .param {', '.join(missing)}")
     return found
+
+
+# LIMITS
+def spec_limit(name, bound, path=LIMITS):
+    """The min or max of one [[spec]] row of the locked limits, for a plot's limit line."""
+    try:
+        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    for row in rows:
+        if row.get("name") == name:
+            if bound not in row:
+                raise MeasurementError(f"{path}: row {name} has no {bound}")
+            return float(row[bound])
+    raise MeasurementError(f"{path}: no row {name}")
 
 
 # RUN FOLDERS

@@ -6,7 +6,7 @@ import numpy as np
 
 from meas.common import MeasurementError
 from meas.compression import LOAD, REFERENCE, compression_point, demodulate, read_waveform
-from plots.common import deck_params, footnote, print_figures, run_folder, save
+from plots.common import deck_params, footnote, print_figures, run_folder, save, spec_limit
 
 SOURCE = 100.0          # differential source resistance of the deck, ohm
 RAMP = ("fin", "hold", "rate", "pstart")
@@ -72,9 +72,17 @@ def plot(runs, png):
     power_axis.grid(True, color="0.85", linewidth=0.5)
     power_axis.plot(available, output, color="C0", linewidth=1.4, label="output power")
     gain_axis.plot(available, gain, color="C3", linewidth=1.4, label="transducer gain")
+    # Two definitions: the row's figure is the 1 dB drop of the port voltage
+    # gain, and the curve's is the 1 dB drop of the transducer gain.
     power_axis.plot(values["ip1db_dbm"], values["op1db_dbm"], "o", color="C0", markersize=5)
-    power_axis.annotate(f"OP1dB {values['op1db_dbm']:.1f} dBm", (values["ip1db_dbm"], values["op1db_dbm"]),
+    power_axis.annotate(f"OP1dB {values['op1db_dbm']:.2f} dBm by transducer gain",
+                        (values["ip1db_dbm"], values["op1db_dbm"]),
                         textcoords="offset points", xytext=(-10, 10), ha="right", fontsize=8)
+    power_axis.axhline(values["bench_op1db_dbm"], color="C2", linewidth=0.8, linestyle=":",
+                       label=f"OP1dB {values['bench_op1db_dbm']:.2f} dBm by port voltage gain "
+                             "(tx_op1db row)")
+    power_axis.axhline(spec_limit("tx_op1db", "min"), color="k", linewidth=0.8, linestyle="--",
+                       label=f"tx_op1db limit {spec_limit('tx_op1db', 'min'):g} dBm")
     power_axis.axhline(values["pout_max_dbm"], color="C0", linewidth=0.6, linestyle="--")
     power_axis.annotate(f"highest output {values['pout_max_dbm']:.1f} dBm "
                         f"at {values['pin_max_dbm']:.0f} dBm in",

@@ -7,7 +7,7 @@ import numpy as np
 from meas.common import MeasurementError
 from meas.modes import read_edges
 from meas.settle import BAND_DB, FINAL_DELAY, SettleError, cycle_gain, read_wrdata, settle
-from plots.common import footnote, print_figures, run_folder, save
+from plots.common import footnote, print_figures, run_folder, save, spec_limit
 
 BEFORE = 0.3e-9   # shown before each edge; both tones start 0.5 ns ahead of it
 NOMINAL = "tt"
@@ -33,6 +33,7 @@ def plot(runs, png):
         if edge_name not in edges:
             raise SettleError(f"no {edge_name} in the edge file")
         after, gain_db, result = trace(folder / record, edges[edge_name])
+        limit = spec_limit(name, "max")
         final = result.final_gain_db
         values[f"{name}_ns"] = result.settle_time * 1e9
         values[f"{name}_final_gain_db"] = final
@@ -47,12 +48,15 @@ def plot(runs, png):
             axis.axhline(final, color="k", linewidth=0.6, linestyle="--")
             axis.axvline(0, color="0.4", linewidth=0.6)
             axis.axvline(result.settle_time * 1e9, color="C3", linewidth=0.8)
+            axis.axvline(limit, color="k", linewidth=0.8, linestyle="--")
             axis.set_ylim(low, high)
             axis.grid(True, color="0.85", linewidth=0.5)
         axes[1, column].annotate(f"within {BAND_DB:g} dB of {final:.1f} dB "
                                  f"from {result.settle_time * 1e9:.2f} ns",
                                  (result.settle_time * 1e9, final - 3 * BAND_DB),
                                  textcoords="offset points", xytext=(6, 0), fontsize=8, color="C3")
+        axes[0, column].annotate(f"{name} limit {limit:g} ns", (limit, final + 4),
+                                 textcoords="offset points", xytext=(-4, 0), ha="right", fontsize=8)
         axes[0, column].set_title(f"{title}, sampling clock edge at 0 ns", fontsize=10)
         axes[1, column].set_xlabel("time after the edge (ns)")
         axes[1, column].set_xlim(after[0] * 1e9, after[-1] * 1e9)

@@ -8,7 +8,7 @@ import numpy as np
 
 from meas.common import MeasurementError, read_columns
 from meas.noise import noise_figure_db
-from plots.common import CORNERS, footnote, interp_at, print_figures, run_folder, save, shade_band
+from plots.common import CORNERS, footnote, interp_at, print_figures, run_folder, save, shade_band, spec_limit
 
 RECORD = "noise_band_rx.txt"
 POINTS = (26.5e9, 28e9, 29.5e9)
@@ -61,6 +61,9 @@ def plot(runs, png, corners):
         axis.plot(point / 1e9, at, "o", color="C0", markersize=4)
         axis.annotate(f"{at:.2f} dB", (point / 1e9, at), textcoords="offset points",
                       xytext=(0, 8), ha="center", fontsize=8)
+    limit = spec_limit("rx_nf", "max")
+    axis.plot([28], [limit], marker=7, color="k", markersize=9, linestyle="none",
+              label=f"rx_nf limit {limit:g} dB at 28 GHz")
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("noise figure (dB)")
     axis.set_xlim(frequency[0] / 1e9, frequency[-1] / 1e9)

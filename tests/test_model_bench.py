@@ -32,3 +32,17 @@ def test_staircase_steps_and_length():
     assert end == pytest.approx(model.FIRST_NS + 2 * model.DWELL_NS)
     assert expression.startswith("-50 + 5*(1+tanh(")
     assert "0.5*(1+tanh((time-1.5n)" in expression
+
+
+def test_gains_lead_the_printed_figures(capsys):
+    figures = {"block_tx_gain_db": 30.25, "fit_tx_gm_ms": 12.0, "rx_gain_error_db": 0.2,
+               "model_rx_gain_db": 22.9, "model_tx_gain_db": 30.2}
+    model.print_figures(figures)
+    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    assert names == ["model_tx_gain_db", "model_rx_gain_db", "rx_gain_error_db",
+                     "block_tx_gain_db", "fit_tx_gm_ms"]
+
+
+def test_figure_not_finite_fails():
+    with pytest.raises(MeasurementError):
+        model.figure("model_tx_gain_db", float("nan"))

@@ -150,7 +150,44 @@ def test_figures_find_the_lowest_point(dip_ghz):
     curves = {"frequency": frequency, "gain": np.full(len(frequency), 20.0)}
     for name in ("k", "k_common", "mu", "mu_prime"):
         curves[name] = dip
+    curves["s11"] = -20 + 12 * np.exp(-((frequency - 27e9) / 0.2e9) ** 2)
+    curves["s22"] = -15 + 12 * np.exp(-((frequency - 35e9) / 0.2e9) ** 2)
     values = sparam.figures(curves, "tx", "tt")
     assert values["tx_tt_mu_min"] == pytest.approx(1.1, abs=1e-9)
     assert values["tx_tt_mu_min_ghz"] == pytest.approx(dip_ghz)
     assert values["tx_tt_mu_band_min"] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_return_loss_in_band_only():
+    # S11 peaks inside the band, S22 outside it: only the in-band peak counts
+    frequency = cases.grid()
+    curves = {"frequency": frequency, "gain": np.full(len(frequency), 20.0)}
+    for name in ("k", "k_common", "mu", "mu_prime"):
+        curves[name] = np.full(len(frequency), 2.0)
+    bump = 12 * np.exp(-((frequency - 28e9) / 0.2e9) ** 2)
+    outside = 12 * np.exp(-((frequency - 35e9) / 0.2e9) ** 2)
+    for inside, other in (("s11", "s22"), ("s22", "s11")):
+        curves[inside] = -20 + bump
+        curves[other] = -15 + outside
+        values = sparam.figures(curves, "rx", "tt")
+        assert values[f"rx_tt_{inside}_band_max_db"] == pytest.approx(-8, abs=0.05)
+        assert values[f"rx_tt_{other}_band_max_db"] == pytest.approx(-15, abs=0.05)
+
+
+def test_limits_of_the_plot():
+    assert common.spec_limit("tx_gain", "min") == 14
+    assert common.spec_limit("rx_isolation", "max") == -30
+    assert common.spec_limit("rx_s22", "max") == -10
+
+
+def test_limits_missing_row_or_bound_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="no row"):
+        common.spec_limit("tx_noise", "max")
+    with pytest.raises(MeasurementError, match="has no max"):
+        common.spec_limit("tx_gain", "max")
+    garbled = tmp_path / "limits.toml"
+    garbled.write_text("[[spec]\nname = ")
+    with pytest.raises(MeasurementError):
+        common.spec_limit("tx_gain", "min", path=garbled)
+    with pytest.raises(MeasurementError):
+        common.spec_limit("tx_gain", "min", path=tmp_path / "none.toml")

@@ -208,20 +208,35 @@ model/rostrx.va is a Verilog-A model of the macro between com and ant, for
 system decks where the transistors are too slow. It is a two-port admittance
 matrix for each mode, chosen by a mode terminal (TX above 0.6 V), with a
 band-pass forward term around a tanh that sets the 1 dB compression point,
-a reverse term and the port impedances. `make build` compiles it with
-OpenVAF into build/va/rostrx.osdi. The model bench (`signoff sim
-signoff/rostrx.toml model --corner C`) fits every parameter at its corner
-from .sp and held-tone runs of the extracted core with its tanks, runs the
-fitted model and the whole transistor chain at 28 GHz, and prints
-tx_gain_error_db with both gains beside it. The fitted card is
-model_card.inc in the bench's run folder, and `make modelrecords` keeps it
-as build/model/model_card.tt.inc. In another deck:
+a reverse term and the port impedances. Every gain of the model and of its
+bench is a transducer gain between 100 ohm differential terminations at com
+and ant.
 
-    .include model_card.tt.inc
+| file | what it is | made by |
+| --- | --- | --- |
+| model/rostrx.va | the model's source | committed |
+| build/va/rostrx.osdi | the compiled model, for any x86-64 CPU | `make build` (OpenVAF) |
+| build/signoff/rostrx.sim.model/spec/model/tt/model_card.inc | the card fitted at tt by the last model bench run | `signoff sim signoff/rostrx.toml model --corner tt` |
+| build/model/model_card.tt.inc | the same card kept, with its parameters and records beside it | `make modelrecords` |
+
+The model bench fits every parameter at its corner from .sp and held-tone
+runs of the core-and-tanks block (the extracted core with its tanks, tap
+feeds and port capacitors, biased by the bench's own references), runs the
+fitted model and then the whole transistor chain at 28 GHz. It prints the
+model's TX and RX gains first (model_tx_gain_db, model_rx_gain_db), then the
+chain's and the errors, tx_gain_error_db being the row. The model follows
+the block, not the whole chain. The block has the bench's own references in
+place of the bias cell and line drivers and sits 0.3 dB under the chain at
+tt, so that gap is nearly all of the 0.31 dB error there (sim model at tt).
+
+In a deck of your own, with paths relative to the deck's folder (here
+build/):
+
+    .include model/model_card.tt.inc
     vmode mode 0 1.2                     ; 1.2 V for TX, 0 V for RX
     n1 com_p com_n ant_p ant_n mode rostrx_fit
     .control
-    pre_osdi rostrx.osdi
+    pre_osdi va/rostrx.osdi
     .endc
 
 The model has no noise, no supplies and no time behaviour of the mode
