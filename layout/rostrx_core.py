@@ -12,12 +12,13 @@ STAGES = [  # xs1 and xs2, com side first: nx, and re_tx and re_rx in ohm an emi
     {"nx": 4, "re_tx": 320, "re_rx": 240},
     {"nx": 20, "re_tx": 320, "re_rx": 240},
 ]
+UNITS = 4   # npn13G2 instances a device, nx/4 emitters each
 
 
 def stage_sizes(stage):
     nx = stage["nx"]
     return {
-        "nx": nx,                                        # xqtx_p .. xqrx_n npn13G2 Nx
+        "unit": nx // UNITS,                             # xqtx_p1 .. xqrx_n4 npn13G2 Nx
         "coupling": 5 * math.sqrt(nx),                   # xctx_p .. xcrx_n cap_cmim w = l
         "injection": (1.0, (8000 / nx - 70.2) / 256.9),  # xrtx_p .. xrrx_n rppd w, l
         "emitter_tx": (397.4 * nx / stage["re_tx"], 0.5),  # xretx rppd w, l
@@ -30,13 +31,19 @@ LINE_DECOUPLING = 36.0    # xcbtx, xcbrx cap_cmim w = l
 
 # FLOORPLAN
 # Heights are those of the p half, above the centre line. The n half is its
-# mirror image.
+# mirror image. Each half of a stage is one row of units along the chain, the
+# TX units (T) interleaved with the RX units (R) that neutralize them, so that
+# both devices share one centroid.
+ROW = "TRRTTRRT"
+UNIT_GAP = 0.5      # between npn13G2 outlines
 SPINE = 0.6         # vss spine half height, Metal1
 TRACK_W = 1.2       # collector tracks and crossings
+BUS_H = 0.62        # emitter and base buses
 TRACK_FAR = 1.7     # TX collectors to the far node, Metal4, crosses the centre line
+EMITTER_TX = 2.8    # TX emitter bus, Metal3
 TRACK_NEAR = 4.0    # RX collectors to the near node, Metal3
 DEVICE_Y = 7.0      # npn13G2 centre, collector strip toward the centre line
-CAP_Y = 9.6         # coupling capacitors, lower edge of MIM
+BASE_STEP = 1.2     # RX base bus, Metal4, above the TX base bus, Metal3
 CROSS_GAP = 1.5     # half spacing of the two legs of a crossing
 BAR_W = 1.8         # node bars, TopMetal1
 PLATE_TAP = 3.0     # height of the TopMetal1 joint from a capacitor to its bar
@@ -45,6 +52,7 @@ LINE_W = 1.0        # btx and brx lines, Metal2
 MIM_MARGIN = 0.6    # Metal5 around MIM (MIM.c)
 BASE_RISE = 0.47    # base stack above the base strip
 VSS_TAB = 1.3       # Metal5 tab from a line capacitor to its vss stack
+RES_GAP = 2.6       # between emitter resistor outlines, for the vss spine
 
 OUT = "build/gds/rostrx_core.gds"
 
@@ -160,44 +168,45 @@ def cmim_geometry(side):
     return {"cell": cell, "mim": bbox(cell, 36), "bottom": bbox(cell, 67), "top": bbox(cell, 126)}
 
 
+
 def stage_geometry(stage):
     sizes = stage_sizes(stage)
     geometry = {
-        "npn": npn_geometry(sizes["nx"]),
+        "npn": npn_geometry(sizes["unit"]),
         "cap": cmim_geometry(sizes["coupling"]),
         "injection": rppd_geometry(*sizes["injection"]),
         "emitter_tx": rppd_geometry(*sizes["emitter_tx"]),
         "emitter_rx": rppd_geometry(*sizes["emitter_rx"]),
     }
-    device = geometry["npn"]["outline"]
-    upper_half = max(device.width(), geometry["cap"]["bottom"].width()) / 2
-    centre_half = max(geometry[name]["outline"].width() for name in ("emitter_tx", "emitter_rx")) / 2
-    injection = geometry["injection"]["outline"].width()
-    tap_reach = geometry["npn"]["collector"].width() / 2 + 1.4
-    # Device centre to stage centre: the injection resistors, the emitter
-    # resistors with the crossing between them, and the collector taps.
-    geometry["offset"] = max(
-        upper_half + 0.6 + injection + 0.5,
-        centre_half + CROSS_GAP + TRACK_W / 2 + 1.0,
-        tap_reach + CROSS_GAP + TRACK_W / 2 + 0.6,
-    )
-    geometry["half"] = max(upper_half, centre_half)
-
-    # upper edge of the capacitors and the injection resistors
+    npn_box = geometry["npn"]
+    outline = npn_box["outline"]
     res = geometry["injection"]
-    base_y = DEVICE_Y - geometry["npn"]["base"].bottom + BASE_RISE
-    geometry["top"] = max(CAP_Y + geometry["cap"]["bottom"].top,
-                          base_y - res["low"].center().y + res["outline"].top)
+    pitch = outline.width() + UNIT_GAP
+    geometry["pitch"] = pitch
+    geometry["row"] = len(ROW) * pitch - UNIT_GAP
 
-    # emitter resistor heads that take both straps, with each resistor centred
-    for pair in ("tx", "rx"):
-        emitter = geometry["emitter_" + pair]
-        geometry["head_" + pair] = emitter["high"].moved(db.DVector(-emitter["w"] / 2, -emitter["l"] / 2))
+    # Bar to the row: the TX injection resistor. Row to the next bar: the RX
+    # injection resistor with its stack, and the crossing.
+    geometry["lead"] = BAR_W / 2 + 1.0 + res["w"] + 0.6
+    tap_right = npn_box["collector"].right + 1.025 - outline.right
+    geometry["cross"] = max(tap_right, 0) + 0.6 + TRACK_W / 2
+    land = geometry["cross"] + 2 * CROSS_GAP + TRACK_W / 2 + 1.0
+    feed = 0.6 + res["w"] + 1.0 + 0.6
+    geometry["trail"] = max(land, feed) + BAR_W / 2
+
+    # base buses, TX on Metal3 and RX on Metal4 above it
+    base_top = DEVICE_Y - npn_box["base"].bottom
+    geometry["base_tx"] = base_top + BASE_RISE
+    geometry["base_rx"] = base_top + BASE_RISE + BASE_STEP
+    geometry["cap_y"] = geometry["base_rx"] + BUS_H / 2 + MIM_MARGIN + 0.5
+    geometry["top"] = max(geometry["cap_y"] + geometry["cap"]["bottom"].top,
+                          geometry["base_rx"] - res["low"].center().y + res["outline"].top)
     return geometry
 
 
 STAGE_GEOMETRY = [stage_geometry(stage) for stage in STAGES]
 TOP = max(g["top"] for g in STAGE_GEOMETRY)
+CAP_Y = max(g["cap_y"] for g in STAGE_GEOMETRY)
 LINE_Y = {"brx": TOP + 1.5, "btx": TOP + 3.5}
 BAR_TOP = CAP_Y - 0.04 + PLATE_TAP
 
@@ -211,88 +220,112 @@ def device(geometry, x, sign):
     return {name: trans * geometry[name] for name in ("base", "collector", "emitter")}
 
 
-def pair_half(geometry, pair, x, track_y, tap_layer, inner, sign):
-    # One device with its emitter strap, collector tap and coupling capacitor.
+def unit(geometry, kind, x, sign):
+    # One unit with its collector tap and base stack. TX units reach the
+    # Metal4 track and the Metal3 base bus, RX units the Metal3 track and the
+    # Metal4 base bus.
     boxes = device(geometry["npn"], x, sign)
-    emitter, collector, base = boxes["emitter"], boxes["collector"], boxes["base"]
+    collector, base = boxes["collector"], boxes["base"]
+    track_y, tap_layer = (TRACK_FAR, "Metal4") if kind == "T" else (TRACK_NEAR, "Metal3")
+    bus_y, bus_layer = (geometry["base_tx"], "Metal3") if kind == "T" else (geometry["base_rx"], "Metal4")
 
-    # emitter strap to the upper head of the emitter resistor
-    strap = min(STRAP_W, emitter.width()) / 2
-    head = geometry["head_" + pair]
-    rect("Metal2", x - strap, head.bottom if sign > 0 else -head.top, x + strap, emitter.bottom + 0.1, sign)
-
-    # collector tap beyond the strip end nearer the stage centre, clear of the
-    # emitter's Metal2
+    # collector tap beyond the right end of the strip
     y = collector.center().y
-    if inner > 0:
-        tap = collector.right + 0.675
-        rect("Metal1", collector.right - 0.1, y - 0.31, tap + 0.35, y + 0.31, sign)
-    else:
-        tap = collector.left - 0.675
-        rect("Metal1", tap - 0.35, y - 0.31, collector.left + 0.1, y + 0.31, sign)
+    tap = collector.right + 0.675
+    rect("Metal1", collector.right - 0.1, y - 0.31, tap + 0.35, y + 0.31, sign)
     via("Metal1", tap_layer, tap, y, 0.7, 0.62, sign)
     rect(tap_layer, tap - 0.35, track_y, tap + 0.35, y, sign)
 
-    # base stack and coupling capacitor
+    # base stack to its bus
     # The stack keeps 0.6 um from the emitter's Metal2, the M2.f space once a
     # strap is wider than 5 um.
-    base_y = base.top + BASE_RISE
-    rect("Metal1", base.left + 0.05, base.bottom, base.right - 0.05, base_y, sign)
-    via("Metal1", "Metal5", base.center().x, base_y, base.width() - 0.1, 0.62, sign)
-    cap = geometry["cap"]
-    cap_x = x - cap["mim"].width() / 2
-    cap_y = CAP_Y
-    place(cap["cell"], cap_x, cap_y, sign=sign)
-    rect("Metal5", min(base.left + 0.05, cap_x), base_y - 0.3,
-         max(base.right - 0.05, cap_x + cap["mim"].width()), cap_y - 0.5, sign)
-    return {
-        "tap": tap,
-        "base": db.DBox(base.left + 0.05, base_y - 0.31, base.right - 0.05, base_y + 0.31),
-        "plate": cap["top"].moved(db.DVector(cap_x, cap_y)),
-    }
+    rect("Metal1", base.left + 0.05, base.bottom, base.right - 0.05, bus_y + BUS_H / 2, sign)
+    via("Metal1", bus_layer, base.center().x, bus_y, base.width() - 0.1, BUS_H, sign)
+    return {"tap": tap, "base": base, "emitter": boxes["emitter"]}
 
 
-def injection(geometry, x, side, pair, line, sign):
-    # Beside the base, outside the device on the stage centre's side, fed
-    # from its line above.
-    res = geometry["injection"]
-    edge = x + side * geometry["npn"]["outline"].width() / 2
-    res_x = edge + 0.6 if side > 0 else edge - 0.6 - res["w"]
-    res_y = pair["base"].center().y - res["low"].center().y
-    place(res["cell"], res_x, res_y, sign=sign)
-    low = res["low"].moved(db.DVector(res_x, res_y))
-    high = res["high"].moved(db.DVector(res_x, res_y))
-    base = pair["base"]
-    if side > 0:
-        rect("Metal1", base.right - 0.3, low.bottom, low.right, low.top, sign)
+def straps(geometry, kind, x, emitter):
+    # Emitter strap across both halves. TX straps meet the Metal3 bus in each
+    # half, RX straps the Metal4 bus on the centre line.
+    strap = min(STRAP_W, emitter.width()) / 2
+    rect("Metal2", x - strap, -(emitter.bottom + 0.1), x + strap, emitter.bottom + 0.1)
+    if kind == "T":
+        for sign in (1, -1):
+            via("Metal2", "Metal3", x, EMITTER_TX, 2 * strap, BUS_H, sign)
     else:
-        rect("Metal1", low.left, low.bottom, base.left + 0.3, low.top, sign)
+        via("Metal2", "Metal4", x, 0, 2 * strap, BUS_H)
+    return (x - strap, x + strap)
+
+
+def injection(geometry, low_y, x_res, joint, sign):
+    # Injection resistor with its lower head at low_y. joint gives the x span
+    # of the Metal1 joint from the head to its base stack.
+    res = geometry["injection"]
+    res_y = low_y - res["low"].center().y
+    place(res["cell"], x_res, res_y, sign=sign)
+    low = res["low"].moved(db.DVector(x_res, res_y))
+    high = res["high"].moved(db.DVector(x_res, res_y))
+    rect("Metal1", min(joint[0], low.left), low.bottom, max(joint[1], low.right), low.top, sign)
+    return high
+
+
+def line_feed(high, line, sign):
     line_y = LINE_Y[line]
     rect("Metal1", high.left, high.bottom, high.right, line_y + LINE_W / 2, sign)
     via("Metal1", "Metal2", high.center().x, line_y, high.width(), LINE_W, sign)
     return high.center().x
 
 
-def stage_half(geometry, x_stage, bar_near, bar_far, sign):
-    # TX device on the com side, RX device on the ant side. TX collectors
-    # cross to the far node of the other half, RX collectors go back to the
-    # near node of their own half.
+def stage_half(geometry, columns, bar_near, bar_far, x_cross, sign):
+    # TX collectors cross to the far node of the other half, RX collectors go
+    # back to the near node of their own half.
     half = TRACK_W / 2
-    x_tx = x_stage - geometry["offset"]
-    x_rx = x_stage + geometry["offset"]
-    tx = pair_half(geometry, "tx", x_tx, TRACK_FAR, "Metal4", +1, sign)
-    rx = pair_half(geometry, "rx", x_rx, TRACK_NEAR, "Metal3", -1, sign)
-    feeds = [injection(geometry, x_tx, +1, tx, "btx", sign), injection(geometry, x_rx, -1, rx, "brx", sign)]
+    units = [unit(geometry, kind, x, sign) for kind, x in zip(ROW, columns)]
+    tx = [u for kind, u in zip(ROW, units) if kind == "T"]
+    rx = [u for kind, u in zip(ROW, units) if kind == "R"]
+    first, last = units[0], units[-1]
+
+    # base buses
+    rect("Metal3", first["base"].left - 0.05, geometry["base_tx"] - BUS_H / 2,
+         tx[-1]["base"].right, geometry["base_tx"] + BUS_H / 2, sign)
+    res = geometry["injection"]
+    row_right = columns[-1] + geometry["npn"]["outline"].width() / 2
+    rx_res = row_right + 0.6
+    rx_stack = rx_res + res["w"] + 0.6
+    rect("Metal4", rx[0]["base"].left, geometry["base_rx"] - BUS_H / 2,
+         rx_stack + 0.35, geometry["base_rx"] + BUS_H / 2, sign)
+
+    # injection resistors, TX before the row and RX after it
+    row_left = columns[0] - geometry["npn"]["outline"].width() / 2
+    tx_res = row_left - 0.6 - res["w"]
+    tx_high = injection(geometry, geometry["base_tx"], tx_res,
+                        (tx_res, first["base"].left + 0.3), sign)
+    rx_high = injection(geometry, geometry["base_rx"], rx_res, (rx_res, rx_stack + 0.35), sign)
+    via("Metal1", "Metal4", rx_stack, geometry["base_rx"], 0.7, BUS_H, sign)
+    feeds = [line_feed(tx_high, "btx", sign), line_feed(rx_high, "brx", sign)]
+
+    # coupling capacitors, TX above the first unit and RX above the last,
+    # each tied down to its bus beside the row's end
+    cap = geometry["cap"]
+    side = cap["mim"].width()
+    plates = {}
+    for kind, cap_x, x_tab, bus_y, bus_layer in (
+            ("T", row_left + MIM_MARGIN, columns[0], geometry["base_tx"], "Metal3"),
+            ("R", row_right - MIM_MARGIN - side, columns[-1], geometry["base_rx"], "Metal4")):
+        place(cap["cell"], cap_x, CAP_Y, sign=sign)
+        via(bus_layer, "Metal5", x_tab, bus_y, 1.5, BUS_H, sign)
+        rect("Metal5", x_tab - 0.75, bus_y - BUS_H / 2, x_tab + 0.75, CAP_Y - MIM_MARGIN + 0.1, sign)
+        plates[kind] = cap["top"].moved(db.DVector(cap_x, CAP_Y))
 
     # near track
-    rect("Metal3", bar_near, TRACK_NEAR - half, rx["tap"] + 0.35, TRACK_NEAR + half, sign)
+    rect("Metal3", bar_near, TRACK_NEAR - half, rx[-1]["tap"] + 0.35, TRACK_NEAR + half, sign)
     via("Metal3", "TopMetal1", bar_near, TRACK_NEAR, 1.64, 1.64, sign)
 
-    # crossing, one step down to Metal3 in the p half and up to Metal5 in the n half
-    x_cross = x_stage - CROSS_GAP
-    x_land = x_stage + CROSS_GAP
+    # crossing after the row, one step down to Metal3 in the p half and up to
+    # Metal5 in the n half
+    x_land = x_cross + 2 * CROSS_GAP
     bridge = "Metal3" if sign > 0 else "Metal5"
-    rect("Metal4", tx["tap"] - 0.35, TRACK_FAR - half, x_cross + half, TRACK_FAR + half, sign)
+    rect("Metal4", tx[0]["tap"] - 0.35, TRACK_FAR - half, x_cross + half, TRACK_FAR + half, sign)
     via("Metal4", bridge, x_cross, TRACK_FAR, TRACK_W, TRACK_W, sign)
     rect(bridge, x_cross - half, -TRACK_FAR - half, x_cross + half, TRACK_FAR + half, sign)
     rect(bridge, x_cross - half, -TRACK_FAR - half, x_land + half, -TRACK_FAR + half, sign)
@@ -301,24 +334,47 @@ def stage_half(geometry, x_stage, bar_near, bar_far, sign):
     via("Metal4", "TopMetal1", bar_far, -TRACK_FAR, 1.64, 1.64, sign)
 
     # capacitor top plates to their bars
-    plate = tx["plate"]
+    plate = plates["T"]
     rect("TopMetal1", bar_near, plate.bottom, plate.left + 1.0, plate.bottom + PLATE_TAP, sign)
-    plate = rx["plate"]
+    plate = plates["R"]
     rect("TopMetal1", plate.right - 1.0, plate.bottom, bar_far, plate.bottom + PLATE_TAP, sign)
-    return feeds
+    return feeds, [u["emitter"] for u in units]
 
 
-def emitter_resistor(geometry, pair, x):
-    # Centred on the centre line. The upper head is the emitter node, which
-    # both halves' straps reach. The lower head is vss.
+def emitter_resistor(geometry, pair, x, spans):
+    # Centred on the centre line under one strap of its own pair. The upper
+    # head is the emitter node, joined to every own strap that crosses it;
+    # the other pair's straps pass over it on Metal2. The lower head is vss.
     res = geometry["emitter_" + pair]
     res_x = x - res["w"] / 2
     res_y = -res["l"] / 2
     place(res["cell"], res_x, res_y)
     high = res["high"].moved(db.DVector(res_x, res_y))
-    rect("Metal2", high.left, high.bottom, high.right, high.top)
-    via("Metal1", "Metal2", x, high.center().y, high.width() - 0.2, 0.21)
+    for left, right in spans:
+        left, right = max(left, high.left), min(right, high.right)
+        if right - left > 0.5:
+            via("Metal1", "Metal2", (left + right) / 2, high.center().y, right - left - 0.2, 0.21)
     return res["low"].moved(db.DVector(res_x, res_y))
+
+
+def resistor_places(geometry, columns):
+    # One own column for each emitter resistor, the pair nearest the row's
+    # centre that keeps both inside the row with room for the spine between
+    # them.
+    centre = (columns[0] + columns[-1]) / 2
+    reach = columns[-1] - centre + geometry["npn"]["outline"].width() / 2
+    widths = {pair: geometry["emitter_" + pair]["outline"].width() for pair in ("tx", "rx")}
+    best = None
+    for tx in (x for kind, x in zip(ROW, columns) if kind == "T"):
+        for rx in (x for kind, x in zip(ROW, columns) if kind == "R"):
+            if abs(tx - rx) < (widths["tx"] + widths["rx"]) / 2 + RES_GAP:
+                continue
+            if max(abs(tx - centre) + widths["tx"] / 2, abs(rx - centre) + widths["rx"] / 2) > reach:
+                continue
+            key = (abs((tx + rx) / 2 - centre), tx)
+            if best is None or key < best[0]:
+                best = (key, tx, rx)
+    return best[1], best[2]
 
 
 def spine(x_start, x_end, resistors):
@@ -349,11 +405,12 @@ x_btx = MIM_MARGIN + VSS_TAB + 0.1
 x_brx = x_btx + line_cap + 2 * MIM_MARGIN + VSS_TAB + 0.8
 x_rcom = x_brx + line_cap + MIM_MARGIN + 2.0
 bars = [x_rcom + 2.5]
-centres = []
+rows = []
 for geometry in STAGE_GEOMETRY:
-    reach = geometry["offset"] + geometry["half"] + 1.0 + BAR_W / 2
-    centres.append(bars[-1] + reach)
-    bars.append(centres[-1] + reach)
+    row_left = bars[-1] + geometry["lead"]
+    first = row_left + geometry["npn"]["outline"].width() / 2
+    rows.append([first + index * geometry["pitch"] for index in range(len(ROW))])
+    bars.append(row_left + geometry["row"] + geometry["trail"])
 
 # LINE DECOUPLING
 # Left of com, out of the signal path, centred on the centre line.
@@ -380,12 +437,21 @@ for sign in (1, -1):
 # STAGES
 feeds = []
 resistors = []
-for geometry, x_stage, bar_near, bar_far in zip(STAGE_GEOMETRY, centres, bars, bars[1:]):
+for geometry, columns, bar_near, bar_far in zip(STAGE_GEOMETRY, rows, bars, bars[1:]):
+    row_left = columns[0] - geometry["npn"]["outline"].width() / 2
+    x_cross = row_left + geometry["row"] + geometry["cross"]
     for sign in (1, -1):
-        feeds += stage_half(geometry, x_stage, bar_near, bar_far, sign)
-    for pair, x in (("tx", x_stage - geometry["offset"]), ("rx", x_stage + geometry["offset"])):
-        resistors.append(emitter_resistor(geometry, pair, x))
-    tie(x_stage)
+        stage_feeds, emitters = stage_half(geometry, columns, bar_near, bar_far, x_cross, sign)
+        feeds += stage_feeds
+    spans = {"T": [], "R": []}
+    for kind, x, emitter in zip(ROW, columns, emitters):
+        spans[kind].append(straps(geometry, kind, x, emitter))
+    for kind, layer, y in (("T", "Metal3", EMITTER_TX), ("T", "Metal3", -EMITTER_TX), ("R", "Metal4", 0)):
+        rect(layer, spans[kind][0][0], y - BUS_H / 2, spans[kind][-1][1], y + BUS_H / 2)
+    x_tx, x_rx = resistor_places(geometry, columns)
+    resistors.append(emitter_resistor(geometry, "tx", x_tx, spans["T"]))
+    resistors.append(emitter_resistor(geometry, "rx", x_rx, spans["R"]))
+    tie(row_left - 1.0)
 
 # VSS
 tie(x_tab)
