@@ -35,15 +35,17 @@ LINE_DECOUPLING = 36.0    # xcbtx, xcbrx cap_cmim w = l
 # TX units (T) interleaved with the RX units (R) that neutralize them, so that
 # both devices share one centroid.
 ROW = "TRRTTRRT"
-UNIT_GAP = 0.5      # between npn13G2 outlines
+UNIT_GAP = 0.0      # between npn13G2 outlines
 SPINE = 0.6         # vss spine half height, Metal1
-TRACK_W = 1.2       # collector tracks and crossings
-BUS_H = 0.62        # emitter and base buses
-TRACK_FAR = 1.7     # TX collectors to the far node, Metal4, crosses the centre line
-EMITTER_TX = 2.8    # TX emitter bus, Metal3
+TRACK_W = 0.8       # collector tracks and crossings
+BUS_H = 0.62        # base buses
+EMITTER_H = 0.42    # emitter buses
+TRACK_FAR = 2.1     # TX collectors to the far node, Metal4, crosses the centre line
+EMITTER_TX = 0.75   # TX emitter buses, Metal3
 TRACK_NEAR = 4.0    # RX collectors to the near node, Metal3
 DEVICE_Y = 7.0      # npn13G2 centre, collector strip toward the centre line
-BASE_STEP = 1.2     # RX base bus, Metal4, above the TX base bus, Metal3
+BASE_STEP = 2.4     # RX base bus, Metal4, above the TX base bus, Metal3
+NECK_W = 0.6        # RX base riser through the TX base bus
 CROSS_GAP = 1.5     # half spacing of the two legs of a crossing
 BAR_W = 1.8         # node bars, TopMetal1
 PLATE_TAP = 3.0     # height of the TopMetal1 joint from a capacitor to its bar
@@ -238,9 +240,12 @@ def unit(geometry, kind, x, sign):
 
     # base stack to its bus
     # The stack keeps 0.6 um from the emitter's Metal2, the M2.f space once a
-    # strap is wider than 5 um.
-    rect("Metal1", base.left + 0.05, base.bottom, base.right - 0.05, bus_y + BUS_H / 2, sign)
-    via("Metal1", bus_layer, base.center().x, bus_y, base.width() - 0.1, BUS_H, sign)
+    # strap is wider than 5 um. RX units rise to their bus through a narrow
+    # neck, because coupling between the two base buses unbalances the
+    # neutralization.
+    width = base.width() - 0.1 if kind == "T" else NECK_W
+    rect("Metal1", base.center().x - width / 2, base.bottom, base.center().x + width / 2, bus_y + BUS_H / 2, sign)
+    via("Metal1", bus_layer, base.center().x, bus_y, max(width, 1.0), BUS_H, sign)
     return {"tap": tap, "base": base, "emitter": boxes["emitter"]}
 
 
@@ -251,9 +256,9 @@ def straps(geometry, kind, x, emitter):
     rect("Metal2", x - strap, -(emitter.bottom + 0.1), x + strap, emitter.bottom + 0.1)
     if kind == "T":
         for sign in (1, -1):
-            via("Metal2", "Metal3", x, EMITTER_TX, 2 * strap, BUS_H, sign)
+            via("Metal2", "Metal3", x, EMITTER_TX, 2 * strap, EMITTER_H, sign)
     else:
-        via("Metal2", "Metal4", x, 0, 2 * strap, BUS_H)
+        via("Metal2", "Metal4", x, 0, 2 * strap, EMITTER_H)
     return (x - strap, x + strap)
 
 
@@ -447,7 +452,7 @@ for geometry, columns, bar_near, bar_far in zip(STAGE_GEOMETRY, rows, bars, bars
     for kind, x, emitter in zip(ROW, columns, emitters):
         spans[kind].append(straps(geometry, kind, x, emitter))
     for kind, layer, y in (("T", "Metal3", EMITTER_TX), ("T", "Metal3", -EMITTER_TX), ("R", "Metal4", 0)):
-        rect(layer, spans[kind][0][0], y - BUS_H / 2, spans[kind][-1][1], y + BUS_H / 2)
+        rect(layer, spans[kind][0][0], y - EMITTER_H / 2, spans[kind][-1][1], y + EMITTER_H / 2)
     x_tx, x_rx = resistor_places(geometry, columns)
     resistors.append(emitter_resistor(geometry, "tx", x_tx, spans["T"]))
     resistors.append(emitter_resistor(geometry, "rx", x_rx, spans["R"]))
