@@ -187,6 +187,167 @@ Probes on the flat extraction
    The extracted core is flat, so a probe of stage 2's emitter node became
    xs2_etx instead of xs2.etx and the compression bench lost its Vce columns.
 
+Neutralization under mismatch
+   The kit draws one area factor of 10% sigma for each npn13G2 instance,
+   whatever its Nx, and the output admittance moves by about gm times the
+   imbalance between an active device's base-collector capacitance and its
+   idle partner's. With one instance a device, sample 9 of the 20 at tt had
+   TX S22 of -2.4 dB. Each device is now four units of nx/4 emitters (Nx 1
+   in stage 1, 5 in stage 2). Each half of a stage is one row of units,
+   T R R T T R R T along the chain, so that every active device shares its
+   centroid with the device that neutralizes it.
+
+   We chose the unit count on the core's schematic. The table gives the
+   worst of 20 mismatch samples for each figure and the range for K (sim
+   sparam at the corner named, with ``--schematic`` for the schematic rows).
+   The "before" rows are the tree before the split, with one instance a
+   device.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 28 12 12 12 14 14 8
+
+      * - Circuit
+        - Corner
+        - TX isolation (dB)
+        - RX isolation (dB)
+        - TX K
+        - RX K
+        - TX S22 (dB)
+      * - one instance, extraction (before)
+        - tt
+        - -61.5
+        - -63.3
+        - 1.67 to 1.78
+        - 1.87 to 2.03
+        - -2.4
+      * - one instance, extraction (before)
+        - fast_cold
+        - -62.8
+        - -66.2
+        - 1.41 to 1.61
+        - 1.66 to 1.89
+        - -3.2
+      * - one instance, schematic
+        - tt
+        - -64.0
+        - -66.2
+        - 1.42 to 1.49
+        - 1.54 to 1.70
+        - -5.6
+      * - one instance, schematic
+        - fast_cold
+        - -67.0
+        - -68.4
+        - 1.19 to 1.33
+        - 1.32 to 1.55
+        - -5.7
+      * - two units, schematic
+        - tt
+        - -67.5
+        - -71.0
+        - 1.45 to 1.53
+        - 1.62 to 1.72
+        - -6.8
+      * - two units, schematic
+        - fast_cold
+        - -70.3
+        - -73.6
+        - 1.17 to 1.27
+        - 1.32 to 1.49
+        - -5.8
+      * - four units, schematic
+        - tt
+        - -70.9
+        - -78.4
+        - 1.49 to 1.55
+        - 1.64 to 1.78
+        - -10.9
+      * - four units, schematic
+        - fast_cold
+        - -76.2
+        - -79.8
+        - 1.21 to 1.31
+        - 1.35 to 1.55
+        - -8.6
+      * - four units, extraction as signed off
+        - tt
+        - -61.2
+        - -59.2
+        - 1.80 to 1.88
+        - 1.98 to 2.15
+        - -3.2
+      * - four units, extraction as signed off
+        - fast_cold
+        - -61.5
+        - -60.8
+        - 1.60 to 1.69
+        - 1.76 to 1.98
+        - -2.6
+      * - four units, extraction, each unit simulated
+        - tt
+        - -65.4
+        - -64.9
+        - 1.89 to 1.97
+        - 2.11 to 2.26
+        - -5.8
+      * - four units, extraction, each unit simulated
+        - fast_cold
+        - -63.6
+        - -64.0
+        - 1.65 to 1.74
+        - 1.83 to 2.05
+        - -3.6
+
+   The schematic has no wire loads, so its tanks are detuned and its K is
+   lower than the extraction's. K stays above 1 in every sample of every
+   run, and above the 1.5 margin in every sample of the four-unit
+   extraction runs. On the schematic at fast_cold it is under 1.5 in every
+   sample.
+
+   The extraction as signoff simulates it still carries one npn13G2 a
+   device. signoff joins the emitters that share their nodes into devices
+   of a width found in the schematic, and it takes the stage instances'
+   nx = 4 and nx = 20 for such widths, so the extraction's mismatch rows
+   still draw one factor a device. The last two rows are a scratch run on
+   the same layout with the stage parameter renamed, which keeps the
+   sixteen units of each stage. There 19 of the 20 samples have TX S22 of
+   -11.8 dB or better at tt and -10.1 dB or better at fast_cold. Sample 6
+   misses the -6 dB aim at both corners (-5.8 and -3.6 dB), and it has the
+   highest TX gain of the run (31.6 dB at tt).
+
+Emitter buses beside the collector tracks
+   In the first drawing of the unit rows the TX emitter bus ran on Metal3
+   0.29 um from the near collector track, and the capacitance of each node
+   rose from 9, 27 and 20 fF to 20, 55 and 33 fF at com, mid and ant
+   (extraction). The TX gain peak fell from 26.8 to 25.7 GHz and the RX peak
+   from 29.1 to 26.0 GHz at tt (sim sparam). The emitter buses now run near
+   the centre line, the collector tracks are 0.8 um wide and the units abut,
+   which gives 14, 39 and 27 fF.
+
+Coupling between the two base buses
+   The TX and RX base buses of each half first ran 0.58 um apart, and every
+   RX base rose to its bus through the TX bus at its full width. That put
+   6.4 fF between the TX and RX bases of stage 2 (0.01 fF before the split),
+   which acts on the neutralizing side of the bridge. With each unit
+   simulated, TX S22 at tt was -10.3 dB and best with the stage 2 RX units
+   about 15% smaller (-13.7 dB at -10%, -6.1 dB at +10%, scratch runs of the
+   sparam deck with the units' Nx edited in the extracted netlist), and one
+   of the 20 samples went unstable (differential K of -4.9 at tt and -13.6
+   at fast_cold). The RX bus now sits 2.4 um above the TX bus and each RX
+   base rises through a 0.6 um neck. The best S22 is at the drawn size
+   again (-13.9 dB nominal, -12.5 dB and -12.0 dB with the RX units 10%
+   smaller and larger), as it is on the layout before the split.
+
+   The longer rows still move the tuning, which was left for the match.
+   Against the tree before the split, on the extraction at tt (sim sparam),
+   the TX gain peak is at 25.6 GHz (26.8 before) and the RX peak at 28.1 GHz
+   (29.1), TX gain at 28 GHz is 29.0 dB (30.6), TX S11 is -8.4 dB (-12.5)
+   and nominal TX isolation is -76.5 dB (-94.6). With each unit simulated
+   the peaks are at 24.4 GHz (TX) and 26.7 GHz (RX), because four units
+   carry about a third more collector-substrate capacitance than one device
+   of the same Nx.
+
 Behavioural model
 -----------------
 

@@ -40,8 +40,8 @@ SPINE = 0.6         # vss spine half height, Metal1
 TRACK_W = 0.8       # collector tracks and crossings
 BUS_H = 0.62        # base buses
 EMITTER_H = 0.42    # emitter buses
-TRACK_FAR = 2.1     # TX collectors to the far node, Metal4, crosses the centre line
 EMITTER_TX = 0.75   # TX emitter buses, Metal3
+TRACK_FAR = 2.1     # TX collectors to the far node, Metal4, crosses the centre line
 TRACK_NEAR = 4.0    # RX collectors to the near node, Metal3
 DEVICE_Y = 7.0      # npn13G2 centre, collector strip toward the centre line
 BASE_STEP = 2.4     # RX base bus, Metal4, above the TX base bus, Metal3
@@ -170,7 +170,6 @@ def cmim_geometry(side):
     return {"cell": cell, "mim": bbox(cell, 36), "bottom": bbox(cell, 67), "top": bbox(cell, 126)}
 
 
-
 def stage_geometry(stage):
     sizes = stage_sizes(stage)
     geometry = {
@@ -288,7 +287,7 @@ def stage_half(geometry, columns, bar_near, bar_far, x_cross, sign):
     units = [unit(geometry, kind, x, sign) for kind, x in zip(ROW, columns)]
     tx = [u for kind, u in zip(ROW, units) if kind == "T"]
     rx = [u for kind, u in zip(ROW, units) if kind == "R"]
-    first, last = units[0], units[-1]
+    first = units[0]
 
     # base buses
     rect("Metal3", first["base"].left - 0.05, geometry["base_tx"] - BUS_H / 2,
