@@ -27,9 +27,9 @@ xcore com_c_p com_c_n mid_p mid_n ant_c_p ant_c_n btx brx vss rostrx_core
 
 * TANKS AND TAP FEEDS
 * As in cells/rostrx.sp.
-xlcom com_c_p com_c_n tcom ind_ct l=215p
+xlcom com_c_p com_c_n tcom ind_ct l=188p
 xlmid mid_p mid_n tmid ind_ct l=100p
-xlant ant_c_p ant_c_n tant ind_ct l=96p
+xlant ant_c_p ant_c_n tant ind_ct l=89p
 xdcom tcom dcom cap_cmim w=36u l=36u
 xrdcom dcom vss vss rppd w=28.4u l=0.5u
 xdmid tmid dmid cap_cmim w=36u l=36u
@@ -40,11 +40,15 @@ xrfcom tcom vcc vss rppd w=39.73u l=0.5u
 xrfmid tmid vcc vss rppd w=39.73u l=0.5u
 xrfant tant vcc vss rppd w=19.87u l=0.5u
 
-* PORT CAPACITORS
-xcscom_p com_p com_c_p cap_cmim w=6.02u l=6.02u
-xcscom_n com_n com_c_n cap_cmim w=6.02u l=6.02u
-xcsant_p ant_p ant_c_p cap_cmim w=12.8u l=12.8u
-xcsant_n ant_n ant_c_n cap_cmim w=12.8u l=12.8u
+* PORT CAPACITORS AND LOADING
+xcscom_p com_p com_c_p cap_cmim w=7.86u l=7.86u
+xcscom_n com_n com_c_n cap_cmim w=7.86u l=7.86u
+xcsant_p ant_p ant_c_p cap_cmim w=11.55u l=11.55u
+xcsant_n ant_n ant_c_n cap_cmim w=11.55u l=11.55u
+xrcoml_p com_c_p ccoml vss rppd w=1u l=1.157u
+xrcoml_n ccoml com_c_n vss rppd w=1u l=1.157u
+xccoml ccoml vss cap_cmim w=14.09u l=14.09u
+xrant ant_c_p ant_c_n vss rppd w=1u l=4.398u
 
 * PORTS
 v1 com_p 0 dc 0 ac 1 portnum 1 z0 50

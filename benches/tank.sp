@@ -2,9 +2,9 @@ rostrx tank model, differential Q at 28 GHz
 
 * The three tanks of the top cell, each driven across p and n with its tap
 * grounded.
-xcom com_p com_n com_tap ind_ct l=215p
+xcom com_p com_n com_tap ind_ct l=188p
 xmid mid_p mid_n mid_tap ind_ct l=100p
-xant ant_p ant_n ant_tap ind_ct l=96p
+xant ant_p ant_n ant_tap ind_ct l=89p
 vcom com_p com_n dc 0 ac 1
 vmid mid_p mid_n dc 0 ac 1
 vant ant_p ant_n dc 0 ac 1

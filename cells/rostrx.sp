@@ -25,9 +25,9 @@ xcore com_c_p com_c_n mid_p mid_n ant_c_p ant_c_n btx brx vss rostrx_core
 
 * TANKS
 * Centre-tapped, Q 12, outside the drawn core.
-xlcom com_c_p com_c_n tcom ind_ct l=215p   ; with Cs, matches com to 100 ohm at 28 GHz
+xlcom com_c_p com_c_n tcom ind_ct l=188p   ; with Cs and the com load, matches com to 100 ohm across the band in both modes
 xlmid mid_p mid_n tmid ind_ct l=100p       ; resonates mid between its TX and RX loads, 27 and 30 GHz
-xlant ant_c_p ant_c_n tant ind_ct l=96p   ; with Cs, resonates ant at 28 GHz and sets the TX load line
+xlant ant_c_p ant_c_n tant ind_ct l=89p    ; with Cs and xrant, centres ant between the TX output and the RX input
 
 * TAP FEEDS
 * Each tap has its own damped decoupling and reaches vcc through its own
@@ -44,10 +44,22 @@ xrfmid tmid vcc vss rppd w=39.73u l=0.5u   ; 5 ohm, 50 mV at the 10 mA of stage 
 xrfant tant vcc vss rppd w=19.87u l=0.5u   ; 10 ohm, 200 mV at 20 mA, lowers stage 2's collector-emitter voltage
 
 * PORT CAPACITORS
-xcscom_p com_p com_c_p cap_cmim w=6.02u l=6.02u   ; 55 fF
-xcscom_n com_n com_c_n cap_cmim w=6.02u l=6.02u
-xcsant_p ant_p ant_c_p cap_cmim w=12.8u l=12.8u   ; 250 fF, lowers stage 2's load line to limit the collector swing
-xcsant_n ant_n ant_c_n cap_cmim w=12.8u l=12.8u
+xcscom_p com_p com_c_p cap_cmim w=7.86u l=7.86u   ; 94 fF, a low transformation ratio keeps the match wide
+xcscom_n com_n com_c_n cap_cmim w=7.86u l=7.86u
+xcsant_p ant_p ant_c_p cap_cmim w=11.55u l=11.55u   ; 202 fF, stage 2's load line stays near 100 ohm with xrant
+xcsant_n ant_n ant_c_n cap_cmim w=11.55u l=11.55u
+
+* PORT LOADING
+* The MIM capacitors move by 10% between corners and the inductors do not,
+* so each port's resonance moves across the band. A resistance across each
+* node lowers the Q of its match so that it covers 26.5 to 29.5 GHz at every
+* corner. At com it joins xrcom in the core, about 450 ohm in all, and its
+* halves meet on a capacitor to vss, because across com alone it took TX
+* common-mode K near 44 GHz from 1.52 to 1.50 at fast_cold.
+xrcoml_p com_c_p ccoml vss rppd w=1u l=1.157u   ; 368 ohm, 735 ohm across com
+xrcoml_n ccoml com_c_n vss rppd w=1u l=1.157u
+xccoml ccoml vss cap_cmim w=14.09u l=14.09u     ; 300 fF
+xrant ant_c_p ant_c_n vss rppd w=1u l=4.398u    ; 1.2 kohm, lowers the RX input's real part toward the TX output's
 
 * ESTIMATED WIRE LOADS
 * Control routing from the buffers across the bias block, and the G and line
