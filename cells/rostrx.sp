@@ -39,8 +39,14 @@ xdmid tmid dmid cap_cmim w=36u l=36u   ; as at com
 xrdmid dmid vss vss rppd w=28.4u l=0.5u
 xdant tant dant cap_cmim w=36u l=36u   ; as at com
 xrdant dant vss vss rppd w=28.4u l=0.5u
-xrfcom tcom vcc vss rppd w=39.73u l=0.5u   ; 5 ohm isolates the taps, 10 mV at the 2 mA of stage 1 in RX
-xrfmid tmid vcc vss rppd w=39.73u l=0.5u   ; 5 ohm, 50 mV at the 10 mA of stage 2 in RX
+* A strong RX tone saturates stage 2's RX pair, and the mid tank then swings
+* to about twice its tap voltage, onto those collectors and onto stage 1's
+* idle TX collectors. com does the same to stage 1's RX pair. The mid and com
+* feeds drop the RX current and keep every pair under BVCEO (1.4 V) up to
+* -10 dBm at ant. At slow_hot they leave stage 2's RX pair at about 0.3 V,
+* which costs 5 dB of RX gain there.
+xrfcom tcom vcc vss rppd w=1.656u l=0.5u   ; 120 ohm, 0.24 V at the 2 mA of stage 1 in RX, no current in TX
+xrfmid tmid vcc vss rppd w=3.31u l=0.5u    ; 60 ohm, 0.6 V at the 10 mA of stage 2 in RX, 0.24 V at the 4 mA of stage 1 in TX
 xrfant tant vcc vss rppd w=19.87u l=0.5u   ; 10 ohm, 200 mV at 20 mA, lowers stage 2's collector-emitter voltage
 
 * PORT CAPACITORS
