@@ -27,7 +27,7 @@ xcore com_c_p com_c_n mid_p mid_n ant_c_p ant_c_n btx brx vss rostrx_core
 * Centre-tapped, Q 12, outside the drawn core.
 xlcom com_c_p com_c_n tcom ind_ct l=188p   ; with Cs and the com load, matches com to 100 ohm across the band in both modes
 xlmid mid_p mid_n tmid ind_ct l=100p       ; resonates mid between its TX and RX loads, 27 and 30 GHz
-xlant ant_c_p ant_c_n tant ind_ct l=89p    ; with Cs and xrant, centres ant between the TX output and the RX input
+xlant ant_c_p ant_c_n tant ind_ct l=73p    ; first of the two ant resonators, with xrant
 
 * TAP FEEDS
 * Each tap has its own damped decoupling and reaches vcc through its own
@@ -49,11 +49,16 @@ xrfcom tcom vcc vss rppd w=1.656u l=0.5u   ; 120 ohm, 0.24 V at the 2 mA of stag
 xrfmid tmid vcc vss rppd w=3.31u l=0.5u    ; 60 ohm, 0.6 V at the 10 mA of stage 2 in RX, 0.24 V at the 4 mA of stage 1 in TX
 xrfant tant vcc vss rppd w=19.87u l=0.5u   ; 10 ohm, 200 mV at 20 mA, lowers stage 2's collector-emitter voltage
 
-* PORT CAPACITORS
+* PORT MATCH
 xcscom_p com_p com_c_p cap_cmim w=7.86u l=7.86u   ; 94 fF, a low transformation ratio keeps the match wide
 xcscom_n com_n com_c_n cap_cmim w=7.86u l=7.86u
-xcsant_p ant_p ant_c_p cap_cmim w=11.55u l=11.55u   ; 202 fF, stage 2's load line stays near 100 ohm with xrant
-xcsant_n ant_n ant_c_n cap_cmim w=11.55u l=11.55u
+xcsant_p ant_p ant_c_p cap_cmim w=8.6u l=8.6u     ; 112 fF, couples the two ant resonators
+xcsant_n ant_n ant_c_n cap_cmim w=8.6u l=8.6u
+* In RX at slow_hot stage 2's RX pair sits at about 0.3 V and loads ant with
+* about 130 fF against 90 fF at the other corners, so one resonator at ant
+* could not cover both modes over the corners. A second one on the port side
+* widens the match. Its tap ties the ant pins to vss at DC.
+xlantp ant_p ant_n vss ind_ct l=244p   ; Q 12 as the tanks, resonates the port side with Cs
 
 * PORT LOADING
 * The MIM capacitors move by 10% between corners and the inductors do not,
