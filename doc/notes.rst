@@ -33,6 +33,183 @@ Return loss of the shared com match
    both modes and brought the worst in-band S11 to -11.4 dB with no visible
    cost in noise figure.
 
+Return loss over the corners
+   The cap corners move every MIM capacitor, and with them the coupling
+   capacitors and the port capacitors, by 10%, while the tank inductors stay.
+   Each port's resonance therefore moved across the band, upward at
+   fast_cold and downward at the slow corners, and the worst in-band return
+   loss was -6.7 dB (com in RX at fast_cold), -7.8 dB (ant in RX at
+   slow_cold) and -8.8 dB (com in TX at fast_cold) on the extraction (sim
+   sparam). Seen from the tank, com is about 2 to 3.7 kohm differential in TX
+   and 1.2 kohm in RX, and ant about 130 ohm in TX and 370 ohm in RX, each
+   with its own capacitance of 20 fF (com) and 70 to 95 fF (ant).
+
+   We took each port's node admittance from the sparam runs, with the tank,
+   the port capacitors and the com load removed, and fitted the match
+   networks to it in a scratch script. Every sim sparam figure below came
+   within 0.1 dB of that fit. A resistance across com costs gain in both
+   modes but no noise figure, because the RX gain sits ahead of it. A
+   resistance across
+   ant costs TX output power and RX noise figure, and the compression bench
+   charged it at about 1.5 times the small-signal estimate. Attempts, all on
+   the extraction (sim sparam at the four corners unless named):
+
+   - Loading across both nodes. 735 ohm across com outside the core
+     (450 ohm with xrcom), Lcom 188 pH and 94 fF port capacitors; 1.2 kohm
+     across ant, Lant 89 pH and 202 fF. Every row met, the worst being
+     -10.84 dB (RX ant at slow_hot). TX gain fell to 23.4 dB and RX gain to
+     19.5 dB at slow_hot. TX common-mode K at fast_cold fell to 1.497 near
+     44 GHz. With the com resistor split in two halves that meet on 300 fF to
+     vss, K was 1.63. OP1dB was 3.54, 1.13, 1.75 and 1.08 dBm at tt,
+     slow_hot, slow_cold and fast_cold, and stage 2's peak Vce 1.349 V at
+     fast_cold (sim compression), and NF 4.37 dB at slow_hot (sim noise).
+   - The same at com, with ant on the former 250 fF, Lant 91 pH and 1 kohm,
+     to keep stage 2's load line. Worst -10.75 dB, and OP1dB 1.29 dBm at
+     slow_hot and 0.87 dBm at fast_cold (sim compression). At fast_cold alone
+     the 1 kohm with Lant 96 pH gave 1.04 dBm, Lant 91 pH alone 1.64 dBm and
+     the com change alone 1.85 dBm, so the ant resistor costs most. Lant
+     90 pH, 235 fF and 1.2 kohm gave -10.52 dB, and 1.28 and 1.00 dBm at
+     slow_hot and fast_cold. We kept
+     the first ant network, which balances slow_hot against fast_cold.
+   - The first circuit after the swing limits (120 ohm com and 60 ohm mid tap
+     feeds). RX ant fell to -6.85 dB at slow_hot and sat at -10.35 dB at tt.
+     At slow_hot stage 2's RX pair sits near 0.3 V, and ant in RX became
+     about 150 ohm and 131 fF against 330 to 400 ohm and 76 to 96 fF at the
+     other corners. The fit showed that one resonator at ant reaches
+     -9.7 dB at best even with 500 ohm across it. OP1dB at fast_cold was
+     unchanged at 1.08 dBm (sim compression at fast_cold).
+   - A second resonator at ant, on the port side. A 244 pH centre-tapped
+     inductor of Q 12 across the ant pins, its tap on vss, couples through
+     112 fF to the ant tank, now 73 pH, with the 1.2 kohm kept. Every row met,
+     the worst being -10.15 dB (ant at fast_cold in both modes). The added
+     inductor also shorts the ant pins' common mode, and K rose to 3.8 or
+     more. The costs are a fourth inductor's area, OP1dB at fast_cold down
+     from 1.08 to 0.48 dBm (sim compression), and NF at slow_hot up from
+     4.62 to 4.91 dB (sim noise), because the inductor's loss comes ahead of
+     the RX gain.
+
+   The present circuit, on the extraction:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow_hot
+        - slow_cold
+        - fast_cold
+        - Bench
+      * - TX com return loss, dB
+        - -15.43
+        - -12.40
+        - -12.53
+        - -15.26
+        - sparam
+      * - TX ant return loss, dB
+        - -14.35
+        - -21.35
+        - -17.56
+        - -10.15
+        - sparam
+      * - RX com return loss, dB
+        - -15.89
+        - -16.42
+        - -16.42
+        - -12.31
+        - sparam
+      * - RX ant return loss, dB
+        - -11.66
+        - -10.26
+        - -10.24
+        - -10.15
+        - sparam
+      * - TX gain, dB
+        - 27.19
+        - 23.03
+        - 26.04
+        - 29.07
+        - sparam
+      * - RX gain, dB
+        - 19.62
+        - 14.64
+        - 19.17
+        - 20.04
+        - sparam
+      * - TX K, least of dd and cc
+        - 3.99
+        - 4.36
+        - 4.39
+        - 3.84
+        - sparam
+      * - RX K
+        - 3.97
+        - 4.47
+        - 4.32
+        - 3.79
+        - sparam
+      * - RX noise figure, dB
+        - 4.11
+        - 4.91
+        - 3.56
+        - 3.58
+        - noise
+      * - TX OP1dB, dBm
+        - 3.01
+        - 1.27
+        - 1.01
+        - 0.48
+        - compression
+      * - stage 2 peak Vce up to 3 dB of compression, V
+        - 1.249
+        - 1.062
+        - 1.122
+        - 1.335
+        - compression
+      * - peak Vce of every pair, RX tone up to -10 dBm, V
+        - 1.268
+        - 1.191
+        - 1.207
+        - 1.346
+        - rx_overdrive
+      * - RX gain back within 1 dB, ns
+        - 0.29
+        - 0.29
+        - 0.29
+        - 0.82
+        - rx_overdrive
+      * - stage 2 peak Vce into VSWR 2, 1 dB drive, V
+        - 1.250
+        - no figure
+        - 1.137
+        - 1.326
+        - loadpull
+      * - the same, 3 dB drive (stretch), V
+        - 1.409
+        - no figure
+        - 1.243
+        - 1.471
+        - loadpull
+      * - common-mode ring decay, dB
+        - 92.9
+        - 85.7
+        - 96.6
+        - 93.2
+        - cmkick
+
+   Every figure in the table is from `signoff sim signoff/rostrx.toml BENCH
+   --corner C --samples 0` on the extraction. The loadpull bench stops its
+   drive at -15 dBm available, and at slow_hot the 3 dB point of the nominal
+   load now lies beyond it, because the match spends about 2.6 dB of TX gain
+   at com, so that run ends with no figure. The compression bench, whose
+   ramp reaches -12 dBm, finds that point at -14.5 dBm. In a scratch copy of
+   the loadpull bench with its stop at -12 dBm and 8 ns of transient, slow_hot
+   gave 0.991 V at the 1 dB drive and 1.169 V at the 3 dB drive.
+
+   The +2 dBm OP1dB margin is now missed at slow_hot, slow_cold and
+   fast_cold, and the 0 dBm row holds by 0.48 dB at fast_cold. The NF margin
+   of 5 dB holds by 0.09 dB at slow_hot. The crossed corners were not run
+   again after this change.
+
 Second analysis from a wrong operating point
    A second sweep in one ngspice session started with the inductor nodes at
    -0.08 V, so the baseline was still settling when the kick came. Every
