@@ -43,11 +43,13 @@ xrdant dant vss vss rppd w=28.4u l=0.5u
 * to about twice its tap voltage, onto those collectors and onto stage 1's
 * idle TX collectors. com does the same to stage 1's RX pair. The mid and com
 * feeds drop the RX current and keep every pair under BVCEO (1.4 V) up to
-* -10 dBm at ant. At slow_hot they leave stage 2's RX pair at about 0.3 V,
-* which costs 5 dB of RX gain there.
+* 0 dBm at ant. mid is fed from the ant tap, so that its RX current also
+* lowers ant, where stage 2's idle TX collectors would otherwise sit at vcc
+* under the full RX input swing. At slow_hot the feeds leave stage 2's RX
+* pair at about 0.3 V, which costs 5 dB of RX gain there.
 xrfcom tcom vcc vss rppd w=1.656u l=0.5u   ; 120 ohm, 0.24 V at the 2 mA of stage 1 in RX, no current in TX
-xrfmid tmid vcc vss rppd w=3.31u l=0.5u    ; 60 ohm, 0.6 V at the 10 mA of stage 2 in RX, 0.24 V at the 4 mA of stage 1 in TX
-xrfant tant vcc vss rppd w=19.87u l=0.5u   ; 10 ohm, 200 mV at 20 mA, lowers stage 2's collector-emitter voltage
+xrfmid tmid tant vss rppd w=3.974u l=0.5u  ; 50 ohm, 0.5 V at the 10 mA of stage 2 in RX, 0.2 V at the 4 mA of stage 1 in TX
+xrfant tant vcc vss rppd w=19.87u l=0.5u   ; 10 ohm, 240 mV at 24 mA in TX, lowers stage 2's collector-emitter voltage
 
 * PORT CAPACITORS
 xcscom_p com_p com_c_p cap_cmim w=6.02u l=6.02u   ; 55 fF
