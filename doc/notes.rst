@@ -107,6 +107,54 @@ Common-mode K margin
    the same crossing with worst-case resistors and capacitors. The K row
    (above 1) holds there, and the circuit was not changed for the margin.
 
+RX overdrive at ant
+   A strong RX tone saturates stage 2's RX pair. The saturated pair clamps
+   the low side of the mid swing, and the tank then carries the high side to
+   about twice its tap voltage. With 5 ohm feeds at com and mid and a tone
+   ramped to 0 dBm at ant, stage 1's idle TX pair (collectors on mid) reached
+   2.08 V, stage 2's RX pair 2.03 V and stage 1's RX pair (on com) 1.55 V at
+   tt (sim rx_overdrive, extraction). The row was crossed near -19 dBm.
+   Largest peak Vce at tt and fast_cold (sim rx_overdrive, extraction):
+
+   - mid fed from vcc through 40 ohm, com through 250 ohm, to 0 dBm: 1.41
+     and 1.54 V, with mid still over the limit at fast_cold.
+   - mid 60 ohm, com 250 ohm, to 0 dBm, at fast_cold only: 1.46 V. mid
+     held (1.32 V), and stage 2's idle TX pair, whose collectors are on
+     ant, was the highest.
+   - mid 60 ohm, com 5 ohm, to -10 dBm: 1.47 and 1.65 V, on com.
+   - mid 60 ohm, com 120 ohm, to -10 dBm: 1.271 and 1.356 V, on stage 2's
+     idle TX pair in both. A declared maximum of -10 dBm would have held.
+   - mid fed from the ant tap through 50 ohm, com 120 ohm, to 0 dBm
+     (kept): 1.288 and 1.368 V, with 1.232 V at slow_hot and 1.249 V at
+     slow_cold.
+
+   ant carries no current in RX, so stage 2's idle TX pair sat at vcc with
+   its emitter at vss, and only the swing at ant added to it. With mid fed
+   from vcc it crossed 1.4 V near -5 dBm at fast_cold. Fed from the ant tap,
+   mid's RX current (10 mA at tt) lowers ant by about 100 mV in RX, which
+   brought the declared maximum to 0 dBm. In TX the same feed adds stage 1's
+   4 mA to the ant feed, about 40 mV.
+
+   The costs, against the circuit with 5 ohm feeds (sim sparam, noise and
+   compression on the extraction): the mid feed follows the PTAT current,
+   so at slow_hot it leaves stage 2's RX pair at about 0.3 V. RX gain fell
+   from 22.0 to 17.0 dB there and the noise figure rose from 3.85 to
+   4.10 dB. OP1dB at slow_hot fell from 1.50 to 1.05 dBm. The feed
+   resistance also damps the tanks' common mode, and the least K rose from
+   1.52 to 2.37 at fast_cold. RX gain recovers within 1 dB 1.61 ns after a
+   0 dBm tone ends at fast_cold and 0.25 ns at tt.
+
+Load pull at ant
+   Into VSWR 2 at ant, stage 2's TX pair swings further than into 100 ohm.
+   With the feeds from vcc, the worst of the four phases up to 3 dB of
+   compression into 100 ohm was 1.486 V at tt (200 ohm) and 1.528 V at
+   fast_cold (80-j60 ohm), and up to the 1 dB drive 1.291 and 1.369 V (sim
+   loadpull, extraction). With mid fed from the ant tap the 1 dB figures are
+   1.236 and 1.334 V and the 3 dB figures 1.427 and 1.492 V, so the row
+   covers VSWR 2 up to the 1 dB drive. A lower ant tap or load line would
+   also lower OP1dB at slow_hot, which is the figure nearest its row; this
+   was not tried.
+
 Bias generator and line drivers
 -------------------------------
 
@@ -484,6 +532,18 @@ Benches and scripts
   lengths differed. The sweep names its columns source_kelvin and
   source_ohm. The one-point noise bench keeps its names and agrees with the
   sweep at 28 GHz to five digits (3.2264 dB at tt).
+- In the load-pull deck, `if $run eq nominal` inside a foreach made
+  ngspice look for a vector named nominal and print a warning for every
+  run, which voids the run. The nominal run now comes first on its own and
+  the loop compares only numbers. A loop index inside `$&vector[...]` was
+  not expanded either, so alterparam takes literal values in each branch.
+- rx_overdrive and loadpull ramp faster than compression to stay within
+  their CPU budgets. rx_overdrive ramps 20 dB/ns and takes 67 CPU-s a
+  corner; loadpull ramps 5 dB/ns from -45 dBm and takes 228 CPU-s a corner
+  for its five runs (sim at all four corners, two at a time). Into 100 ohm
+  at 5 dB/ns, stage 2's peak up to 3 dB of compression read 1.303 V at tt
+  and 1.360 V at fast_cold, against 1.302 and 1.359 V from the compression
+  bench at 1 dB/ns (sim loadpull and compression, extraction).
 - The modes run misses its run-time target of a third of the first cut's
   16 CPU-minutes (about 320 CPU-s). Attempts at tt on the extracted core,
   CPU-s and TX gain against sparam: the trapezoidal rule at 2 ps, 225 s
