@@ -29,7 +29,7 @@ xcore com_c_p com_c_n mid_p mid_n ant_c_p ant_c_n btx brx vss rostrx_core
 * As in cells/rostrx.sp.
 xlcom com_c_p com_c_n tcom ind_ct l=188p
 xlmid mid_p mid_n tmid ind_ct l=100p
-xlant ant_c_p ant_c_n tant ind_ct l=73p
+xlant ant_c_p ant_c_n tant ind_ct l=74p
 xdcom tcom dcom cap_cmim w=36u l=36u
 xrdcom dcom vss vss rppd w=28.4u l=0.5u
 xdmid tmid dmid cap_cmim w=36u l=36u
@@ -43,9 +43,9 @@ xrfant tant vcc vss rppd w=19.87u l=0.5u
 * PORT MATCH
 xcscom_p com_p com_c_p cap_cmim w=7.86u l=7.86u
 xcscom_n com_n com_c_n cap_cmim w=7.86u l=7.86u
-xcsant_p ant_p ant_c_p cap_cmim w=8.6u l=8.6u
-xcsant_n ant_n ant_c_n cap_cmim w=8.6u l=8.6u
-xlantp ant_p ant_n vss ind_ct l=244p
+xcsant_p ant_p ant_c_p cap_cmim w=8.65u l=8.65u
+xcsant_n ant_n ant_c_n cap_cmim w=8.65u l=8.65u
+xlantp ant_p ant_n vss ind_ct l=253p
 xrcoml_p com_c_p ccoml vss rppd w=1u l=1.157u
 xrcoml_n ccoml com_c_n vss rppd w=1u l=1.157u
 xccoml ccoml vss cap_cmim w=14.09u l=14.09u

@@ -4,8 +4,8 @@ rostrx tank model, differential Q at 28 GHz
 * across p and n with its tap grounded.
 xcom com_p com_n com_tap ind_ct l=188p
 xmid mid_p mid_n mid_tap ind_ct l=100p
-xant ant_p ant_n ant_tap ind_ct l=73p
-xport port_p port_n port_tap ind_ct l=244p
+xant ant_p ant_n ant_tap ind_ct l=74p
+xport port_p port_n port_tap ind_ct l=253p
 vcom com_p com_n dc 0 ac 1
 vmid mid_p mid_n dc 0 ac 1
 vant ant_p ant_n dc 0 ac 1

@@ -27,7 +27,7 @@ xcore com_c_p com_c_n mid_p mid_n ant_c_p ant_c_n btx brx vss rostrx_core
 * Centre-tapped, Q 12, outside the drawn core.
 xlcom com_c_p com_c_n tcom ind_ct l=188p   ; with Cs and the com load, matches com to 100 ohm across the band in both modes
 xlmid mid_p mid_n tmid ind_ct l=100p       ; resonates mid between its TX and RX loads, 27 and 30 GHz
-xlant ant_c_p ant_c_n tant ind_ct l=73p    ; first of the two ant resonators, with xrant
+xlant ant_c_p ant_c_n tant ind_ct l=74p    ; first of the two ant resonators, with xrant
 
 * TAP FEEDS
 * Each tap has its own damped decoupling and reaches vcc through its own
@@ -54,13 +54,13 @@ xrfant tant vcc vss rppd w=19.87u l=0.5u   ; 10 ohm, 240 mV at 24 mA in TX, lowe
 * PORT MATCH
 xcscom_p com_p com_c_p cap_cmim w=7.86u l=7.86u   ; 94 fF, a low transformation ratio keeps the match wide
 xcscom_n com_n com_c_n cap_cmim w=7.86u l=7.86u
-xcsant_p ant_p ant_c_p cap_cmim w=8.6u l=8.6u     ; 112 fF, couples the two ant resonators
-xcsant_n ant_n ant_c_n cap_cmim w=8.6u l=8.6u
+xcsant_p ant_p ant_c_p cap_cmim w=8.65u l=8.65u     ; 114 fF, couples the two ant resonators
+xcsant_n ant_n ant_c_n cap_cmim w=8.65u l=8.65u
 * In RX at slow_hot stage 2's RX pair sits at about 0.3 V and loads ant with
 * about 130 fF against 90 fF at the other corners, so one resonator at ant
 * could not cover both modes over the corners. A second one on the port side
 * widens the match. Its tap ties the ant pins to vss at DC.
-xlantp ant_p ant_n vss ind_ct l=244p   ; Q 12 as the tanks, resonates the port side with Cs
+xlantp ant_p ant_n vss ind_ct l=253p   ; Q 12 as the tanks, resonates the port side with Cs
 
 * PORT LOADING
 * The MIM capacitors move by 10% between corners and the inductors do not,
