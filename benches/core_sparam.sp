@@ -27,24 +27,29 @@ xcore com_c_p com_c_n mid_p mid_n ant_c_p ant_c_n btx brx vss rostrx_core
 
 * TANKS AND TAP FEEDS
 * As in cells/rostrx.sp.
-xlcom com_c_p com_c_n tcom ind_ct l=215p
+xlcom com_c_p com_c_n tcom ind_ct l=188p
 xlmid mid_p mid_n tmid ind_ct l=100p
-xlant ant_c_p ant_c_n tant ind_ct l=96p
+xlant ant_c_p ant_c_n tant ind_ct l=74p
 xdcom tcom dcom cap_cmim w=36u l=36u
 xrdcom dcom vss vss rppd w=28.4u l=0.5u
 xdmid tmid dmid cap_cmim w=36u l=36u
 xrdmid dmid vss vss rppd w=28.4u l=0.5u
 xdant tant dant cap_cmim w=36u l=36u
 xrdant dant vss vss rppd w=28.4u l=0.5u
-xrfcom tcom vcc vss rppd w=39.73u l=0.5u
-xrfmid tmid vcc vss rppd w=39.73u l=0.5u
+xrfcom tcom vcc vss rppd w=1.656u l=0.5u
+xrfmid tmid tant vss rppd w=3.974u l=0.5u
 xrfant tant vcc vss rppd w=19.87u l=0.5u
 
-* PORT CAPACITORS
-xcscom_p com_p com_c_p cap_cmim w=6.02u l=6.02u
-xcscom_n com_n com_c_n cap_cmim w=6.02u l=6.02u
-xcsant_p ant_p ant_c_p cap_cmim w=12.8u l=12.8u
-xcsant_n ant_n ant_c_n cap_cmim w=12.8u l=12.8u
+* PORT MATCH
+xcscom_p com_p com_c_p cap_cmim w=7.86u l=7.86u
+xcscom_n com_n com_c_n cap_cmim w=7.86u l=7.86u
+xcsant_p ant_p ant_c_p cap_cmim w=8.65u l=8.65u
+xcsant_n ant_n ant_c_n cap_cmim w=8.65u l=8.65u
+xlantp ant_p ant_n vss ind_ct l=253p
+xrcoml_p com_c_p ccoml vss rppd w=1u l=1.157u
+xrcoml_n ccoml com_c_n vss rppd w=1u l=1.157u
+xccoml ccoml vss cap_cmim w=14.09u l=14.09u
+xrant ant_c_p ant_c_n vss rppd w=1u l=4.398u
 
 * PORTS
 v1 com_p 0 dc 0 ac 1 portnum 1 z0 50

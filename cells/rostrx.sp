@@ -25,9 +25,9 @@ xcore com_c_p com_c_n mid_p mid_n ant_c_p ant_c_n btx brx vss rostrx_core
 
 * TANKS
 * Centre-tapped, Q 12, outside the drawn core.
-xlcom com_c_p com_c_n tcom ind_ct l=215p   ; with Cs, matches com to 100 ohm at 28 GHz
+xlcom com_c_p com_c_n tcom ind_ct l=188p   ; with Cs and the com load, matches com to 100 ohm across the band in both modes
 xlmid mid_p mid_n tmid ind_ct l=100p       ; resonates mid between its TX and RX loads, 27 and 30 GHz
-xlant ant_c_p ant_c_n tant ind_ct l=96p   ; with Cs, resonates ant at 28 GHz and sets the TX load line
+xlant ant_c_p ant_c_n tant ind_ct l=74p    ; first of the two ant resonators, with xrant
 
 * TAP FEEDS
 * Each tap has its own damped decoupling and reaches vcc through its own
@@ -39,15 +39,40 @@ xdmid tmid dmid cap_cmim w=36u l=36u   ; as at com
 xrdmid dmid vss vss rppd w=28.4u l=0.5u
 xdant tant dant cap_cmim w=36u l=36u   ; as at com
 xrdant dant vss vss rppd w=28.4u l=0.5u
-xrfcom tcom vcc vss rppd w=39.73u l=0.5u   ; 5 ohm isolates the taps, 10 mV at the 2 mA of stage 1 in RX
-xrfmid tmid vcc vss rppd w=39.73u l=0.5u   ; 5 ohm, 50 mV at the 10 mA of stage 2 in RX
-xrfant tant vcc vss rppd w=19.87u l=0.5u   ; 10 ohm, 200 mV at 20 mA, lowers stage 2's collector-emitter voltage
+* A strong RX tone saturates stage 2's RX pair, and the mid tank then swings
+* to about twice its tap voltage, onto those collectors and onto stage 1's
+* idle TX collectors. com does the same to stage 1's RX pair. The mid and com
+* feeds drop the RX current and keep every pair under BVCEO (1.4 V) up to
+* 0 dBm at ant. mid is fed from the ant tap, so that its RX current also
+* lowers ant, where stage 2's idle TX collectors would otherwise sit at vcc
+* under the full RX input swing. At slow_hot the feeds leave stage 2's RX
+* pair at about 0.3 V, which costs 5 dB of RX gain there.
+xrfcom tcom vcc vss rppd w=1.656u l=0.5u   ; 120 ohm, 0.24 V at the 2 mA of stage 1 in RX, no current in TX
+xrfmid tmid tant vss rppd w=3.974u l=0.5u  ; 50 ohm, 0.5 V at the 10 mA of stage 2 in RX, 0.2 V at the 4 mA of stage 1 in TX
+xrfant tant vcc vss rppd w=19.87u l=0.5u   ; 10 ohm, 240 mV at 24 mA in TX, lowers stage 2's collector-emitter voltage
 
-* PORT CAPACITORS
-xcscom_p com_p com_c_p cap_cmim w=6.02u l=6.02u   ; 55 fF
-xcscom_n com_n com_c_n cap_cmim w=6.02u l=6.02u
-xcsant_p ant_p ant_c_p cap_cmim w=12.8u l=12.8u   ; 250 fF, lowers stage 2's load line to limit the collector swing
-xcsant_n ant_n ant_c_n cap_cmim w=12.8u l=12.8u
+* PORT MATCH
+xcscom_p com_p com_c_p cap_cmim w=7.86u l=7.86u   ; 94 fF, a low transformation ratio keeps the match wide
+xcscom_n com_n com_c_n cap_cmim w=7.86u l=7.86u
+xcsant_p ant_p ant_c_p cap_cmim w=8.65u l=8.65u     ; 114 fF, couples the two ant resonators
+xcsant_n ant_n ant_c_n cap_cmim w=8.65u l=8.65u
+* In RX at slow_hot stage 2's RX pair sits at about 0.3 V and loads ant with
+* about 130 fF against 90 fF at the other corners, so one resonator at ant
+* could not cover both modes over the corners. A second one on the port side
+* widens the match. Its tap ties the ant pins to vss at DC.
+xlantp ant_p ant_n vss ind_ct l=253p   ; Q 12 as the tanks, resonates the port side with Cs
+
+* PORT LOADING
+* The MIM capacitors move by 10% between corners and the inductors do not,
+* so each port's resonance moves across the band. A resistance across each
+* node lowers the Q of its match so that it covers 26.5 to 29.5 GHz at every
+* corner. At com it joins xrcom in the core, about 450 ohm in all, and its
+* halves meet on a capacitor to vss, because across com alone it took TX
+* common-mode K near 44 GHz from 1.52 to 1.50 at fast_cold.
+xrcoml_p com_c_p ccoml vss rppd w=1u l=1.157u   ; 368 ohm, 735 ohm across com
+xrcoml_n ccoml com_c_n vss rppd w=1u l=1.157u
+xccoml ccoml vss cap_cmim w=14.09u l=14.09u     ; 300 fF
+xrant ant_c_p ant_c_n vss rppd w=1u l=4.398u    ; 1.2 kohm, lowers the RX input's real part toward the TX output's
 
 * ESTIMATED WIRE LOADS
 * Control routing from the buffers across the bias block, and the G and line
