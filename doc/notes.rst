@@ -144,6 +144,40 @@ RX overdrive at ant
    1.52 to 2.37 at fast_cold. RX gain recovers within 1 dB 1.61 ns after a
    0 dBm tone ends at fast_cold and 0.25 ns at tt.
 
+TX to RX too slow at slow_cold with the feeds
+   With the com and mid feeds, both mode changes slowed (sim modes on the
+   extraction, against 10 ns):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Sleep to TX
+        - TX to RX
+        - RX line within 3 mV
+      * - tt
+        - 4.88 ns (3.91 before)
+        - 9.52 ns (7.30 before)
+        - 9.03 ns
+      * - slow_hot
+        - 6.16 ns (4.48 before)
+        - 8.52 ns (7.98 before)
+        - 10.81 ns
+      * - slow_cold
+        - 5.59 ns
+        - 10.48 ns, over the row
+        - 9.36 ns
+      * - fast_cold
+        - 4.55 ns
+        - 8.73 ns
+        - 7.41 ns
+
+   tx_to_rx fails at slow_cold. The cause was not separated. The RX line
+   itself settles later than before (8.0 ns at slow_hot before), and the RX
+   pairs now sit at 0.3 to 0.6 V collector to emitter, where their gain
+   follows the line more closely. A feed that holds the RX pairs higher at
+   small signal, or a shorter line tail, is the next thing to try.
+
 Load pull at ant
    Into VSWR 2 at ant, stage 2's TX pair swings further than into 100 ohm.
    With the feeds from vcc, the worst of the four phases up to 3 dB of

@@ -45,35 +45,39 @@ bench at one corner, with the bench named in the table. The extraction
 columns give the figure at tt and the worst of the four corners (tt,
 slow_hot, slow_cold, fast_cold). The schematic column is the core's
 schematic at tt (`--schematic`), which has no wire loads now that the core
-is drawn. The transient benches stop on that schematic in the first
+is drawn. The schematic column was not rerun after the com and mid feeds
+that limit the RX swing, and gives no figure there. The transient benches stop on that schematic in the first
 nanosecond with a timestep too small on an idle stage 1 device, while the
 extraction runs cleanly (Design notes, Benches and scripts), so those
 entries give no figure.
 
 | row | limit | schematic, tt | extraction, tt | extraction, worst | bench |
 | --- | --- | --- | --- | --- | --- |
-| TX gain at 28 GHz | at least 14 dB | 30.9 dB | 30.6 dB | 26.0 dB (slow_hot) | sparam |
-| RX gain at 28 GHz | at least 12 dB | 21.1 dB | 23.1 dB | 22.0 dB (slow_hot) | sparam |
-| TX reverse isolation, 26.5 to 29.5 GHz | at most -30 dB | -101.1 dB | -94.6 dB | -88.7 dB (slow_hot) | sparam |
-| RX reverse isolation, 26.5 to 29.5 GHz | at most -30 dB | -109.6 dB | -104.9 dB | -94.3 dB (slow_cold) | sparam |
-| TX K, least of dd and cc, 1 to 80 GHz | at least 1 | 1.45 | 1.71 | 1.52 (fast_cold) | sparam |
-| TX delta, largest of dd and cc | at most 1 | 0.99935 | 0.99935 | 0.99947 (fast_cold) | sparam |
-| RX K | at least 1 | 1.61 | 1.93 | 1.71 (fast_cold) | sparam |
-| RX delta | at most 1 | 0.99934 | 0.99934 | 0.99947 (fast_cold) | sparam |
-| common-mode ring decay after 10 ns | at least 20 dB | stops | 98.9 dB | 98.8 dB (slow_cold) | cmkick |
+| TX gain at 28 GHz | at least 14 dB | not rerun | 30.4 dB | 24.5 dB (slow_hot) | sparam |
+| RX gain at 28 GHz | at least 12 dB | not rerun | 22.6 dB | 17.0 dB (slow_hot) | sparam |
+| TX reverse isolation, 26.5 to 29.5 GHz | at most -30 dB | not rerun | -85.9 dB | -63.5 dB (slow_hot) | sparam |
+| RX reverse isolation, 26.5 to 29.5 GHz | at most -30 dB | not rerun | -85.3 dB | -73.5 dB (slow_hot) | sparam |
+| TX K, least of dd and cc, 1 to 80 GHz | at least 1 | not rerun | 2.58 | 2.37 (fast_cold) | sparam |
+| TX delta, largest of dd and cc | at most 1 | not rerun | 0.99935 | 0.99947 (fast_cold) | sparam |
+| RX K | at least 1 | not rerun | 2.73 | 2.52 (fast_cold) | sparam |
+| RX delta | at most 1 | not rerun | 0.99934 | 0.99947 (fast_cold) | sparam |
+| common-mode ring decay after 10 ns | at least 20 dB | stops | 99.6 dB | 77.5 dB (slow_hot) | cmkick |
 | bias loop phase margin | at least 45 deg | no core in the bench | 75.5 deg | 73.3 deg (slow_cold) | biasloop |
-| RX noise figure at 28 GHz | at most 6.5 dB | 3.44 dB | 3.23 dB | 3.85 dB (slow_hot) | noise |
-| TX output 1 dB compression | at least 0 dBm | stops | 4.09 dBm | 1.50 dBm (slow_hot) | compression |
-| stage 2 peak Vce up to 3 dB of compression (project row) | at most 1.4 V | stops | 1.303 V | 1.359 V (fast_cold) | compression |
-| sleep to TX, gain within 1 dB | at most 10 ns | stops | 3.91 ns | 4.48 ns (slow_hot, slow_cold) | modes |
-| TX to RX with the break | at most 10 ns | stops | 7.30 ns | 7.98 ns (slow_hot) | modes |
+| RX noise figure at 28 GHz | at most 6.5 dB | not rerun | 3.22 dB | 4.10 dB (slow_hot) | noise |
+| TX output 1 dB compression | at least 0 dBm | stops | 3.72 dBm | 1.05 dBm (slow_hot) | compression |
+| stage 2 peak Vce up to 3 dB of compression (project row) | at most 1.4 V | stops | 1.253 V | 1.328 V (fast_cold) | compression |
+| peak Vce of every pair, RX tone at ant up to 0 dBm (project row) | at most 1.4 V | not run | 1.288 V | 1.368 V (fast_cold) | rx_overdrive |
+| RX gain within 1 dB after the 0 dBm tone (project row) | at most 5 ns | not run | 0.25 ns | 1.61 ns (fast_cold) | rx_overdrive |
+| stage 2 peak Vce into VSWR 2 at four phases, up to the 1 dB drive (project row) | at most 1.4 V | not run | 1.236 V | 1.334 V (fast_cold) | loadpull |
+| sleep to TX, gain within 1 dB | at most 10 ns | stops | 4.88 ns | 6.16 ns (slow_hot) | modes |
+| TX to RX with the break | at most 10 ns | stops | 9.52 ns | 10.48 ns (slow_cold), fails | modes |
 | TX power, both rails, tt only | at most 40 mW | 33.7 mW | 33.7 mW | | power |
-| settled TX gain, whole circuit in transient | at least 14 dB | stops | 30.3 dB | 25.6 dB (slow_hot) | modes |
-| settled RX gain, whole circuit in transient | at least 12 dB | stops | 23.2 dB | 22.0 dB (slow_hot) | modes |
-| TX gain, 20 mismatch samples at tt | at least 14 dB | 28.7 dB worst | 28.3 dB worst | | sparam |
-| RX gain, 20 mismatch samples | at least 12 dB | 19.0 dB worst | 21.4 dB worst | | sparam |
-| TX isolation, 20 mismatch samples | at most -30 dB | -64.0 dB worst | -61.5 dB worst | | sparam |
-| RX isolation, 20 mismatch samples | at most -30 dB | -66.2 dB worst | -63.3 dB worst | | sparam |
+| settled TX gain, whole circuit in transient | at least 14 dB | stops | 30.1 dB | 24.0 dB (slow_hot) | modes |
+| settled RX gain, whole circuit in transient | at least 12 dB | stops | 22.5 dB | 16.5 dB (slow_hot) | modes |
+| TX gain, 20 mismatch samples at tt | at least 14 dB | not rerun | 28.0 dB worst | | sparam |
+| RX gain, 20 mismatch samples | at least 12 dB | not rerun | 19.8 dB worst | | sparam |
+| TX isolation, 20 mismatch samples | at most -30 dB | not rerun | -61.2 dB worst | | sparam |
+| RX isolation, 20 mismatch samples | at most -30 dB | not rerun | -63.0 dB worst | | sparam |
 | tank differential Q at 28 GHz (project row) | 11.76 to 12.24 | 12.00 | 12.00 | run at tt only | tank |
 | core TX isolation with its tanks (core configuration) | at most -30 dB | | | -91.6 dB (slow_hot) | core_sparam |
 | sequencer testbench failures | 0 | 0 | | | sequencer (RTL in Icarus) |
@@ -82,7 +86,8 @@ entries give no figure.
 | routed sequencer, routing and antenna violations | 0 | 0 | | | flow |
 | routed sequencer, slow corner slack, 5% derate | at least 0 ns | 0.039 ns | | | flow |
 | routed sequencer, fast corner slack, 5% derate | at least 0 ns | 0.113 ns | | | flow |
-| S11, S22 in band, TX then RX (stretch) | at most -10 dB | -8.4, -11.3, -6.3, -7.5 dB | -12.5, -21.5, -10.1, -8.5 dB | -8.8, -14.8, -6.7 (fast_cold), -7.8 dB (slow_cold) | sparam |
+| S11, S22 in band, TX then RX (stretch) | at most -10 dB | not rerun | -11.8, -20.0, -10.3, -7.7 dB | -8.2 (slow_hot), -14.0 (fast_cold), -6.8 (fast_cold), -6.1 dB (slow_hot) | sparam |
+| stage 2 peak Vce into VSWR 2, up to the 3 dB drive (stretch) | at most 1.4 V | not run | 1.427 V | 1.492 V (fast_cold) | loadpull |
 | sleep current at 85 C (stretch) | at most 10 uA | | 653 uA | 658 uA (fast_cold) | sleep |
 
 The core's row comes from `signoff run signoff/rostrx_core.toml`, which
@@ -97,8 +102,8 @@ sequencer's one-cycle break gave 140 testbench failures. signoff's own table lab
 models "on the schematic", while each run's cells.spice records that
 rostrx_core was extracted by Magic. The whole-circuit
 transient rows read the settled gain 25 ns after each edge with a -55 dBm
-tone, and their settled gains agree with sparam's within 0.42 dB at every
-corner. With the final gain read 60 ns after each edge instead
+tone, and their settled gains agree with sparam's within 0.52 dB at every
+corner (0.42 dB before the com and mid feeds). With the final gain read 60 ns after each edge instead
 (`make longmodes`), the TX and RX final gains moved by -0.006 and
 +0.004 dB at slow_hot and by -0.011 and +0.002 dB at slow_cold, and both
 settling times were unchanged to 0.1 ps.
@@ -127,7 +132,8 @@ capacitors against the transistors at each extreme, without mismatch
 samples. Every row held at all six, and only the stretch rows missed, as at
 the four corners. The least figures were TX gain 25.7 dB, RX gain 20.1 dB,
 K 1.49 and OP1dB 1.87 dBm; the datasheet (Crossed corners) gives each
-crossing and each row's worst figure with its place. CI runs none of these.
+crossing and each row's worst figure with its place. CI runs none of these. These runs predate the com and mid feeds that limit the RX swing and
+were not repeated after them.
 
 ### Design margins
 
@@ -137,11 +143,11 @@ design notes.
 
 | margin | target | extraction, worst | status |
 | --- | --- | --- | --- |
-| K, differential and common mode | 1.5 or more | 1.52 (fast_cold) | met at the four corners; 1.49 at the crossed corner x_fast_hot_low |
-| common-mode ring decay | 40 dB or more | 98.8 dB | met |
-| TX output 1 dB compression | +2 dBm or more | 1.50 dBm (slow_hot), 1.85 dBm (fast_cold) | missed at two corners and at the crossed corner x_fast_cold_slowrc (1.87 dBm) |
-| TX to RX | 8.5 ns or less | 7.98 ns (slow_hot) | met |
-| modes settled gains against sparam | within 0.5 dB | 0.42 dB (slow_hot) | met |
+| K, differential and common mode | 1.5 or more | 2.37 (fast_cold) | met at the four corners; the crossed corners were not rerun after the feed change |
+| common-mode ring decay | 40 dB or more | 77.5 dB (slow_hot) | met |
+| TX output 1 dB compression | +2 dBm or more | 1.05 dBm (slow_hot), 1.81 dBm (fast_cold) | missed at two corners |
+| TX to RX | 8.5 ns or less | 10.48 ns (slow_cold) | missed, and the 10 ns row fails at slow_cold (Design notes) |
+| modes settled gains against sparam | within 0.5 dB | 0.52 dB (slow_hot, TX) | missed after the feed change |
 | CPU time of one modes run | a third of the first cut's 16 minutes | 396 CPU-s at tt, about 40% | missed |
 
 ## Layout
@@ -186,9 +192,11 @@ vcc and vss must each reach the macro with no more than 100 pH and 0.2 ohm
 of feed, as every bench assumes, with the RF ports returning to the board
 ground beyond the vss feed. The common mode's stability was shown with both
 feeds in place. Each tank tap has its own damped decoupling and its own
-rppd feed from vcc (5 ohm at com and mid, 10 ohm at ant), because three taps
-on one node made the chain oscillate in common mode near 39 GHz (Design
-notes).
+rppd feed, because three taps on one node made the chain oscillate in common
+mode near 39 GHz (Design notes). com is fed from vcc through 120 ohm, ant
+through 10 ohm, and mid from the ant tap through 50 ohm. The com and mid
+feeds drop the RX current, so that a tone of up to 0 dBm at ant keeps every
+pair under the 1.4 V BVCEO.
 
 ## Sequencer
 

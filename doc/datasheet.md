@@ -66,9 +66,11 @@ worst-case passives, 1.14 V, 3.14 V, 85 C), slow_cold (as slow_hot at
 
 | parameter | limit | basis |
 | --- | --- | --- |
-| stage 2 TX peak collector-emitter voltage | 1.4 V | npn13g2 BVCEO minimum (SG13G2 Process Specification, Rev. 1.2, section 3.1). The simulated peak stays at or under 1.359 V up to 3 dB of output compression at every corner. |
+| peak collector-emitter voltage of every pair | 1.4 V | npn13g2 BVCEO minimum (SG13G2 Process Specification, Rev. 1.2, section 3.1). The simulated peak of stage 2's TX pair stays at or under 1.328 V up to 3 dB of output compression at every corner. |
 | npn13G2 collector-base voltage | 3.8 V | BVCBO minimum, same section. No node of the stages is biased near it. |
-| TX input power | 3 dB compression | the peak Vce row was simulated up to 3 dB of compression, reached at -20.1 dBm available at com at tt and -24.6 dBm at fast_cold (compression records). Stronger drive is not covered. |
+| TX input power | 3 dB compression | the peak Vce row was simulated up to 3 dB of compression, reached at -19.9 dBm available at com at tt and -24.4 dBm at fast_cold (loadpull, nominal load). Stronger drive is not covered. |
+| load at ant in TX | VSWR 2 at any phase, up to the 1 dB drive | stage 2 stays at or under 1.334 V (fast_cold, 80-j60 ohm) at four reflection phases (200, 80+j60, 50 and 80-j60 ohm differential) up to the drive that gives 1 dB of compression into 100 ohm, -24.9 dBm available at com at tt and -29.4 dBm at fast_cold (loadpull). Up to the 3 dB drive it reaches 1.492 V, so that drive is not covered into VSWR 2. |
+| RX input power at ant | 0 dBm available | every pair of both stages stays at or under 1.368 V (fast_cold) up to it, and the RX gain is back within 1 dB 1.61 ns after it ends (rx_overdrive). Stronger input is not covered. |
 | vcc, vddh | the operating maxima above | nothing was simulated beyond 1.26 V and 3.46 V |
 
 ## Electrical characteristics
@@ -82,29 +84,33 @@ tt. Model figures are from `make modelrecords` at tt.
 
 | parameter | conditions | min | typ | max | unit | limit | source, bench |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| TX gain | 28 GHz, com to ant | 26.0 | 30.6 | 32.7 | dB | 14 min | extraction, sparam |
-| RX gain | 28 GHz, ant to com | 22.0 | 23.1 | 23.1 | dB | 12 min | extraction, sparam |
-| TX reverse isolation | worst of 26.5 to 29.5 GHz | -97.2 | -94.6 | -88.7 | dB | -30 max | extraction, sparam |
-| RX reverse isolation | worst of 26.5 to 29.5 GHz | -106.8 | -104.9 | -94.3 | dB | -30 max | extraction, sparam |
-| TX gain, mismatch | 28 GHz, 20 samples at tt | 28.3 | | 32.0 | dB | 14 min | extraction, sparam |
-| RX gain, mismatch | 28 GHz, 20 samples at tt | 21.4 | | 24.0 | dB | 12 min | extraction, sparam |
-| TX isolation, mismatch | 20 samples at tt | | | -61.5 | dB | -30 max | extraction, sparam |
-| RX isolation, mismatch | 20 samples at tt | | | -63.3 | dB | -30 max | extraction, sparam |
-| Rollett K, TX | least of differential and common mode, 1 to 80 GHz | 1.52 | 1.71 | | | 1 min | extraction, sparam |
-| Rollett K, RX | as TX | 1.71 | 1.93 | | | 1 min | extraction, sparam |
+| TX gain | 28 GHz, com to ant | 24.5 | 30.4 | 32.7 | dB | 14 min | extraction, sparam |
+| RX gain | 28 GHz, ant to com | 17.0 | 22.6 | 23.1 | dB | 12 min | extraction, sparam |
+| TX reverse isolation | worst of 26.5 to 29.5 GHz | -112.4 | -85.9 | -63.5 | dB | -30 max | extraction, sparam |
+| RX reverse isolation | worst of 26.5 to 29.5 GHz | -96.4 | -85.3 | -73.5 | dB | -30 max | extraction, sparam |
+| TX gain, mismatch | 28 GHz, 20 samples at tt | 28.0 | | 31.8 | dB | 14 min | extraction, sparam |
+| RX gain, mismatch | 28 GHz, 20 samples at tt | 19.8 | | 23.1 | dB | 12 min | extraction, sparam |
+| TX isolation, mismatch | 20 samples at tt | | | -61.2 | dB | -30 max | extraction, sparam |
+| RX isolation, mismatch | 20 samples at tt | | | -63.0 | dB | -30 max | extraction, sparam |
+| Rollett K, TX | least of differential and common mode, 1 to 80 GHz | 2.37 | 2.58 | | | 1 min | extraction, sparam |
+| Rollett K, RX | as TX | 2.52 | 2.73 | | | 1 min | extraction, sparam |
 | mu and mu', both modes | 1 to 80 GHz | 1.00005 | | | | | extraction, sparam (plot) |
-| RX noise figure | 28 GHz | 2.63 | 3.23 | 3.85 | dB | 6.5 max | extraction, noise |
+| RX noise figure | 28 GHz | 2.62 | 3.22 | 4.10 | dB | 6.5 max | extraction, noise |
 | RX noise figure | worst of 26.5 to 29.5 GHz | 2.76 | 3.38 | 3.99 | dB | | extraction, noise_band |
-| TX output 1 dB compression | 28 GHz | 1.50 | 4.09 | 4.09 | dBm | 0 min | extraction, compression |
-| stage 2 peak Vce | up to 3 dB of compression | | 1.303 | 1.359 | V | 1.4 max | extraction, compression |
-| common-mode ring decay | 10 ns after a kick at mid and ant | 98.8 | 98.9 | | dB | 20 min | extraction, cmkick |
+| TX output 1 dB compression | 28 GHz | 1.05 | 3.72 | 3.72 | dBm | 0 min | extraction, compression |
+| stage 2 peak Vce | up to 3 dB of compression | | 1.253 | 1.328 | V | 1.4 max | extraction, compression |
+| stage 2 peak Vce, VSWR 2 at ant | worst of four phases, up to the 1 dB drive | | 1.236 | 1.334 | V | 1.4 max | extraction, loadpull |
+| stage 2 peak Vce, VSWR 2 at ant | as above, up to the 3 dB drive | | 1.427 | 1.492 | V | 1.4 max, stretch | extraction, loadpull |
+| peak Vce of every pair, RX overdrive | tone at ant up to 0 dBm available | | 1.288 | 1.368 | V | 1.4 max | extraction, rx_overdrive |
+| RX gain recovery | within 1 dB after the 0 dBm tone ends | | 0.25 | 1.61 | ns | 5 max | extraction, rx_overdrive |
+| common-mode ring decay | 10 ns after a kick at mid and ant | 77.5 | 99.6 | | dB | 20 min | extraction, cmkick |
 | bias loop phase margin | TX and RX reference loops, the worse | 73.3 | 75.5 | 81.2 | deg | 45 min | schematic, biasloop |
 | TX power | vcc and vddh, sequencer included | 25.3 | 33.7 | 37.8 | mW | 40 max at tt | extraction, power |
 | sleep current | vcc and vddh at 85 C | 646.8 | 652.8 | 657.7 | uA | 10 max, stretch | extraction, sleep |
-| TX com return loss | worst in band | | -12.5 | -8.8 | dB | -10 max, stretch | extraction, sparam |
-| TX ant return loss | worst in band | | -21.5 | -14.8 | dB | -10 max, stretch | extraction, sparam |
-| RX com return loss | worst in band | | -10.1 | -6.7 | dB | -10 max, stretch | extraction, sparam |
-| RX ant return loss | worst in band | | -8.5 | -7.8 | dB | -10 max, stretch | extraction, sparam |
+| TX com return loss | worst in band | | -11.8 | -8.2 | dB | -10 max, stretch | extraction, sparam |
+| TX ant return loss | worst in band | | -20.0 | -14.0 | dB | -10 max, stretch | extraction, sparam |
+| RX com return loss | worst in band | | -10.3 | -6.8 | dB | -10 max, stretch | extraction, sparam |
+| RX ant return loss | worst in band | | -7.7 | -6.1 | dB | -10 max, stretch | extraction, sparam |
 | model against transistors | TX gain at 28 GHz | 0.10 | 0.31 | 0.31 | dB | 1 max | model and extraction, model |
 | TX gain and phase | 24, 28, 32 GHz | | 27.2, 30.3 and 56.7 deg, 26.0 | | dB | | model |
 | RX gain and phase | 24, 28, 32 GHz | | 17.8, 22.9 and 91.4 deg, 22.0 | | dB | | model |
@@ -143,10 +149,10 @@ falls both lines stay down for at least two full cycles.
 
 | parameter | conditions | min | typ | max | unit | limit | source, bench |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sleep to TX | from the sampling edge, gain within 1 dB of final | 3.34 | 3.91 | 4.48 | ns | 10 max | extraction and kit-cell sequencer, modes |
-| TX to RX, break included | as above | 6.63 | 7.30 | 7.98 | ns | 10 max | extraction and kit-cell sequencer, modes |
-| settled TX gain in transient | 25 ns after the edge, -55 dBm tone | 25.6 | 30.3 | 32.7 | dB | 14 min | extraction, modes |
-| settled RX gain in transient | as above | 22.0 | 23.2 | 23.2 | dB | 12 min | extraction, modes |
+| sleep to TX | from the sampling edge, gain within 1 dB of final | 4.55 | 4.88 | 6.16 | ns | 10 max | extraction and kit-cell sequencer, modes |
+| TX to RX, break included | as above, over the limit at slow_cold | 8.52 | 9.52 | 10.48 | ns | 10 max | extraction and kit-cell sequencer, modes |
+| settled TX gain in transient | 25 ns after the edge, -55 dBm tone | 24.0 | 30.1 | 32.8 | dB | 14 min | extraction, modes |
+| settled RX gain in transient | as above | 16.5 | 22.5 | 23.2 | dB | 12 min | extraction, modes |
 | routed sequencer, slow corner slack | worst of setup and hold, 5% derate | | 0.039 | | ns | 0 min | flow |
 | routed sequencer, fast corner slack | as above | | 0.113 | | ns | 0 min | flow |
 | routed sequencer, routing DRC and antenna violations | | | 0 | | | 0 max | flow |
@@ -207,7 +213,8 @@ together. Six crossings of the same ranges were run once beyond them, from
 corners/crossed_corners.toml, by `make crossed` on commit 5ac7457 (13.9
 minutes wall and 90 CPU-minutes with seven runs at a time). Each run is
 `signoff sim` of the project's configuration with these corners added; CI
-runs none of them, and the four corners that CI holds are unchanged.
+runs none of them, and the four corners that CI holds are unchanged. They predate the com and mid feeds that
+limit the RX swing and were not repeated after them.
 
 | crossing | MOS, npn | resistors, capacitors | vcc, vddh | temperature |
 | --- | --- | --- | --- | --- |
