@@ -5,8 +5,9 @@ rostrx TX load pull at VSWR 2 at ant
 * SOURCE
 * 28 GHz tone at com through 100 ohm differential. The available power is
 * held at -45 dBm for 1 ns while the tanks settle, then rises 5 dB/ns to
-* -15 dBm, past 3 dB of compression at every corner into the nominal load.
-.param fin=28g hold=1n rate=5e9 pstart=-45 pstop=-15
+* -12 dBm. 3 dB of compression into the nominal load came at -15.8 dBm at
+* slow_hot, the highest.
+.param fin=28g hold=1n rate=5e9 pstart=-45 pstop=-12
 .func level(t) {min(pstart + rate*max(t - hold, 0), pstop)}
 bemf emf 0 v = sqrt(0.8*10**(level(time)/10))*sin(2*3.141592653589793*fin*time)
 rin emf 0 1meg
@@ -45,7 +46,7 @@ set wr_singlescale
 set wr_vecnames
 save src_p src_n com_p com_n ant_p ant_n xdut.mid_p xdut.mid_n xdut.ant_c_p xdut.ant_c_n
 save xdut.xcore.xs2_etx xdut.xcore.xs2_erx
-tran 1p 7n 0 1p
+tran 1p 7.6n 0 1p
 let vsrc = v(src_p) - v(src_n)
 let vin = v(com_p) - v(com_n)
 let vout = v(ant_p) - v(ant_n)
@@ -74,7 +75,7 @@ foreach phase 0 90 180 270
     alterparam xload=-30
   end
   reset
-  tran 1p 7n 0 1p
+  tran 1p 7.6n 0 1p
   let vsrc = v(src_p) - v(src_n)
   let vin = v(com_p) - v(com_n)
   let vout = v(ant_p) - v(ant_n)

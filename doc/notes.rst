@@ -573,8 +573,8 @@ Benches and scripts
   not expanded either, so alterparam takes literal values in each branch.
 - rx_overdrive and loadpull ramp faster than compression to stay within
   their CPU budgets. rx_overdrive ramps 20 dB/ns and takes 67 CPU-s a
-  corner; loadpull ramps 5 dB/ns from -45 dBm and takes 228 CPU-s a corner
-  for its five runs (sim at all four corners, two at a time). Into 100 ohm
+  corner; loadpull ramps 5 dB/ns from -45 to -12 dBm and takes 214 CPU-s
+  a corner for its five runs (sim at all four corners, two at a time). Into 100 ohm
   at 5 dB/ns, stage 2's peak up to 3 dB of compression read 1.303 V at tt
   and 1.360 V at fast_cold, against 1.302 and 1.359 V from the compression
   bench at 1 dB/ns (sim loadpull and compression, extraction).
