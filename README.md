@@ -71,7 +71,7 @@ entries give no figure.
 | stage 2 peak Vce into VSWR 2 at four phases, up to the 1 dB drive (project row) | at most 1.4 V | not run | 1.236 V | 1.334 V (fast_cold) | loadpull |
 | sleep to TX, gain within 1 dB | at most 10 ns | stops | 4.88 ns | 6.16 ns (slow_hot) | modes |
 | TX to RX with the break | at most 10 ns | stops | 9.52 ns | 10.48 ns (slow_cold), fails | modes |
-| TX power, both rails, tt only | at most 40 mW | 33.7 mW | 33.7 mW | | power |
+| TX power, both rails, tt only | at most 40 mW | not rerun | 33.6 mW | | power |
 | settled TX gain, whole circuit in transient | at least 14 dB | stops | 30.1 dB | 24.0 dB (slow_hot) | modes |
 | settled RX gain, whole circuit in transient | at least 12 dB | stops | 22.5 dB | 16.5 dB (slow_hot) | modes |
 | TX gain, 20 mismatch samples at tt | at least 14 dB | not rerun | 28.0 dB worst | | sparam |
@@ -79,7 +79,7 @@ entries give no figure.
 | TX isolation, 20 mismatch samples | at most -30 dB | not rerun | -61.2 dB worst | | sparam |
 | RX isolation, 20 mismatch samples | at most -30 dB | not rerun | -63.0 dB worst | | sparam |
 | tank differential Q at 28 GHz (project row) | 11.76 to 12.24 | 12.00 | 12.00 | run at tt only | tank |
-| core TX isolation with its tanks (core configuration) | at most -30 dB | | | -91.6 dB (slow_hot) | core_sparam |
+| core TX isolation with its tanks (core configuration) | at most -30 dB | | | -91.6 dB (slow_hot), before the feed change | core_sparam |
 | sequencer testbench failures | 0 | 0 | | | sequencer (RTL in Icarus) |
 | unknown outputs after reset | 0 | 0 | | | sequencer (RTL in Icarus) |
 | model against transistors, TX gain at 28 GHz | at most 1 dB | | 0.31 dB | 0.31 dB (tt) | model |

@@ -80,7 +80,11 @@ Every transistor figure is from `signoff sim signoff/rostrx.toml BENCH
 core (capacitance only) and the rest of the top cell as a schematic, on the
 tree of this datasheet. Minimum and maximum are over the four corners,
 typical is tt. The mismatch rows are the worst of 20 fixed-seed samples at
-tt. Model figures are from `make modelrecords` at tt.
+tt. Model figures are from `make modelrecords` at tt. After the com and mid feeds that
+limit the RX swing, sparam, noise, compression, cmkick, rx_overdrive and
+loadpull were rerun at the four corners, modes at the four corners and
+power at tt. The other figures (TX power at the other corners, noise_band,
+mu, sleep, biasloop and the model) are from the tree before them.
 
 | parameter | conditions | min | typ | max | unit | limit | source, bench |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -105,7 +109,7 @@ tt. Model figures are from `make modelrecords` at tt.
 | RX gain recovery | within 1 dB after the 0 dBm tone ends | | 0.25 | 1.61 | ns | 5 max | extraction, rx_overdrive |
 | common-mode ring decay | 10 ns after a kick at mid and ant | 77.5 | 99.6 | | dB | 20 min | extraction, cmkick |
 | bias loop phase margin | TX and RX reference loops, the worse | 73.3 | 75.5 | 81.2 | deg | 45 min | schematic, biasloop |
-| TX power | vcc and vddh, sequencer included | 25.3 | 33.7 | 37.8 | mW | 40 max at tt | extraction, power |
+| TX power | vcc and vddh, sequencer included | 25.3 | 33.6 | 37.8 | mW | 40 max at tt | extraction, power |
 | sleep current | vcc and vddh at 85 C | 646.8 | 652.8 | 657.7 | uA | 10 max, stretch | extraction, sleep |
 | TX com return loss | worst in band | | -11.8 | -8.2 | dB | -10 max, stretch | extraction, sparam |
 | TX ant return loss | worst in band | | -20.0 | -14.0 | dB | -10 max, stretch | extraction, sparam |
