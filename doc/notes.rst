@@ -175,8 +175,11 @@ TX to RX too slow at slow_cold with the feeds
    tx_to_rx fails at slow_cold. The cause was not separated. The RX line
    itself settles later than before (8.0 ns at slow_hot before), and the RX
    pairs now sit at 0.3 to 0.6 V collector to emitter, where their gain
-   follows the line more closely. A feed that holds the RX pairs higher at
-   small signal, or a shorter line tail, is the next thing to try.
+   follows the line more closely. In scratch runs at slow_cold (sim modes),
+   the com feed at 60 ohm gave 10.45 ns and the mid feed at 35 ohm 10.05 ns,
+   so the mid feed weighs more but neither alone brings the row back. A
+   feed that holds the RX pairs higher at small signal, or a shorter line
+   tail, is the next thing to try.
 
 Load pull at ant
    Into VSWR 2 at ant, stage 2's TX pair swings further than into 100 ohm.
