@@ -321,6 +321,43 @@ RX overdrive at ant
    1.52 to 2.37 at fast_cold. RX gain recovers within 1 dB 1.61 ns after a
    0 dBm tone ends at fast_cold and 0.25 ns at tt.
 
+TX to RX too slow at slow_cold with the feeds
+   With the com and mid feeds, both mode changes slowed (sim modes on the
+   extraction, against 10 ns):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Sleep to TX
+        - TX to RX
+        - RX line within 3 mV
+      * - tt
+        - 4.88 ns (3.91 before)
+        - 9.52 ns (7.30 before)
+        - 9.03 ns
+      * - slow_hot
+        - 6.16 ns (4.48 before)
+        - 8.52 ns (7.98 before)
+        - 10.81 ns
+      * - slow_cold
+        - 5.59 ns
+        - 10.48 ns, over the row
+        - 9.36 ns
+      * - fast_cold
+        - 4.55 ns
+        - 8.73 ns
+        - 7.41 ns
+
+   tx_to_rx fails at slow_cold. The cause was not separated. The RX line
+   itself settles later than before (8.0 ns at slow_hot before), and the RX
+   pairs now sit at 0.3 to 0.6 V collector to emitter, where their gain
+   follows the line more closely. In scratch runs at slow_cold (sim modes),
+   the com feed at 60 ohm gave 10.45 ns and the mid feed at 35 ohm 10.05 ns,
+   so the mid feed weighs more but neither alone brings the row back. A
+   feed that holds the RX pairs higher at small signal, or a shorter line
+   tail, is the next thing to try.
+
 Load pull at ant
    Into VSWR 2 at ant, stage 2's TX pair swings further than into 100 ohm.
    With the feeds from vcc, the worst of the four phases up to 3 dB of
@@ -877,8 +914,8 @@ Benches and scripts
   not expanded either, so alterparam takes literal values in each branch.
 - rx_overdrive and loadpull ramp faster than compression to stay within
   their CPU budgets. rx_overdrive ramps 20 dB/ns and takes 67 CPU-s a
-  corner; loadpull ramps 5 dB/ns from -45 dBm and takes 228 CPU-s a corner
-  for its five runs (sim at all four corners, two at a time). Into 100 ohm
+  corner; loadpull ramps 5 dB/ns from -45 to -12 dBm and takes 214 CPU-s
+  a corner for its five runs (sim at all four corners, two at a time). Into 100 ohm
   at 5 dB/ns, stage 2's peak up to 3 dB of compression read 1.303 V at tt
   and 1.360 V at fast_cold, against 1.302 and 1.359 V from the compression
   bench at 1 dB/ns (sim loadpull and compression, extraction).
