@@ -36,8 +36,8 @@ xdmid tmid dmid cap_cmim w=36u l=36u
 xrdmid dmid vss vss rppd w=28.4u l=0.5u
 xdant tant dant cap_cmim w=36u l=36u
 xrdant dant vss vss rppd w=28.4u l=0.5u
-xrfcom tcom vcc vss rppd w=1.656u l=0.5u
-xrfmid tmid tant vss rppd w=3.974u l=0.5u
+xrfcom tcom vcc vss rppd w=39.73u l=0.5u
+xrfmid tmid vcc vss rppd w=39.73u l=0.5u
 xrfant tant vcc vss rppd w=19.87u l=0.5u
 
 * PORT MATCH

@@ -5,12 +5,12 @@ rostrx RX overdrive at ant and gain recovery
 * SOURCE AND LOAD
 * 28 GHz tone at ant through 100 ohm differential, com loaded by 100 ohm
 * differential. The available power is held at -50 dBm while the tanks
-* settle, rises 20 dB/ns to the declared RX maximum of 0 dBm (pmax), stays
-* there for 0.8 ns and falls back to -50 dBm at tdrop in a tanh edge of
-* 20 ps, because PWL corners stopped the solver in the model block runs. The
-* run ends 7.2 ns after tdrop, which leaves 2 ns of recovered gain after the
-* 5 ns limit.
-.param fin=28g hold=1.2n rate=20e9 pstart=-50 pmax=0 dwell=0.8n
+* settle, rises 20 dB/ns to -10 dBm (pmax), the RX input that every pair must
+* withstand, stays there for 0.8 ns and falls back to -50 dBm at tdrop in a
+* tanh edge of 20 ps, because PWL corners stopped the solver in the model
+* block runs. The run ends 7.2 ns after tdrop, which leaves 2 ns of
+* recovered gain after the 5 ns limit.
+.param fin=28g hold=1.2n rate=20e9 pstart=-50 pmax=-10 dwell=0.8n
 .param tdrop={hold + (pmax - pstart)/rate + dwell}
 .func dbm(p) {sqrt(0.8*10**(p/10))}
 .func level(t) {min(pstart + rate*max(t - hold, 0), pmax)}

@@ -39,27 +39,23 @@ xdmid tmid dmid cap_cmim w=36u l=36u   ; as at com
 xrdmid dmid vss vss rppd w=28.4u l=0.5u
 xdant tant dant cap_cmim w=36u l=36u   ; as at com
 xrdant dant vss vss rppd w=28.4u l=0.5u
-* A strong RX tone saturates stage 2's RX pair, and the mid tank then swings
-* to about twice its tap voltage, onto those collectors and onto stage 1's
-* idle TX collectors. com does the same to stage 1's RX pair. The mid and com
-* feeds drop the RX current and keep every pair under BVCEO (1.4 V) up to
-* 0 dBm at ant. mid is fed from the ant tap, so that its RX current also
-* lowers ant, where stage 2's idle TX collectors would otherwise sit at vcc
-* under the full RX input swing. At slow_hot the feeds leave stage 2's RX
-* pair at about 0.3 V, which costs 5 dB of RX gain there.
-xrfcom tcom vcc vss rppd w=1.656u l=0.5u   ; 120 ohm, 0.24 V at the 2 mA of stage 1 in RX, no current in TX
-xrfmid tmid tant vss rppd w=3.974u l=0.5u  ; 50 ohm, 0.5 V at the 10 mA of stage 2 in RX, 0.2 V at the 4 mA of stage 1 in TX
-xrfant tant vcc vss rppd w=19.87u l=0.5u   ; 10 ohm, 240 mV at 24 mA in TX, lowers stage 2's collector-emitter voltage
+* The com and mid feeds stay at 5 ohm. Fed through 120 and 50 ohm (from the
+* ant tap) they held every pair under 1.4 V up to 0 dBm at ant in RX, but the
+* RX line then settled 2 ns later and TX to RX took 10.6 ns at slow_cold
+* (Design notes, Strong RX input).
+xrfcom tcom vcc vss rppd w=39.73u l=0.5u   ; 5 ohm isolates the taps, 10 mV at the 2 mA of stage 1 in RX
+xrfmid tmid vcc vss rppd w=39.73u l=0.5u   ; 5 ohm, 50 mV at the 10 mA of stage 2 in RX
+xrfant tant vcc vss rppd w=19.87u l=0.5u   ; 10 ohm, 200 mV at 20 mA, lowers stage 2's collector-emitter voltage
 
 * PORT MATCH
 xcscom_p com_p com_c_p cap_cmim w=7.86u l=7.86u   ; 94 fF, a low transformation ratio keeps the match wide
 xcscom_n com_n com_c_n cap_cmim w=7.86u l=7.86u
 xcsant_p ant_p ant_c_p cap_cmim w=8.65u l=8.65u     ; 114 fF, couples the two ant resonators
 xcsant_n ant_n ant_c_n cap_cmim w=8.65u l=8.65u
-* In RX at slow_hot stage 2's RX pair sits at about 0.3 V and loads ant with
-* about 130 fF against 90 fF at the other corners, so one resonator at ant
-* could not cover both modes over the corners. A second one on the port side
-* widens the match. Its tap ties the ant pins to vss at DC.
+* One resonator at ant could not cover both modes over the corners in the
+* trials (rx_s22 -6.9 dB at slow_hot, Design notes, Return loss over the
+* corners), so a second one on the port side widens the match. Its tap ties
+* the ant pins to vss at DC.
 xlantp ant_p ant_n vss ind_ct l=253p   ; Q 12 as the tanks, resonates the port side with Cs
 
 * PORT LOADING

@@ -12,6 +12,7 @@ HELD = 0.1          # dB, the source counts as held at its starting level within
 REFERENCE = 10      # least number of held cycles for the gain before the overdrive
 WITHIN = 1.0        # dB, recovered gain
 AFTER = 2e-9        # the gain must stay recovered for this long before the record ends
+BVCEO = 1.4         # V, npn13g2 (SG13G2 Process Specification, Rev. 1.2, section 3.1)
 
 
 def read_record(path):
@@ -35,6 +36,27 @@ def peaks(columns):
         pair = name[4:].rsplit("_", 1)[0]
         result[pair] = max(result.get(pair, -np.inf), float(np.max(columns[name])))
     return result
+
+
+def input_within(columns, limit=BVCEO, frequency=F0):
+    """Highest drive before any pair's collector-emitter voltage first passes limit.
+
+    The drive of each whole cycle is the source's available power. With no
+    cycle past the limit it is the largest drive of the record.
+    """
+    time = columns["time"]
+    starts, source = demodulate(time, columns["vsrc"], frequency)
+    if len(starts) < 2 or np.any(np.abs(source) == 0):
+        raise MeasurementError("no input tone")
+    level = available_dbm(source)
+    vce = np.max([columns[name] for name in columns if name.startswith("vce_")], axis=0)
+    cycle = np.minimum(((time - starts[0]) * frequency).astype(int), len(starts) - 1)
+    highest = np.full(len(starts), -np.inf)
+    np.maximum.at(highest, cycle, vce)
+    past = np.flatnonzero(highest > limit)
+    if len(past) == 0:
+        return float(np.max(level))
+    return float(np.max(level[:past[0]])) if past[0] > 0 else float(level[0])
 
 
 def recovery(columns, frequency=F0):
@@ -86,6 +108,7 @@ def figures(folder):
     values.update({f"vce_{pair}_v": value for pair, value in pairs.items()})
     values.update({"rx_voltage_gain_db": result["gain_db"],
                    "input_max_dbm": result["input_max_dbm"],
+                   "input_within_bvceo_dbm": input_within(columns),
                    "recovery_ns": result["recovery_ns"]})
     return values
 

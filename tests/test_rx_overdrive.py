@@ -102,3 +102,18 @@ def test_main_prints_figures(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["vce_peak_v"]) == pytest.approx(0.9 + 0.9 * PEAK_VIN, abs=0.002)
     assert float(printed["recovery_ns"]) == pytest.approx(math.log(6.0), abs=0.06)
+
+
+@pytest.mark.parametrize("gains", [(0.5, 2.0), (2.0, 0.5)])
+def test_input_within_the_limit(tmp_path, gains):
+    # 0.9 + 2 vin passes 1.4 V once vin > 0.25 V (-5.05 dBm available), and
+    # 1.0 + 2 vin once vin > 0.2 V (-6.99 dBm)
+    record(tmp_path / "rx_overdrive.txt", gains=gains)
+    columns = rx_overdrive.read_record(tmp_path / "rx_overdrive.txt")
+    expected = -5.05 if gains[1] > gains[0] else -6.99
+    assert rx_overdrive.input_within(columns) == pytest.approx(expected, abs=0.8)
+
+
+def test_input_within_the_limit_never_passed(tmp_path):
+    record(tmp_path / "rx_overdrive.txt", gains=(0.5, 0.9))
+    assert rx_overdrive.figures(tmp_path)["input_within_bvceo_dbm"] == pytest.approx(0.0, abs=0.05)
