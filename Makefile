@@ -10,7 +10,7 @@ CORNER ?= tt
 COSIM := build/cosim/rostrx_seq_cosim.so
 PYTHON_EXE ?= python3
 
-.PHONY: all build cosim netlist bench test signoff pending corners steps smoke longmodes largemodes cosimmodes crossed gds picture flow va modelrecords clean
+.PHONY: all build cosim netlist bench test signoff pending unitmismatch corners steps smoke longmodes largemodes cosimmodes crossed gds picture flow va modelrecords clean
 
 all: bench
 
@@ -60,6 +60,13 @@ signoff: build gds
 
 pending:
 	@cat signoff/pending
+
+# The units of each stage device with their own mismatch draws, on the core's
+# schematic at tt and fast_cold. signoff's extraction joins them into one
+# instance a device (signoff/pending), so this run stands in for that part of
+# the mismatch rows.
+unitmismatch: build
+	signoff sim $(CONFIG) sparam --schematic --corner tt,fast_cold --out build/unitmismatch
 
 # RECORDED RUNS
 # Every bench at every corner, kept in build/corners/.

@@ -43,8 +43,8 @@ xrfant tant vcc vss rppd w=19.87u l=0.5u
 * PORT MATCH
 xcscom_p com_p com_c_p cap_cmim w=7.86u l=7.86u
 xcscom_n com_n com_c_n cap_cmim w=7.86u l=7.86u
-xcsant_p ant_p ant_c_p cap_cmim w=8.65u l=8.65u
-xcsant_n ant_n ant_c_n cap_cmim w=8.65u l=8.65u
+xcsant_p ant_p ant_c_p cap_cmim w=8.3u l=8.3u
+xcsant_n ant_n ant_c_n cap_cmim w=8.3u l=8.3u
 xlantp ant_p ant_n vss ind_ct l=253p
 xrcoml_p com_c_p ccoml vss rppd w=1u l=1.157u
 xrcoml_n ccoml com_c_n vss rppd w=1u l=1.157u

@@ -50,8 +50,8 @@ xrfant tant vcc vss rppd w=19.87u l=0.5u   ; 10 ohm, 200 mV at 20 mA, lowers sta
 * PORT MATCH
 xcscom_p com_p com_c_p cap_cmim w=7.86u l=7.86u   ; 94 fF, a low transformation ratio keeps the match wide
 xcscom_n com_n com_c_n cap_cmim w=7.86u l=7.86u
-xcsant_p ant_p ant_c_p cap_cmim w=8.65u l=8.65u     ; 114 fF, couples the two ant resonators
-xcsant_n ant_n ant_c_n cap_cmim w=8.65u l=8.65u
+xcsant_p ant_p ant_c_p cap_cmim w=8.3u l=8.3u       ; 105 fF, couples the two ant resonators
+xcsant_n ant_n ant_c_n cap_cmim w=8.3u l=8.3u
 * One resonator at ant could not cover both modes over the corners in the
 * trials (rx_s22 -6.9 dB at slow_hot, Design notes, Return loss over the
 * corners), so a second one on the port side widens the match. Its tap ties
