@@ -215,3 +215,78 @@ results table of the README).
        model bench prints the block and fitted figures before its checks, so
        the model figure that moves is printed.
      - Met on a patched copy after make gds, whose LVS matched with 10 and 20 emitters: tx_k is -75.1 at tt and -57.4 at fast_cold against 1.71 and 1.52 clean, and rx_s22 is +1.7 dB at tt (sim sparam). tx_op1db still passes, 3.43 dBm at tt and 5.20 dBm at slow_hot against 4.09 and 1.50 dBm clean (sim compression), with the pair's emitter and injection resistors at their Nx = 20 sizes. The model bench stops on the patched copy because the fitted RX ant port conductance turns negative, -1.31 mS at tt against 4.75 mS clean and -0.20 mS at slow_hot, so model_agreement is not measured. Before it stops it prints the block TX gain, 24.91 against 30.25 dB, the fitted TX ant port conductance, 39.9 against 10.2 mS, and the fitted TX OP1dB, 2.70 against 3.67 dBm at tt (3.93 against 1.89 dBm at slow_hot) (sim model). The faults check of CI's make signoff caught it on tx_k at every corner, -120.7 at slow_cold to -57.4 on the extraction.
+
+Review of the drawn and extracted design
+----------------------------------------
+
+The landed design was run at its limits: mismatch at the worst corner,
+strong RX input, a mismatched antenna and the return loss over the corners,
+with a new user's reading of the model and the plots. D4 to D6 concern
+power-up, the loss of vcc and a grounded reference pin, and are taken up
+with the power-down mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - D1
+     - Neutralization under mismatch. One sample of 20 at tt had TX S22 of
+       -2.4 dB, and at fast_cold K fell to 1.41 against the 1.5 margin. The
+       kit draws one area factor an npn13G2 instance whatever its Nx.
+     - medium
+     - Each matched device is four units, interleaved T R R T T R R T with
+       its neutralizing partner in each half of the layout (Design notes,
+       Neutralization under mismatch).
+     - Rows tx_k_mismatch and rx_k_mismatch (K at least 1 in each of 20
+       samples at tt and fast_cold) and four stretch rows of return loss
+       over the same samples, on sparam. Met: K is 2.63 or more in every
+       sample at both corners (sim sparam on the extraction). signoff's
+       extraction joins the four units of a device into one instance, so
+       the extraction still draws one factor a device and TX S22 reaches
+       -4.0 dB at tt (-3.3 dB at fast_cold); that part stays open in
+       signoff/pending with a reason starting 'tool:'. The units' own draws
+       run on the core's schematic in CI (make unitmismatch): TX S22 is
+       -8.9 dB at worst at tt and -6.5 dB at fast_cold, and K 2.45 or more. The planted faults
+       follow the units and are caught (CI).
+   * - D2
+     - A strong RX tone at ant took the RX pairs past 1.4 V from about
+       -18 dBm, and turned the idle stage 2 TX pair on.
+     - high
+     - Feeds of 120 ohm at com and 50 ohm at mid held every pair under
+       1.4 V up to 0 dBm, but the RX line then settled 2 ns later and TX to
+       RX took 10.6 ns at slow_cold, so they were not kept (Design notes,
+       RX overdrive at ant and TX to RX too slow). The datasheet declares
+       the RX input that every pair withstands.
+     - rx_overdrive at every corner, with rows on the peak Vce of every
+       pair up to -10 dBm and on the gain recovery. Recovery met (0.36 ns at
+       most). Peak Vce not met: 1.787 V at tt and 1.845 V at fast_cold at -10 dBm; every pair stays
+       under 1.4 V up to -18.7 dBm at tt and -22.2 dBm at fast_cold, which the datasheet declares
+       (sim rx_overdrive). Open in signoff/pending.
+   * - D3
+     - Into VSWR 2 at ant stage 2 reached 1.475 V at tt and 1.496 V at
+       fast_cold up to 3 dB of compression.
+     - high
+     - The port match lowers the ant load line (1.2 kohm across ant, a
+       second resonator at the ant pins). The datasheet states the VSWR
+       and drive covered.
+     - loadpull at every corner, four phases of VSWR 2, with a row up to
+       the 1 dB drive and a stretch row up to the 3 dB drive. Met up to the
+       1 dB drive (1.360 V at fast_cold at most); up to the 3 dB drive 1.428 V at tt and 1.519 V at fast_cold, open in
+       signoff/pending (sim loadpull).
+   * - D7
+     - The model and the plots were hard to use as a new user.
+     - low
+     - The README names every model file by its path and states the gain
+       definition once; the model bench prints the model's gains first;
+       the plots carry the specification's limits, an in-band return-loss
+       panel of both modes at every corner, and both OP1dB definitions,
+       named. make runs the benches side by side.
+     - Read as a new user would, and the README's model snippet was run
+       from build/ with the card fitted at tt (ngspice .ac, 24.7 dB from
+       the com port voltage to the ant voltage into 100 ohm). make at tt
+       took 11 min 43 s on 8 cores, the modes run alone 702 s of it.

@@ -88,7 +88,16 @@ Return loss over the corners
      4.62 to 4.91 dB (sim noise), because the inductor's loss comes ahead of
      the RX gain.
 
-   The present circuit, on the extraction:
+   The match above was tuned on the circuit with the swing-limit feeds,
+   which were not kept (TX to RX too slow at slow_cold with the feeds,
+   below). Back on the 5 ohm feeds, RX ant reached -9.47 dB at slow_cold.
+   Single steps of Lant (72, 76 pH), the port-side inductor (240, 266 pH),
+   the ant port capacitors (8.45, 8.85 um) and the ant resistor (1.0 and
+   1.2 kohm) each missed somewhere, the best -9.92 dB with the smaller
+   capacitors; 8.3 um capacitors (105 fF) with the 253 pH inductor met every
+   row at every corner (sim sparam at the four corners, extraction). That
+   circuit, on the extraction, with each figure from `signoff sim
+   signoff/rostrx.toml BENCH --corner C`:
 
    .. list-table::
       :header-rows: 1
@@ -100,189 +109,94 @@ Return loss over the corners
         - fast_cold
         - Bench
       * - TX com return loss, dB
-        - -15.43
-        - -12.40
-        - -12.53
-        - -15.26
+        - -12.98
+        - -10.81
+        - -11.19
+        - -16.53
         - sparam
       * - TX ant return loss, dB
-        - -14.35
-        - -21.35
-        - -17.56
-        - -10.15
+        - -14.87
+        - -17.92
+        - -20.71
+        - -10.47
         - sparam
       * - RX com return loss, dB
-        - -15.89
-        - -16.42
-        - -16.42
-        - -12.31
+        - -19.17
+        - -14.35
+        - -14.50
+        - -14.38
         - sparam
       * - RX ant return loss, dB
-        - -11.66
-        - -10.26
-        - -10.24
-        - -10.15
+        - -12.13
+        - -10.66
+        - -10.29
+        - -10.57
         - sparam
       * - TX gain, dB
-        - 27.19
-        - 23.03
-        - 26.04
-        - 29.07
+        - 25.88
+        - 21.74
+        - 24.60
+        - 28.60
         - sparam
       * - RX gain, dB
-        - 19.62
-        - 14.64
-        - 19.17
-        - 20.04
+        - 19.98
+        - 18.47
+        - 19.37
+        - 20.15
         - sparam
       * - TX K, least of dd and cc
-        - 3.99
-        - 4.36
-        - 4.39
-        - 3.84
+        - 2.69
+        - 2.77
+        - 2.83
+        - 2.74
         - sparam
       * - RX K
-        - 3.97
-        - 4.47
-        - 4.32
-        - 3.79
+        - 2.64
+        - 2.71
+        - 2.78
+        - 2.67
         - sparam
       * - RX noise figure, dB
-        - 4.11
-        - 4.91
-        - 3.56
-        - 3.58
+        - 4.16
+        - 4.71
+        - 3.55
+        - 3.67
         - noise
       * - TX OP1dB, dBm
-        - 3.01
-        - 1.27
-        - 1.01
-        - 0.48
+        - 2.94
+        - 0.97
+        - 0.99
+        - 1.02
         - compression
       * - stage 2 peak Vce up to 3 dB of compression, V
-        - 1.249
-        - 1.062
-        - 1.122
-        - 1.335
+        - 1.279
+        - 1.074
+        - 1.144
+        - 1.380
         - compression
-      * - peak Vce of every pair, RX tone up to -10 dBm, V
-        - 1.268
-        - 1.191
-        - 1.207
-        - 1.346
-        - rx_overdrive
-      * - RX gain back within 1 dB, ns
-        - 0.29
-        - 0.29
-        - 0.29
-        - 0.82
-        - rx_overdrive
       * - stage 2 peak Vce into VSWR 2, 1 dB drive, V
-        - 1.250
-        - no figure
-        - 1.137
-        - 1.326
+        - 1.261
+        - 1.164
+        - 1.182
+        - 1.360
         - loadpull
       * - the same, 3 dB drive (stretch), V
-        - 1.409
-        - no figure
-        - 1.243
-        - 1.471
+        - 1.428
+        - 1.215
+        - 1.265
+        - 1.519
         - loadpull
       * - common-mode ring decay, dB
-        - 92.9
-        - 85.7
-        - 96.6
-        - 93.2
+        - 98.5
+        - 98.4
+        - 98.4
+        - 98.5
         - cmkick
 
-   Every figure in the table is from `signoff sim signoff/rostrx.toml BENCH
-   --corner C --samples 0` on the extraction. The loadpull bench stops its
-   drive at -15 dBm available, and at slow_hot the 3 dB point of the nominal
-   load now lies beyond it, because the match spends about 2.6 dB of TX gain
-   at com, so that run ends with no figure. The compression bench, whose
-   ramp reaches -12 dBm, finds that point at -14.5 dBm. In a scratch copy of
-   the loadpull bench with its stop at -12 dBm and 8 ns of transient, slow_hot
-   gave 0.991 V at the 1 dB drive and 1.169 V at the 3 dB drive.
-
-   The +2 dBm OP1dB margin is now missed at slow_hot, slow_cold and
-   fast_cold, and the 0 dBm row holds by 0.48 dB at fast_cold. The NF margin
-   of 5 dB holds by 0.09 dB at slow_hot. The crossed corners were not run
-   again after this change.
-
-Second analysis from a wrong operating point
-   A second sweep in one ngspice session started with the inductor nodes at
-   -0.08 V, so the baseline was still settling when the kick came. Every
-   later analysis now starts with reset, after the alterparam that sets its
-   mode.
-
-Common-mode loop through the vss feed
-   With vss fed through 100 pH and 0.2 ohm like vcc, and the ports returning
-   to the bench ground, TX common-mode K at fast_cold fell from 1.91 to 0.46
-   near 47 GHz and RX to 1.02 (sim sparam). The ports' common-mode current
-   returns through the vss feed and closes a loop around the stages. Extra
-   resistance at the tank taps, a split com load resistor and a damped
-   capacitor from vcc to vss each moved K by 0.2 or less in scratch copies.
-   Emitter degeneration was the knob that worked. The emitter resistors went
-   from 160 ohm an emitter to 320 ohm in TX and 240 ohm in RX. At first only
-   the pairs were degenerated, so stage 1 fell to 1.2 mA a device, because
-   the references kept 160 ohm. The references now carry the same
-   degeneration (320 ohm on the TX reference, 120 ohm on the two-emitter RX
-   reference), and every pair runs at its reference's density again.
-
-Compression at the cold corners
-   Compression is set by stage 2's current, whose collector current reaches
-   zero each cycle at 1 dB, and the peak collector-emitter voltage is the DC
-   Vce plus the swing. Stage 2 now has Nx = 20 at 0.5 mA an emitter, the
-   ant port capacitors grew to about 250 fF to lower its load line, and the
-   ant tap feed is 10 ohm, which takes 200 mV off the collectors in TX.
-   Attempts at +2 dBm that missed at the cold corners, as OP1dB at slow_cold
-   and fast_cold (sim compression, schematic unless marked):
-
-   - Nx 14, 152 fF ant capacitors, 15 ohm ant feed, no extra degeneration:
-     1.40 and 1.10 dBm, with common-mode K unmet.
-   - The same with stage 1 degenerated 4 times: -0.57 and 0.17 dBm.
-   - The same with a 26 ohm feed: slow_hot starved, -0.06 dBm and a least
-     Vce of 0.55 V.
-   - Stage 1 degenerated 3 times, stage 2 1.25 times, Nx 16: -0.68 and
-     -1.17 dBm.
-   - Both stages degenerated twice, Nx 20: -2.0 and -3.2 dBm.
-   - Nx 16 with 200 ohm an emitter, on the extraction before the tanks were
-     retuned: -0.60 dBm at slow_cold, which failed tx_op1db.
-   - Nx 20 with the references degenerated, old tanks, 154 fF: 0.41 dBm at
-     slow_hot, 1.16 at slow_cold and 2.53 at fast_cold, with a peak Vce of
-     1.445 V at fast_cold (extraction).
-   - The present circuit (extraction): 4.09 dBm at tt, 1.50 dBm at
-     slow_hot, 2.31 dBm at slow_cold and 1.85 dBm at fast_cold. The +2 dBm margin is missed at
-     slow_hot and fast_cold. The 0 dBm row holds at every corner.
-   - The same circuit at the six crossed corners (`make crossed`, on the
-     extraction): 1.87 dBm at x_fast_cold_slowrc is the least, so the row
-     holds there too and the margin is missed there as well.
-
-   slow_hot is limited by saturation. Its DC Vce is about 0.65 V because the
-   feed and emitter drops follow the PTAT current. A collector drop that does
-   not follow that current was not tried.
-
-Peak collector-emitter voltage
-   The process specification's BVCEO (open base) is 1.4 V at least. Stage
-   2's bases see the mid tank, a high impedance at resonance, through the
-   coupling capacitors, and the bias line only through 8 kohm an emitter, so
-   the open-base figure is the one that applies. The first round reached
-   1.48 V at fast_cold up to 3 dB of compression. The lower load line and
-   the 10 ohm ant feed above brought it under the limit (1.303 V at tt and
-   1.359 V at fast_cold, the highest, sim compression on the extraction).
-
-Common-mode K margin
-   The aim was K of 1.5 at every corner. Stage 1 degenerated 3 times with
-   stage 2 1.25 times gave 1.50 on the schematic but took OP1dB below 0 dBm.
-   The present degeneration gives 1.71 at tt and 1.52 at fast_cold, the least,
-   on the extraction (sim sparam), and 1.41 at the worst of the 20 mismatch
-   samples at fast_cold.
-   At the crossed corner x_fast_hot_low (ff transistors and best-case
-   resistors and capacitors, 1.14 V and 3.14 V, 85 C; `make crossed`) it is
-   1.49, in common mode near 43 GHz, against 1.69 at x_fast_hot_low_slowrc,
-   the same crossing with worst-case resistors and capacitors. The K row
-   (above 1) holds there, and the circuit was not changed for the margin.
+   The +2 dBm OP1dB margin is missed at slow_hot, slow_cold and fast_cold,
+   and the 0 dBm row holds by 0.97 dB at slow_hot. The smaller ant
+   capacitors raised stage 2's peak at fast_cold from 1.343 to 1.380 V, 20 mV
+   under its row. The crossed corners were not run again after this change.
 
 RX overdrive at ant
    A strong RX tone saturates stage 2's RX pair. The saturated pair clamps
@@ -301,19 +215,19 @@ RX overdrive at ant
    - mid 60 ohm, com 5 ohm, to -10 dBm: 1.47 and 1.65 V, on com.
    - mid 60 ohm, com 120 ohm, to -10 dBm: 1.271 and 1.356 V, on stage 2's
      idle TX pair in both. A declared maximum of -10 dBm would have held.
-   - mid fed from the ant tap through 50 ohm, com 120 ohm, to 0 dBm
-     (kept): 1.288 and 1.368 V, with 1.232 V at slow_hot and 1.249 V at
-     slow_cold.
+   - mid fed from the ant tap through 50 ohm, com 120 ohm, to 0 dBm:
+     1.288 and 1.368 V, with 1.232 V at slow_hot and 1.249 V at
+     slow_cold. Not kept, because of TX to RX (below).
 
    ant carries no current in RX, so stage 2's idle TX pair sat at vcc with
    its emitter at vss, and only the swing at ant added to it. With mid fed
    from vcc it crossed 1.4 V near -5 dBm at fast_cold. Fed from the ant tap,
    mid's RX current (10 mA at tt) lowers ant by about 100 mV in RX, which
-   brought the declared maximum to 0 dBm. In TX the same feed adds stage 1's
+   held every pair under 1.4 V to 0 dBm. In TX the same feed adds stage 1's
    4 mA to the ant feed, about 40 mV.
 
-   The costs, against the circuit with 5 ohm feeds (sim sparam, noise and
-   compression on the extraction): the mid feed follows the PTAT current,
+   The costs of that circuit, against the one with 5 ohm feeds (sim
+   sparam, noise and compression on the extraction): the mid feed follows the PTAT current,
    so at slow_hot it leaves stage 2's RX pair at about 0.3 V. RX gain fell
    from 22.0 to 17.0 dB there and the noise figure rose from 3.85 to
    4.10 dB. OP1dB at slow_hot fell from 1.50 to 1.05 dBm. The feed
@@ -354,9 +268,57 @@ TX to RX too slow at slow_cold with the feeds
    pairs now sit at 0.3 to 0.6 V collector to emitter, where their gain
    follows the line more closely. In scratch runs at slow_cold (sim modes),
    the com feed at 60 ohm gave 10.45 ns and the mid feed at 35 ohm 10.05 ns,
-   so the mid feed weighs more but neither alone brings the row back. A
-   feed that holds the RX pairs higher at small signal, or a shorter line
-   tail, is the next thing to try.
+   so the mid feed weighs more but neither alone brings the row back.
+
+   On the tree with the unit rows and the port match, a sweep of the feeds
+   at slow_cold (sim modes, and sim rx_overdrive at fast_cold, extraction)
+   gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - com, mid feed
+        - RX line within 3 mV
+        - TX to RX
+        - every pair at -10 dBm, fast_cold
+        - at 0 dBm, fast_cold
+      * - 120 ohm, 50 ohm from the ant tap
+        - 9.38 ns
+        - 10.59 ns
+        - not run
+        - 1.382 V
+      * - 120 ohm, 25 ohm from the ant tap
+        - 8.84 ns
+        - 9.84 ns
+        - 1.511 V
+        - 1.646 V
+      * - 60 ohm, 35 ohm from the ant tap
+        - 9.04 ns
+        - 10.13 ns
+        - 1.461 V
+        - 1.565 V
+      * - 60 ohm, 25 ohm from the ant tap
+        - 8.82 ns
+        - 9.80 ns
+        - 1.538 V
+        - 1.685 V
+      * - 5 ohm, 5 ohm from vcc
+        - 7.38 ns
+        - 7.95 ns
+        - 1.842 V
+        - 2.195 V
+
+   The RX line itself settles later as the mid feed grows, by 2 ns at 50 ohm,
+   so the feed that holds the pairs under 1.4 V at -10 dBm leaves TX to RX
+   over 10 ns at slow_cold. Once stage 2's RX pair saturates, the mid tank
+   swings to about twice its tap voltage whatever the drive, so a smaller
+   feed does not hold a lower maximum either. We kept the 5 ohm feeds, which
+   keep every binding row, and the overdrive row stays open in
+   signoff/pending with its figure. Every pair stays under 1.4 V up to
+   -18.7 dBm at tt and -22.2 dBm at fast_cold, and the datasheet declares
+   -22 dBm. A limit that does not lower the pairs' small-signal
+   collector-emitter voltage (a clamp that acts only on the swing, or a
+   regulated tap) is the next thing to try.
 
 Load pull at ant
    Into VSWR 2 at ant, stage 2's TX pair swings further than into 100 ohm.
@@ -367,7 +329,10 @@ Load pull at ant
    1.236 and 1.334 V and the 3 dB figures 1.427 and 1.492 V, so the row
    covers VSWR 2 up to the 1 dB drive. A lower ant tap or load line would
    also lower OP1dB at slow_hot, which is the figure nearest its row; this
-   was not tried.
+   was not tried. On the circuit that was kept (5 ohm feeds and the port
+   match) the worst phase is 50 ohm, with 1.261 and 1.360 V up to the 1 dB
+   drive and 1.428 and 1.519 V up to the 3 dB drive at tt and fast_cold
+   (sim loadpull).
 
 Bias generator and line drivers
 -------------------------------
@@ -566,6 +531,48 @@ Neutralization under mismatch
    run, and above the 1.5 margin in every sample of the four-unit
    extraction runs. On the schematic at fast_cold it is under 1.5 in every
    sample.
+
+   After the port match, which lowers the Q of both port nodes, the same
+   runs gave (worst of 20 samples, K the least):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Circuit
+        - Corner
+        - TX isolation (dB)
+        - RX isolation (dB)
+        - TX K
+        - RX K
+        - TX S22 (dB)
+      * - four units, extraction as signed off
+        - tt
+        - -64.3
+        - -63.0
+        - 2.68
+        - 2.63
+        - -4.0
+      * - four units, extraction as signed off
+        - fast_cold
+        - -64.8
+        - -64.3
+        - 2.72
+        - 2.65
+        - -3.3
+      * - four units, schematic (make unitmismatch)
+        - tt
+        - -74.4
+        - -81.9
+        - 2.51
+        - 2.47
+        - -8.9
+      * - four units, schematic (make unitmismatch)
+        - fast_cold
+        - -80.0
+        - -83.2
+        - 2.45
+        - 2.48
+        - -6.5
 
    The extraction as signoff simulates it still carries one npn13G2 a
    device. signoff joins the emitters that share their nodes into devices
@@ -865,6 +872,16 @@ Traps met:
 
 Benches and scripts
 -------------------
+
+Modes run time
+   One modes run at tt took 702 s alone on this machine (`make` at tt) and
+   1,044 to 1,064 s at the other corners with eight to fifteen runs sharing
+   its 8 cores, against 396 CPU-s at tt before the unit devices and the
+   port match. That is over half of the bench's 30 minutes on a busy
+   machine. The cause was not separated between the match's added nodes
+   (the port-side resonator, the com load's capacitor) and the extraction
+   of the longer unit rows; it is the next thing to cut, since raising
+   minutes is no fix.
 
 - A missing crossover in biasloop printed a false margin because ngspice's
   vector(2) is [0, 1], not zeros. It is now vector(2)*0, and a sweep cut

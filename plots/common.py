@@ -16,7 +16,7 @@ from meas.common import MeasurementError  # noqa: E402
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 BAND = (26.5e9, 29.5e9)
 EXTRACTED = "* rostrx_core, extracted by Magic"
-PALETTE = 128  # colours of the written PNG, to keep it small
+PALETTE = 256  # colours of the written PNG, to keep it small
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "rostrx.limits.toml"
 
 # SPICE NUMBERS

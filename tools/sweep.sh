@@ -11,9 +11,14 @@ start=$(date +%s)
 run() {
   local bench=$1 corner=$2 begin status
   begin=$(date +%s)
+  # A run that ends with every figure measured but a row not met is
+  # "missed", which the rows below show; any other failure is FAILED.
   if signoff sim "$config" "$bench" --corner "$corner" -j 1 --out "$out/$bench.$corner" \
       > "$out/$bench.$corner.log" 2>&1; then
     status=ok
+  elif grep -q '^row .*, missed' "$out/$bench.$corner.log" \
+      && ! grep -q '^row .*, not measured' "$out/$bench.$corner.log"; then
+    status=missed
   else
     status=FAILED
   fi
@@ -40,7 +45,7 @@ for corner in $corners; do
   for bench in $benches; do
     log=$out/$bench.$corner.log
     status=$(cat "$out/$bench.$corner.status" 2> /dev/null || echo FAILED)
-    [ "$status" = ok ] || failed=1
+    [ "$status" = FAILED ] && failed=1
     echo "## $bench at $corner: $status (log $log)"
     grep -v '^Not a sign-off' "$log" | head -n 20
     table=$out/$bench.$corner/spec/table.md

@@ -16,8 +16,8 @@ state in which every pair is off.
 
 ```
           rostrx_core (drawn)
- com_p/n ─Cs─┬─ stage 1 ─┬─ stage 2 ─┬─Cs─ ant_p/n
-            Lcom        Lmid        Lant        centre-tapped, Q 12, each tap fed through its own rppd
+ com_p/n ─Cs─┬─ stage 1 ─┬─ stage 2 ─┬─Cs─┬─ ant_p/n
+            Lcom        Lmid        Lant  Lantp      centre-tapped, Q 12, each tap fed through its own rppd
                btx, brx bias lines to both stages
                      ▲                 ▲
           rostrx_linedrv (TX)   rostrx_linedrv (RX)
@@ -40,73 +40,71 @@ and maximum over the corners, the model's figures and the plots.
 
 Every locked row simulates the Magic extraction of the drawn core
 (capacitance only), with the rest of the top cell as a schematic. Each
-figure below is from `signoff sim signoff/rostrx.toml BENCH --corner C`, one
-bench at one corner, with the bench named in the table. The extraction
-columns give the figure at tt and the worst of the four corners (tt,
-slow_hot, slow_cold, fast_cold). The schematic column is the core's
-schematic at tt (`--schematic`), which has no wire loads now that the core
-is drawn. The schematic column was not rerun after the com and mid feeds
-that limit the RX swing, and gives no figure there. The transient benches stop on that schematic in the first
-nanosecond with a timestep too small on an idle stage 1 device, while the
-extraction runs cleanly (Design notes, Benches and scripts), so those
-entries give no figure.
+figure below is from `signoff sim signoff/rostrx.toml BENCH --corner C` on
+this tree, one bench at the four corners (tt, slow_hot, slow_cold,
+fast_cold), with the bench named in the table, and gives the figure at tt
+and the worst of the four. The mismatch rows are the worst of 20 fixed-seed
+samples. Gains are transducer gains between 100 ohm differential
+terminations.
 
-| row | limit | schematic, tt | extraction, tt | extraction, worst | bench |
-| --- | --- | --- | --- | --- | --- |
-| TX gain at 28 GHz | at least 14 dB | not rerun | 30.4 dB | 24.5 dB (slow_hot) | sparam |
-| RX gain at 28 GHz | at least 12 dB | not rerun | 22.6 dB | 17.0 dB (slow_hot) | sparam |
-| TX reverse isolation, 26.5 to 29.5 GHz | at most -30 dB | not rerun | -85.9 dB | -63.5 dB (slow_hot) | sparam |
-| RX reverse isolation, 26.5 to 29.5 GHz | at most -30 dB | not rerun | -85.3 dB | -73.5 dB (slow_hot) | sparam |
-| TX K, least of dd and cc, 1 to 80 GHz | at least 1 | not rerun | 2.58 | 2.37 (fast_cold) | sparam |
-| TX delta, largest of dd and cc | at most 1 | not rerun | 0.99935 | 0.99947 (fast_cold) | sparam |
-| RX K | at least 1 | not rerun | 2.73 | 2.52 (fast_cold) | sparam |
-| RX delta | at most 1 | not rerun | 0.99934 | 0.99947 (fast_cold) | sparam |
-| common-mode ring decay after 10 ns | at least 20 dB | stops | 99.6 dB | 77.5 dB (slow_hot) | cmkick |
-| bias loop phase margin | at least 45 deg | no core in the bench | 75.5 deg | 73.3 deg (slow_cold) | biasloop |
-| RX noise figure at 28 GHz | at most 6.5 dB | not rerun | 3.22 dB | 4.10 dB (slow_hot) | noise |
-| TX output 1 dB compression | at least 0 dBm | stops | 3.72 dBm | 1.05 dBm (slow_hot) | compression |
-| stage 2 peak Vce up to 3 dB of compression (project row) | at most 1.4 V | stops | 1.253 V | 1.328 V (fast_cold) | compression |
-| peak Vce of every pair, RX tone at ant up to 0 dBm (project row) | at most 1.4 V | not run | 1.288 V | 1.368 V (fast_cold) | rx_overdrive |
-| RX gain within 1 dB after the 0 dBm tone (project row) | at most 5 ns | not run | 0.25 ns | 1.61 ns (fast_cold) | rx_overdrive |
-| stage 2 peak Vce into VSWR 2 at four phases, up to the 1 dB drive (project row) | at most 1.4 V | not run | 1.236 V | 1.334 V (fast_cold) | loadpull |
-| sleep to TX, gain within 1 dB | at most 10 ns | stops | 4.88 ns | 6.16 ns (slow_hot) | modes |
-| TX to RX with the break | at most 10 ns | stops | 9.52 ns | 10.48 ns (slow_cold), fails | modes |
-| TX power, both rails, tt only | at most 40 mW | not rerun | 33.6 mW | | power |
-| settled TX gain, whole circuit in transient | at least 14 dB | stops | 30.1 dB | 24.0 dB (slow_hot) | modes |
-| settled RX gain, whole circuit in transient | at least 12 dB | stops | 22.5 dB | 16.5 dB (slow_hot) | modes |
-| TX gain, 20 mismatch samples at tt | at least 14 dB | not rerun | 28.0 dB worst | | sparam |
-| RX gain, 20 mismatch samples | at least 12 dB | not rerun | 19.8 dB worst | | sparam |
-| TX isolation, 20 mismatch samples | at most -30 dB | not rerun | -61.2 dB worst | | sparam |
-| RX isolation, 20 mismatch samples | at most -30 dB | not rerun | -63.0 dB worst | | sparam |
-| tank differential Q at 28 GHz (project row) | 11.76 to 12.24 | 12.00 | 12.00 | run at tt only | tank |
-| core TX isolation with its tanks (core configuration) | at most -30 dB | | | -91.6 dB (slow_hot), before the feed change | core_sparam |
-| sequencer testbench failures | 0 | 0 | | | sequencer (RTL in Icarus) |
-| unknown outputs after reset | 0 | 0 | | | sequencer (RTL in Icarus) |
-| model against transistors, TX gain at 28 GHz | at most 1 dB | | 0.31 dB | 0.31 dB (tt) | model |
-| routed sequencer, routing and antenna violations | 0 | 0 | | | flow |
-| routed sequencer, slow corner slack, 5% derate | at least 0 ns | 0.039 ns | | | flow |
-| routed sequencer, fast corner slack, 5% derate | at least 0 ns | 0.113 ns | | | flow |
-| S11, S22 in band, TX then RX (stretch) | at most -10 dB | not rerun | -11.8, -20.0, -10.3, -7.7 dB | -8.2 (slow_hot), -14.0 (fast_cold), -6.8 (fast_cold), -6.1 dB (slow_hot) | sparam |
-| stage 2 peak Vce into VSWR 2, up to the 3 dB drive (stretch) | at most 1.4 V | not run | 1.427 V | 1.492 V (fast_cold) | loadpull |
-| sleep current at 85 C (stretch) | at most 10 uA | | 653 uA | 658 uA (fast_cold) | sleep |
+| row | limit | tt | worst | bench |
+| --- | --- | --- | --- | --- |
+| TX gain at 28 GHz | at least 14 dB | 25.9 dB | 21.7 dB (slow_hot) | sparam |
+| RX gain at 28 GHz | at least 12 dB | 20.0 dB | 18.5 dB (slow_hot) | sparam |
+| TX reverse isolation, 26.5 to 29.5 GHz | at most -30 dB | -80.0 dB | -73.2 dB (slow_hot) | sparam |
+| RX reverse isolation, 26.5 to 29.5 GHz | at most -30 dB | -95.1 dB | -90.9 dB (fast_cold) | sparam |
+| TX K, least of dd and cc, 1 to 80 GHz | at least 1 | 2.69 | 2.69 (tt) | sparam |
+| TX delta, largest of dd and cc | at most 1 | 0.776 | 0.776 | sparam |
+| RX K | at least 1 | 2.64 | 2.64 (tt) | sparam |
+| RX delta | at most 1 | 0.776 | 0.776 | sparam |
+| common-mode ring decay after 10 ns | at least 20 dB | 98.5 dB | 98.4 dB (slow_cold) | cmkick |
+| bias loop phase margin | at least 45 deg | 75.5 deg | 73.3 deg (slow_cold) | biasloop |
+| RX noise figure at 28 GHz | at most 6.5 dB | 4.16 dB | 4.71 dB (slow_hot) | noise |
+| TX output 1 dB compression | at least 0 dBm | 2.94 dBm | 0.97 dBm (slow_hot) | compression |
+| stage 2 peak Vce up to 3 dB of compression (project row) | at most 1.4 V | 1.279 V | 1.380 V (fast_cold) | compression |
+| peak Vce of every pair, RX tone at ant up to -10 dBm (project row) | at most 1.4 V | 1.787 V | 1.845 V (fast_cold), not met | rx_overdrive |
+| RX gain within 1 dB after that tone (project row) | at most 5 ns | 0.25 ns | 0.36 ns (slow_hot) | rx_overdrive |
+| stage 2 peak Vce into VSWR 2 at four phases, up to the 1 dB drive (project row) | at most 1.4 V | 1.261 V | 1.360 V (fast_cold) | loadpull |
+| sleep to TX, gain within 1 dB | at most 10 ns | 3.95 ns | 4.55 ns (slow_hot) | modes |
+| TX to RX with the break | at most 10 ns | 7.34 ns | 8.02 ns (slow_hot) | modes |
+| TX power, both rails, tt only | at most 40 mW | 33.7 mW | | power |
+| settled TX gain, whole circuit in transient | at least 14 dB | 25.5 dB | 21.4 dB (slow_hot) | modes |
+| settled RX gain, whole circuit in transient | at least 12 dB | 19.9 dB | 18.4 dB (slow_hot) | modes |
+| TX gain, mismatch, tt | at least 14 dB | 22.2 dB | | sparam |
+| RX gain, mismatch, tt | at least 12 dB | 17.9 dB | | sparam |
+| TX isolation, mismatch, tt | at most -30 dB | -64.3 dB | | sparam |
+| RX isolation, mismatch, tt | at most -30 dB | -63.0 dB | | sparam |
+| TX K, mismatch at tt and fast_cold (project row) | at least 1 | 2.68 | 2.68 (tt) | sparam |
+| RX K, mismatch at tt and fast_cold (project row) | at least 1 | 2.63 | 2.63 (tt) | sparam |
+| tank differential Q at 28 GHz, four tanks (project row) | 11.76 to 12.24 | 12.00 | 12.00 | tank |
+| core TX isolation with its tanks (core configuration) | at most -30 dB | -80.3 dB | -75.2 dB (slow_hot) | core_sparam |
+| sequencer testbench failures | 0 | 0 | | sequencer (RTL in Icarus) |
+| unknown outputs after reset | 0 | 0 | | sequencer (RTL in Icarus) |
+| model against transistors, TX gain at 28 GHz | at most 1 dB | 0.31 dB | 0.41 dB (slow_hot) | model |
+| routed sequencer, routing and antenna violations | 0 | 0 | | flow |
+| routed sequencer, slow corner slack, 5% derate | at least 0 ns | 0.039 ns | | flow |
+| routed sequencer, fast corner slack, 5% derate | at least 0 ns | 0.113 ns | | flow |
+| S11, S22 in band, TX then RX (stretch) | at most -10 dB | -13.0, -14.9, -19.2, -12.1 dB | -10.8 (slow_hot), -10.5 (fast_cold), -14.3 (slow_hot), -10.3 dB (slow_cold) | sparam |
+| the same, worst of 20 mismatch samples at tt and fast_cold (stretch) | at most -10 dB | -12.1, -4.0, -18.0, -5.1 dB | -12.1 (tt), -3.3 (fast_cold), -13.8 (fast_cold), -5.1 dB (tt) | sparam |
+| stage 2 peak Vce into VSWR 2, up to the 3 dB drive (stretch) | at most 1.4 V | 1.428 V | 1.519 V (fast_cold) | loadpull |
+| sleep current at 85 C (stretch) | at most 10 uA | 653 uA | 658 uA (fast_cold) | sleep |
+
+The flow and sequencer figures come from the runs of the last CI (the
+sequencer and its flow were not changed). Everything that misses is in
+signoff/pending with its reason: the RX overdrive row, three stretch rows,
+and the mismatch of the unit devices on the extraction, where signoff joins
+the four units of each device into one instance (a 'tool:' row). The
+units' own mismatch runs on the core's schematic in CI (`make
+unitmismatch`), where TX S22 is -8.9 dB at tt and -6.5 dB at fast_cold at worst over the 20 samples
+and K 2.45 or more.
 
 The core's row comes from `signoff run signoff/rostrx_core.toml`, which
-also holds the core to DRC in the kit's deck and to LVS. `.ci/run` on
-commit 4a54c3a, from a clean clone with an empty HOME, took 673 s and
-52 CPU-minutes (user and system time of the whole run) on 8 cores, gave the
-same worst figures and ended SIGNOFF PASS for both signoff/rostrx.toml and
-signoff/rostrx_core.toml, with only the stretch rows missed. The planted
-faults were caught: the RX collector swap took tx_k to -2.67 at worst and
-the half-emitter fault to -120.7, both on the extraction, and the
-sequencer's one-cycle break gave 140 testbench failures. signoff's own table labels the rows of a configuration of kind
-models "on the schematic", while each run's cells.spice records that
-rostrx_core was extracted by Magic. The whole-circuit
-transient rows read the settled gain 25 ns after each edge with a -55 dBm
-tone, and their settled gains agree with sparam's within 0.52 dB at every
-corner (0.42 dB before the com and mid feeds). With the final gain read 60 ns after each edge instead
-(`make longmodes`), the TX and RX final gains moved by -0.006 and
-+0.004 dB at slow_hot and by -0.011 and +0.002 dB at slow_cold, and both
-settling times were unchanged to 0.1 ps.
+also holds the core to DRC in the kit's deck and to LVS. signoff's own
+table labels the rows of a configuration of kind models "on the
+schematic", while each run's cells.spice records that rostrx_core was
+extracted by Magic. The whole-circuit transient rows read the settled gain
+25 ns after each edge with a -55 dBm tone, and their settled gains agree
+with sparam's within 0.37 dB (slow_cold, TX) at every corner.
 
 The sleep figure is the sum of vddh (663 uA, the mirror, its cascode bias
 and the dump), vcc (-59 uA, because the cascode bias diode returns 50 uA
@@ -116,11 +114,25 @@ the 500 MHz clock running and en low, on a supply of its own. The 21 uA that
 the bench's clock driver spends on the clock pin is printed apart and not
 counted. The power bench counts the sequencer's cells in the same way.
 
-In the modes bench at slow_hot, tx_bias reaches the macro pin 0.27 ns after
-the sampling edge through the kit-cell sequencer, the level shifter adds
-0.65 ns, and the TX line is within 3 mV of its final value 7.3 ns after the
-edge. For TX to RX, rx_on reaches the pin 4.26 ns after the edge and the RX
-line settles at 8.0 ns.
+### Matched ports and limits
+
+Both ports are matched to 100 ohm across 26.5 to 29.5 GHz in both modes at
+every corner, with the excess gain spent on loading. A 735 ohm load across
+com outside the core, with the 1.16 kohm in the core, sets the com node's
+real part in both modes. At ant, 1.2 kohm across the node and a second
+centre-tapped resonator of Q 12 across the ant pins (a fourth inductor,
+253 pH, whose tap also ties the pins to vss) widen the match over the
+corners (Design notes, Return loss over the corners). The loading costs TX
+output power: OP1dB holds the 0 dBm row by 0.97 dBm at slow_hot and misses
+the project's +2 dBm margin at three corners.
+
+A strong RX input takes the pairs past the 1.4 V BVCEO from -22.2 dBm at
+ant at fast_cold (-18.7 dBm at tt), the RX maximum that the datasheet
+declares. Tap feeds that drop the RX current held every pair under 1.4 V up
+to 0 dBm, but slowed the RX line by 2 ns and took TX to RX over its 10 ns
+limit at slow_cold, so the row at -10 dBm stays open (Design notes). Into
+VSWR 2 at ant at any phase, stage 2 stays under 1.4 V up to the drive that
+gives 1 dB of compression into 100 ohm.
 
 ### Crossed corners
 
@@ -132,8 +144,9 @@ capacitors against the transistors at each extreme, without mismatch
 samples. Every row held at all six, and only the stretch rows missed, as at
 the four corners. The least figures were TX gain 25.7 dB, RX gain 20.1 dB,
 K 1.49 and OP1dB 1.87 dBm; the datasheet (Crossed corners) gives each
-crossing and each row's worst figure with its place. CI runs none of these. These runs predate the com and mid feeds that limit the RX swing and
-were not repeated after them.
+crossing and each row's worst figure with its place. CI runs none of these.
+These runs predate the unit devices and the port match and were not
+repeated after them.
 
 ### Design margins
 
@@ -143,26 +156,28 @@ design notes.
 
 | margin | target | extraction, worst | status |
 | --- | --- | --- | --- |
-| K, differential and common mode | 1.5 or more | 2.37 (fast_cold) | met at the four corners; the crossed corners were not rerun after the feed change |
-| common-mode ring decay | 40 dB or more | 77.5 dB (slow_hot) | met |
-| TX output 1 dB compression | +2 dBm or more | 1.05 dBm (slow_hot), 1.81 dBm (fast_cold) | missed at two corners |
-| TX to RX | 8.5 ns or less | 10.48 ns (slow_cold) | missed, and the 10 ns row fails at slow_cold (Design notes) |
-| modes settled gains against sparam | within 0.5 dB | 0.52 dB (slow_hot, TX) | missed after the feed change |
-| CPU time of one modes run | a third of the first cut's 16 minutes | 396 CPU-s at tt, about 40% | missed |
+| K, differential and common mode | 1.5 or more | 2.69 (tt), 2.63 over the mismatch samples | met at the four corners |
+| common-mode ring decay | 40 dB or more | 98.4 dB (slow_cold) | met |
+| TX output 1 dB compression | +2 dBm or more | 0.97 dBm (slow_hot), 0.99 dBm (slow_cold), 1.02 dBm (fast_cold) | missed at three corners, mostly for the ant loading of the match |
+| RX noise figure | 5 dB or less | 4.71 dB (slow_hot) | met |
+| TX to RX | 8.5 ns or less | 8.02 ns (slow_hot) | met |
+| modes settled gains against sparam | within 0.5 dB | 0.37 dB (slow_cold, TX) | met |
+| CPU time of one modes run | a third of the first cut's 16 minutes, and under half of its 30-minute limit on a busy machine | 702 s at tt alone; 1,044 to 1,064 s with eight to fifteen runs sharing 8 cores | missed, over half of its limit when the machine is busy (Design notes, Modes run time) |
 
 ## Layout
 
 The core is drawn by layout/rostrx_core.py from the kit's PCells, and
-`make gds` writes build/gds/rostrx_core.gds. It is 209.1 um by 73.8 um,
-15,423 um2 as signoff measures it. The p and n halves are mirrored about the
-centre line, with the vss spine, the emitter resistors and the crossings on
-it. In each stage and half the TX device sits on the com side and the RX
-device on the ant side, each coupling capacitor over its base with its
-injection resistor beside it. The TX collectors cross to the other half at
-the stage centre, and the RX collectors run back to their own node. The two
-line decoupling capacitors sit left of com, out of the signal path. The
-picture below is drawn by layout/rostrx_core_png.py from the built GDS
-(`make picture`).
+`make gds` writes build/gds/rostrx_core.gds. It is 269.3 um by 79.6 um.
+The p and n halves are mirrored about the centre line, with the vss spine,
+the emitter resistors and the crossings on it. Each matched device is four
+units (Nx 1 in stage 1, 5 in stage 2), and each half of a stage is one row
+of units, T R R T T R R T along the chain, so that every active device
+shares its centroid with the idle device that neutralizes it. Each coupling
+capacitor sits over its units' bases with its injection resistor beside it.
+The TX collectors cross to the other half at the stage centre, and the RX
+collectors run back to their own node. The two line decoupling capacitors
+sit left of com, out of the signal path. The picture below is drawn by
+layout/rostrx_core_png.py from the built GDS (`make picture`).
 
 ![rostrx_core layout](doc/rostrx_core_layout.png)
 
@@ -193,10 +208,8 @@ of feed, as every bench assumes, with the RF ports returning to the board
 ground beyond the vss feed. The common mode's stability was shown with both
 feeds in place. Each tank tap has its own damped decoupling and its own
 rppd feed, because three taps on one node made the chain oscillate in common
-mode near 39 GHz (Design notes). com is fed from vcc through 120 ohm, ant
-through 10 ohm, and mid from the ant tap through 50 ohm. The com and mid
-feeds drop the RX current, so that a tone of up to 0 dBm at ant keeps every
-pair under the 1.4 V BVCEO.
+mode near 39 GHz (Design notes). The ant pins are tied to vss at DC through
+the port-side resonator of the match.
 
 ## Sequencer
 
@@ -273,13 +286,17 @@ $PYTHON_EXE), Magic, Netgen and signoff:
 
 `make` installs the Python packages of requirements.txt into build/venv,
 builds the sequencer's co-simulation library, draws the core's GDS and runs
-each bench through `signoff sim`. Other targets are:
+each bench through `signoff sim`, side by side on every core (JOBS=N for
+fewer), with a line as each bench ends and then every row as a table. The
+whole-circuit modes run is the longest, so on 8 cores `make` takes about
+12 minutes (11 min 43 s wall and 29 CPU-minutes at tt, measured here), so 2 cores need about 15 minutes. Other targets are:
 
 | target | what it does |
 | --- | --- |
 | `make signoff` | every configuration in signoff/, as CI runs it |
 | `make gds`, `make picture` | the core's GDS, and its picture in doc/ |
-| `make corners` | every bench at every corner |
+| `make corners` | every bench at every corner, side by side |
+| `make unitmismatch` | the sparam bench on the core's schematic with 20 mismatch samples at tt and fast_cold, each unit device with its own draw; CI runs it |
 | `make steps` | bias steps, the co-simulated and the gate-level sequencer at every corner |
 | `make smoke` | the cold modes runs and the sleep run |
 | `make longmodes` | modes with the final gain also read 60 ns after each edge, at slow_hot and slow_cold |

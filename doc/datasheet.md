@@ -15,9 +15,9 @@ bias lines, and a mode sequencer on the 500 MHz beamformer clock puts a
 two-cycle break between modes. In sleep every pair is off.
 
 ```
-          rostrx_core (drawn, 209.1 x 73.8 um)
- com_p/n ─Cs─┬─ stage 1 ─┬─ stage 2 ─┬─Cs─ ant_p/n
-            Lcom        Lmid        Lant        centre-tapped, Q 12, outside the core
+          rostrx_core (drawn, 269.3 x 79.6 um)
+ com_p/n ─Cs─┬─ stage 1 ─┬─ stage 2 ─┬─Cs─┬─ ant_p/n
+            Lcom        Lmid        Lant  Lantp      centre-tapped, Q 12, outside the core
                btx, brx bias lines to both stages
                      ▲                 ▲
           rostrx_linedrv (TX)   rostrx_linedrv (RX)
@@ -32,7 +32,7 @@ two-cycle break between modes. In sleep every pair is off.
 | port | type | function |
 | --- | --- | --- |
 | com_p, com_n | RF | 100 ohm differential, TX input and RX output, DC blocked |
-| ant_p, ant_n | RF | 100 ohm differential, TX output and RX input, DC blocked |
+| ant_p, ant_n | RF | 100 ohm differential, TX output and RX input, held at vss at DC by the port-side resonator of the match |
 | vcc | supply | stages, line decoupling, kit buffers and sequencer, 1.2 V |
 | vddh | supply | bias generator, line drivers and level shifters, 3.3 V |
 | vss | ground | |
@@ -66,11 +66,11 @@ worst-case passives, 1.14 V, 3.14 V, 85 C), slow_cold (as slow_hot at
 
 | parameter | limit | basis |
 | --- | --- | --- |
-| peak collector-emitter voltage of every pair | 1.4 V | npn13g2 BVCEO minimum (SG13G2 Process Specification, Rev. 1.2, section 3.1). The simulated peak of stage 2's TX pair stays at or under 1.328 V up to 3 dB of output compression at every corner. |
+| peak collector-emitter voltage of every pair | 1.4 V | npn13g2 BVCEO minimum (SG13G2 Process Specification, Rev. 1.2, section 3.1). The simulated peak of stage 2's TX pair stays at or under 1.380 V (fast_cold) up to 3 dB of output compression into 100 ohm at every corner (compression). |
 | npn13G2 collector-base voltage | 3.8 V | BVCBO minimum, same section. No node of the stages is biased near it. |
-| TX input power | 3 dB compression | the peak Vce row was simulated up to 3 dB of compression, reached at -19.9 dBm available at com at tt and -24.4 dBm at fast_cold (loadpull, nominal load). Stronger drive is not covered. |
-| load at ant in TX | VSWR 2 at any phase, up to the 1 dB drive | stage 2 stays at or under 1.334 V (fast_cold, 80-j60 ohm) at four reflection phases (200, 80+j60, 50 and 80-j60 ohm differential) up to the drive that gives 1 dB of compression into 100 ohm, -24.9 dBm available at com at tt and -29.4 dBm at fast_cold (loadpull). Up to the 3 dB drive it reaches 1.492 V, so that drive is not covered into VSWR 2. |
-| RX input power at ant | 0 dBm available | every pair of both stages stays at or under 1.368 V (fast_cold) up to it, and the RX gain is back within 1 dB 1.61 ns after it ends (rx_overdrive). Stronger input is not covered. |
+| TX input power into 100 ohm | 3 dB compression | the peak Vce row was simulated up to 3 dB of compression, reached at -16.2 dBm available at com at tt and -20.8 dBm at fast_cold (loadpull, nominal load). Stronger drive is not covered. |
+| load at ant in TX | VSWR 2 at any phase, up to the 1 dB drive | stage 2 stays at or under 1.360 V (fast_cold, 50 ohm) at four reflection phases (200, 80+j60, 50 and 80-j60 ohm differential) up to the drive that gives 1 dB of compression into 100 ohm, -21.2 dBm available at com at tt and -26.0 dBm at fast_cold (loadpull). Up to the 3 dB drive it reaches 1.519 V, so that drive is not covered into VSWR 2. |
+| RX input power at ant | -22 dBm available | every pair of both stages stays under 1.4 V up to -22.2 dBm at fast_cold, -18.7 dBm at tt and -15.1 dBm at slow_hot (rx_overdrive). At -10 dBm stage 1's idle TX pair reaches 1.845 V at fast_cold, so stronger input is not covered. The RX gain is back within 1 dB 0.36 ns at most after a -10 dBm tone ends. |
 | vcc, vddh | the operating maxima above | nothing was simulated beyond 1.26 V and 3.46 V |
 
 ## Electrical characteristics
@@ -78,57 +78,61 @@ worst-case passives, 1.14 V, 3.14 V, 85 C), slow_cold (as slow_hot at
 Every transistor figure is from `signoff sim signoff/rostrx.toml BENCH
 --corner C` at the four corners, with the Magic extraction of the drawn
 core (capacitance only) and the rest of the top cell as a schematic, on the
-tree of this datasheet. Minimum and maximum are over the four corners,
-typical is tt. The mismatch rows are the worst of 20 fixed-seed samples at
-tt. Model figures are from `make modelrecords` at tt. After the com and mid feeds that
-limit the RX swing, sparam, noise, compression, cmkick, rx_overdrive and
-loadpull were rerun at the four corners, modes at the four corners and
-power at tt. The other figures (TX power at the other corners, noise_band,
-mu, sleep, biasloop and the model) are from the tree before them.
+tree of this datasheet. The power, sleep and biasloop runs were made before
+the last change of the ant port capacitors, which carry no DC current and
+are not in the bias loop. Minimum and maximum are over the four corners,
+typical is tt. The mismatch rows are the worst of 20 fixed-seed samples.
+Model figures are from `make modelrecords` at tt.
 
 | parameter | conditions | min | typ | max | unit | limit | source, bench |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| TX gain | 28 GHz, com to ant | 24.5 | 30.4 | 32.7 | dB | 14 min | extraction, sparam |
-| RX gain | 28 GHz, ant to com | 17.0 | 22.6 | 23.1 | dB | 12 min | extraction, sparam |
-| TX reverse isolation | worst of 26.5 to 29.5 GHz | -112.4 | -85.9 | -63.5 | dB | -30 max | extraction, sparam |
-| RX reverse isolation | worst of 26.5 to 29.5 GHz | -96.4 | -85.3 | -73.5 | dB | -30 max | extraction, sparam |
-| TX gain, mismatch | 28 GHz, 20 samples at tt | 28.0 | | 31.8 | dB | 14 min | extraction, sparam |
-| RX gain, mismatch | 28 GHz, 20 samples at tt | 19.8 | | 23.1 | dB | 12 min | extraction, sparam |
-| TX isolation, mismatch | 20 samples at tt | | | -61.2 | dB | -30 max | extraction, sparam |
+| TX gain | 28 GHz, com to ant | 21.7 | 25.9 | 28.6 | dB | 14 min | extraction, sparam |
+| RX gain | 28 GHz, ant to com | 18.5 | 20.0 | 20.2 | dB | 12 min | extraction, sparam |
+| TX reverse isolation | worst of 26.5 to 29.5 GHz | -85.8 | -80.0 | -73.2 | dB | -30 max | extraction, sparam |
+| RX reverse isolation | worst of 26.5 to 29.5 GHz | -95.4 | -95.1 | -90.9 | dB | -30 max | extraction, sparam |
+| TX gain, mismatch | 28 GHz, 20 samples at tt | 22.2 | | 28.3 | dB | 14 min | extraction, sparam |
+| RX gain, mismatch | 28 GHz, 20 samples at tt | 17.9 | | 20.9 | dB | 12 min | extraction, sparam |
+| TX isolation, mismatch | 20 samples at tt | | | -64.3 | dB | -30 max | extraction, sparam |
 | RX isolation, mismatch | 20 samples at tt | | | -63.0 | dB | -30 max | extraction, sparam |
-| Rollett K, TX | least of differential and common mode, 1 to 80 GHz | 2.37 | 2.58 | | | 1 min | extraction, sparam |
-| Rollett K, RX | as TX | 2.52 | 2.73 | | | 1 min | extraction, sparam |
-| mu and mu', both modes | 1 to 80 GHz | 1.00005 | | | | | extraction, sparam (plot) |
-| RX noise figure | 28 GHz | 2.62 | 3.22 | 4.10 | dB | 6.5 max | extraction, noise |
-| RX noise figure | worst of 26.5 to 29.5 GHz | 2.76 | 3.38 | 3.99 | dB | | extraction, noise_band |
-| TX output 1 dB compression | 28 GHz | 1.05 | 3.72 | 3.72 | dBm | 0 min | extraction, compression |
-| stage 2 peak Vce | up to 3 dB of compression | | 1.253 | 1.328 | V | 1.4 max | extraction, compression |
-| stage 2 peak Vce, VSWR 2 at ant | worst of four phases, up to the 1 dB drive | | 1.236 | 1.334 | V | 1.4 max | extraction, loadpull |
-| stage 2 peak Vce, VSWR 2 at ant | as above, up to the 3 dB drive | | 1.427 | 1.492 | V | 1.4 max, stretch | extraction, loadpull |
-| peak Vce of every pair, RX overdrive | tone at ant up to 0 dBm available | | 1.288 | 1.368 | V | 1.4 max | extraction, rx_overdrive |
-| RX gain recovery | within 1 dB after the 0 dBm tone ends | | 0.25 | 1.61 | ns | 5 max | extraction, rx_overdrive |
-| common-mode ring decay | 10 ns after a kick at mid and ant | 77.5 | 99.6 | | dB | 20 min | extraction, cmkick |
+| Rollett K, TX | least of differential and common mode, 1 to 80 GHz | 2.69 | 2.69 | | | 1 min | extraction, sparam |
+| Rollett K, RX | as TX | 2.64 | 2.64 | | | 1 min | extraction, sparam |
+| Rollett K, TX and RX, mismatch | 20 samples at tt and at fast_cold | 2.63 | | | | 1 min | extraction, sparam |
+| mu and mu', both modes | 1 to 80 GHz | 1.00013 | | | | | extraction, sparam (plot) |
+| RX noise figure | 28 GHz | 3.55 | 4.16 | 4.71 | dB | 6.5 max | extraction, noise |
+| RX noise figure | worst of 26.5 to 29.5 GHz | 3.77 | 4.46 | 4.95 | dB | | extraction, noise_band |
+| TX output 1 dB compression | 28 GHz, 1 dB drop of the port voltage gain | 0.97 | 2.94 | 2.94 | dBm | 0 min | extraction, compression |
+| stage 2 peak Vce | up to 3 dB of compression | | 1.279 | 1.380 | V | 1.4 max | extraction, compression |
+| stage 2 peak Vce, VSWR 2 at ant | worst of four phases, up to the 1 dB drive | | 1.261 | 1.360 | V | 1.4 max | extraction, loadpull |
+| stage 2 peak Vce, VSWR 2 at ant | as above, up to the 3 dB drive | | 1.428 | 1.519 | V | 1.4 max, stretch | extraction, loadpull |
+| peak Vce of every pair, RX overdrive | tone at ant up to -10 dBm available | | 1.787 | 1.845 | V | 1.4 max, not met | extraction, rx_overdrive |
+| RX input with every pair under 1.4 V | available at ant | -22.2 | -18.7 | -15.1 | dBm | | extraction, rx_overdrive |
+| RX gain recovery | within 1 dB after the -10 dBm tone ends | | 0.25 | 0.36 | ns | 5 max | extraction, rx_overdrive |
+| common-mode ring decay | 10 ns after a kick at mid and ant | 98.4 | 98.5 | | dB | 20 min | extraction, cmkick |
 | bias loop phase margin | TX and RX reference loops, the worse | 73.3 | 75.5 | 81.2 | deg | 45 min | schematic, biasloop |
-| TX power | vcc and vddh, sequencer included | 25.3 | 33.6 | 37.8 | mW | 40 max at tt | extraction, power |
+| TX power | vcc and vddh, sequencer included | 25.3 | 33.7 | 37.8 | mW | 40 max at tt | extraction, power |
 | sleep current | vcc and vddh at 85 C | 646.8 | 652.8 | 657.7 | uA | 10 max, stretch | extraction, sleep |
-| TX com return loss | worst in band | | -11.8 | -8.2 | dB | -10 max, stretch | extraction, sparam |
-| TX ant return loss | worst in band | | -20.0 | -14.0 | dB | -10 max, stretch | extraction, sparam |
-| RX com return loss | worst in band | | -10.3 | -6.8 | dB | -10 max, stretch | extraction, sparam |
-| RX ant return loss | worst in band | | -7.7 | -6.1 | dB | -10 max, stretch | extraction, sparam |
-| model against transistors | TX gain at 28 GHz | 0.10 | 0.31 | 0.31 | dB | 1 max | model and extraction, model |
-| TX gain and phase | 24, 28, 32 GHz | | 27.2, 30.3 and 56.7 deg, 26.0 | | dB | | model |
-| RX gain and phase | 24, 28, 32 GHz | | 17.8, 22.9 and 91.4 deg, 22.0 | | dB | | model |
-| group delay | 28 GHz, TX and RX | | 65.6, 62.0 | | ps | | model |
-| TX output 1 dB compression | 28 GHz | | 3.6 | | dBm | | model |
-| RX output 1 dB compression | 28 GHz | | -11.2 | | dBm | | model |
-| AM-PM at 1 dB compression | TX and RX | | 1.6, 1.0 | | deg | | model |
-| TX, RX output third-order intercept | two tones 100 MHz apart at 28 GHz | | 13.4, -1.3 | | dBm | | model |
-| TX, RX input third-order intercept | as above | | -16.8, -24.2 | | dBm | | model |
+| TX com return loss | worst in band | -16.5 | -13.0 | -10.8 | dB | -10 max, stretch | extraction, sparam |
+| TX ant return loss | worst in band | -20.7 | -14.9 | -10.5 | dB | -10 max, stretch | extraction, sparam |
+| RX com return loss | worst in band | -19.2 | -19.2 | -14.3 | dB | -10 max, stretch | extraction, sparam |
+| RX ant return loss | worst in band | -12.1 | -12.1 | -10.3 | dB | -10 max, stretch | extraction, sparam |
+| TX ant return loss, mismatch | 20 samples at tt and at fast_cold | | | -3.3 | dB | -10 max, stretch | extraction, sparam |
+| RX ant return loss, mismatch | as above | | | -5.1 | dB | -10 max, stretch | extraction, sparam |
+| model against transistors | TX gain at 28 GHz | 0.09 | 0.31 | 0.41 | dB | 1 max | model and extraction, model |
+| TX gain and phase | 24, 28, 32 GHz | | 25.0, 25.6 and 80.2 deg, 21.5 | | dB | | model |
+| RX gain and phase | 24, 28, 32 GHz | | 15.5, 19.7 and 115.9 deg, 17.8 | | dB | | model |
+| group delay | 28 GHz, TX and RX | | 54.5, 60.4 | | ps | | model |
+| TX output 1 dB compression | 28 GHz | | 2.5 | | dBm | | model |
+| RX output 1 dB compression | 28 GHz | | -13.9 | | dBm | | model |
+| AM-PM at 1 dB compression | TX and RX | | 1.3, 1.1 | | deg | | model |
+| TX, RX output third-order intercept | two tones 100 MHz apart at 28 GHz | | 12.3, -4.0 | | dBm | | model |
+| TX, RX input third-order intercept | as above | | -13.2, -23.7 | | dBm | | model |
 
 Gains and isolation are differential, between 100 ohm terminations. The
 model's 1 dB compression points come from its tanh limit, fitted to held
 tones on the core, so the TX figure sits 0.5 dB under the compression
-bench's ramp at tt. Past the 1 dB point the model's AM-AM and AM-PM follow
+bench's ramp at tt. The compression bench's OP1dB is the 1 dB drop of the
+port voltage gain; the plot below shows it beside the 1 dB drop of the
+transducer gain, each named. Past the 1 dB point the model's AM-AM and AM-PM follow
 the tanh and its quadrature term, not the transistors.
 
 ![S-parameters, K and mu of both modes](rostrx_sparam.png)
@@ -153,10 +157,10 @@ falls both lines stay down for at least two full cycles.
 
 | parameter | conditions | min | typ | max | unit | limit | source, bench |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sleep to TX | from the sampling edge, gain within 1 dB of final | 4.55 | 4.88 | 6.16 | ns | 10 max | extraction and kit-cell sequencer, modes |
-| TX to RX, break included | as above, over the limit at slow_cold | 8.52 | 9.52 | 10.48 | ns | 10 max | extraction and kit-cell sequencer, modes |
-| settled TX gain in transient | 25 ns after the edge, -55 dBm tone | 24.0 | 30.1 | 32.8 | dB | 14 min | extraction, modes |
-| settled RX gain in transient | as above | 16.5 | 22.5 | 23.2 | dB | 12 min | extraction, modes |
+| sleep to TX | from the sampling edge, gain within 1 dB of final | 3.38 | 3.95 | 4.55 | ns | 10 max | extraction and kit-cell sequencer, modes |
+| TX to RX, break included | as above | 6.66 | 7.34 | 8.02 | ns | 10 max | extraction and kit-cell sequencer, modes |
+| settled TX gain in transient | 25 ns after the edge, -55 dBm tone | 21.4 | 25.5 | 28.4 | dB | 14 min | extraction, modes |
+| settled RX gain in transient | as above | 18.4 | 19.9 | 20.2 | dB | 12 min | extraction, modes |
 | routed sequencer, slow corner slack | worst of setup and hold, 5% derate | | 0.039 | | ns | 0 min | flow |
 | routed sequencer, fast corner slack | as above | | 0.113 | | ns | 0 min | flow |
 | routed sequencer, routing DRC and antenna violations | | | 0 | | | 0 max | flow |
@@ -179,32 +183,36 @@ conductance, a capacitance and a lossy inductive branch. The model bench
 fits every parameter at its corner from runs of the extracted core with
 its tanks, and writes the card as model_card.inc in its run folder.
 `make modelrecords` copies it to build/model/model_card.tt.inc. To use it
-in another deck:
+in another deck, with paths relative to the deck's folder (here build/):
 
 ```
-.include model_card.tt.inc
+.include model/model_card.tt.inc
 vmode mode 0 1.2                     ; 1.2 V for TX, 0 V for RX
 n1 com_p com_n ant_p ant_n mode rostrx_fit
 .control
-pre_osdi rostrx.osdi                 ; build/va/rostrx.osdi from make build
+pre_osdi va/rostrx.osdi              ; compiled by make build
 .endc
 ```
 
-The model holds TX gain within 0.31 dB of the whole transistor chain at
-28 GHz at every corner (0.10 to 0.31 dB) and the model's gain within
-0.13 dB of the block's across 26.5 to 29.5 GHz. Outside 24 to 32 GHz it
-departs from the block by up to 1.5 dB and 15 degrees. It has no noise and
-no supply or bias terminals, and it does not model the mode change in
-time: the mode terminal switches the matrix within about 20 mV.
+The model holds TX gain within 0.41 dB of the whole transistor chain at
+28 GHz at every corner (0.09 to 0.41 dB, sim model), most of which is the
+gap between the chain and the core-and-tanks block that it is fitted to,
+and the model's gain within 0.30 dB of the block's across 26.5 to 29.5 GHz
+in both modes. It has no noise and no supply or bias terminals, and it does
+not model the mode change in time: the mode terminal switches the matrix
+within about 20 mV.
 
 ## Layout
 
 The core (two stages, their injection resistors, coupling capacitors and
 emitter resistors, and the line decoupling) is drawn by
-layout/rostrx_core.py from the kit's PCells and measures 209.1 by 73.8 um,
-15,423 um2. It passes the kit's DRC deck and LVS against cells/rostrx_core.sp
+layout/rostrx_core.py from the kit's PCells and measures 269.3 by 79.6 um.
+Each matched device is four units, interleaved T R R T T R R T with the
+idle device that neutralizes it in each half of a stage. It passes the kit's DRC deck and LVS against cells/rostrx_core.sp
 in `signoff run signoff/rostrx_core.toml`. The tanks, port capacitors, bias
-generator, line drivers, level shifters and sequencer are not drawn. The
+generator, line drivers, level shifters, port loading and sequencer are not
+drawn, and the match adds a fourth inductor (253 pH, centre-tapped, Q 12)
+across the ant pins. The
 sequencer was placed and routed by the stock flow in a 100 by 100 um die
 for its timing and violation figures only.
 
@@ -217,8 +225,9 @@ together. Six crossings of the same ranges were run once beyond them, from
 corners/crossed_corners.toml, by `make crossed` on commit 5ac7457 (13.9
 minutes wall and 90 CPU-minutes with seven runs at a time). Each run is
 `signoff sim` of the project's configuration with these corners added; CI
-runs none of them, and the four corners that CI holds are unchanged. They predate the com and mid feeds that
-limit the RX swing and were not repeated after them.
+runs none of them, and the four corners that CI holds are unchanged. They
+predate the unit devices and the port match and were not repeated after
+them, so the figures of this section are those of the earlier circuit.
 
 | crossing | MOS, npn | resistors, capacitors | vcc, vddh | temperature |
 | --- | --- | --- | --- | --- |
@@ -286,16 +295,24 @@ compression figure there (Results in the README).
 
 ## Not met
 
+- Every pair stays under the 1.4 V BVCEO in RX only up to -22.2 dBm at ant
+  at fast_cold (-18.7 dBm at tt), against the -10 dBm that the project's
+  rx_overdrive row holds. Tap feeds that drop the RX current met the row up
+  to 0 dBm but took TX to RX over its 10 ns limit at slow_cold, so they were
+  not kept.
+- Into VSWR 2 at ant, stage 2 stays under 1.4 V up to the 1 dB drive of the
+  nominal load but reaches 1.519 V at fast_cold up to the 3 dB drive.
 - Sleep current is about 650 uA at 85 C against the 10 uA stretch target,
   because the mirror and the dump branch keep running on vddh in sleep so
   that the wake never waits on iref, and the sequencer's clock draws about
   50 uA.
-- In-band return loss misses the -10 dB stretch target at ant in RX at every
-  corner (-7.8 to -9.4 dB), at com in TX at the three outer corners (-8.8
-  to -9.96 dB) and at com in RX at fast_cold (-6.7 dB), because one match
-  serves both modes and the ant load line was lowered for compression.
+- In-band return loss meets -10 dB at every corner with 0.3 to 0.8 dB to
+  spare at the worst corners, and misses it in some mismatch samples (TX
+  ant -3.3 dB at worst). signoff simulates each device's four units as one
+  instance, so the extraction's samples overstate the spread; on the
+  core's schematic, with each unit drawn apart, TX ant is -6.5 dB at worst.
 - TX output 1 dB compression is above the 0 dBm limit at every corner but
-  below our own +2 dBm margin at slow_hot (1.50 dBm) and fast_cold
-  (1.85 dBm), and at the crossing x_fast_cold_slowrc (1.87 dBm).
-- The tanks, port capacitors, bias cells and sequencer are schematics in
-  every figure above, and only the core is extracted.
+  below our own +2 dBm margin at slow_hot (0.97 dBm), slow_cold (0.99 dBm)
+  and fast_cold (1.02 dBm), mostly for the ant loading of the match.
+- The tanks, port capacitors and loading, bias cells and sequencer are
+  schematics in every figure above, and only the core is extracted.
