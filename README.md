@@ -99,7 +99,16 @@ unitmismatch`), where TX S22 is -8.9 dB at tt and -6.5 dB at fast_cold at worst 
 and K 2.45 or more.
 
 The core's row comes from `signoff run signoff/rostrx_core.toml`, which
-also holds the core to DRC in the kit's deck and to LVS. signoff's own
+also holds the core to DRC in the kit's deck and to LVS. `.ci/run` on
+commit 1c8935b, from a clean clone with an empty HOME, took 19 min 32 s
+and 120 CPU-minutes (user and system time of the whole run) on 8 cores.
+It ended SIGNOFF OPEN for signoff/rostrx.toml, with only the RX overdrive
+row failing (it is in signoff/pending), and SIGNOFF PASS for
+signoff/rostrx_core.toml. The planted faults were caught: the RX collector
+swap took tx_k to -2.07 at worst and the half-emitter fault to -19.0, both
+on the extraction, and the sequencer's one-cycle break gave 140 testbench
+failures. The 120 CPU-minutes are over the 100 that CI aims at, and most of
+them are the four modes runs (Design notes, Modes run time). signoff's own
 table labels the rows of a configuration of kind models "on the
 schematic", while each run's cells.spice records that rostrx_core was
 extracted by Magic. The whole-circuit transient rows read the settled gain
