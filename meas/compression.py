@@ -33,7 +33,12 @@ def demodulate(time, signal, frequency):
     return starts, 2 / SAMPLES * (samples @ phase) * rotation
 
 
-def compression_point(columns, frequency=F0, load=LOAD, hold=HOLD):
+def cycle_compression(columns, frequency=F0, hold=HOLD):
+    """Start of each cycle, the cycles after the hold, the output tone and the compression.
+
+    The gain is |vout|/|vin| of each cycle after the hold, against the median
+    of the first REFERENCE of them.
+    """
     time = columns["time"]
     starts, vin = demodulate(time, columns["vin"], frequency)
     _, vout = demodulate(time, columns["vout"], frequency)
@@ -42,10 +47,14 @@ def compression_point(columns, frequency=F0, load=LOAD, hold=HOLD):
         raise MeasurementError("too few cycles after the hold")
     if np.any(np.abs(vin[settled]) == 0):
         raise MeasurementError("no input tone")
-
     gain = np.abs(vout[settled]) / np.abs(vin[settled])
     small_signal = np.median(gain[:REFERENCE])
-    compression_db = 20 * np.log10(gain / small_signal)
+    return starts, settled, vout, small_signal, 20 * np.log10(gain / small_signal)
+
+
+def compression_point(columns, frequency=F0, load=LOAD, hold=HOLD):
+    time = columns["time"]
+    starts, settled, vout, small_signal, compression_db = cycle_compression(columns, frequency, hold)
     power_dbm = 10 * np.log10(np.abs(vout[settled]) ** 2 / (2 * load) / 1e-3)
 
     k = first_cycle_past(compression_db, -1)

@@ -3,12 +3,11 @@ import sys
 import numpy as np
 
 from meas.common import MeasurementError, read_columns, run
-from meas.compression import demodulate, first_cycle_past
+from meas.compression import cycle_compression, demodulate, first_cycle_past
 
 F0 = 28e9
 SOURCE = 100.0      # differential source resistance, ohm
 HOLD = 1e-9         # the deck holds the drive this long while the tanks settle
-REFERENCE = 20      # cycles after the hold that set the small-signal gain
 PHASES = ("0", "90", "180", "270")
 
 
@@ -24,20 +23,11 @@ def compression_ends(columns, frequency=F0, hold=HOLD):
     """End times of the cycles at 1 and 3 dB of compression, and the drive there.
 
     The gain is |vout|/|vin| of each cycle against the median of the first
-    REFERENCE cycles after the hold, as in the compression bench. The drive is
+    cycles after the hold, as in the compression bench. The drive is
     the available power of the source in that cycle.
     """
-    time = columns["time"]
-    starts, source = demodulate(time, columns["vsrc"], frequency)
-    _, vin = demodulate(time, columns["vin"], frequency)
-    _, vout = demodulate(time, columns["vout"], frequency)
-    settled = np.flatnonzero(starts >= hold)
-    if len(settled) < REFERENCE + 2:
-        raise MeasurementError("too few cycles after the hold")
-    if np.any(np.abs(vin[settled]) == 0):
-        raise MeasurementError("no input tone")
-    gain = np.abs(vout[settled]) / np.abs(vin[settled])
-    compression_db = 20 * np.log10(gain / np.median(gain[:REFERENCE]))
+    _, source = demodulate(columns["time"], columns["vsrc"], frequency)
+    starts, settled, _, _, compression_db = cycle_compression(columns, frequency, hold)
     drive_dbm = 10 * np.log10(np.abs(source[settled]) ** 2 / (8 * SOURCE) / 1e-3)
 
     result = {}
