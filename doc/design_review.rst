@@ -29,14 +29,14 @@ still open in signoff/pending.
      - One shared emitter resistor per pair, mirrored in the references.
        Centre-tapped tanks with coupled halves (k = 0.7).
      - cmkick bench (cm_decay) with differential-only terminations.
-       Run at every corner on the extracted core with the vss feed: 98.8 dB or more, the ring falls to the 1 uV floor (sim cmkick).
+       Run at every corner on the extracted core with the vss feed: 98.4 dB or more on the present circuit, the ring falls to the 1 uV floor (sim cmkick).
    * - R2
      - A two-port of differential ports never drives common mode, so K can
        pass while R1 oscillates.
      - medium
      - sparam uses four single-ended ports, converted to mixed mode. K and
        delta are the worse of differential and common mode.
-     - sparam bench. Run at every corner on the extracted core: K, the least of differential and common mode, is 1.71 at tt and 1.52 at fast_cold (sim sparam). On the first cut, in a scratch copy at tt with the emitter resistors shorted and the tank halves uncoupled (k = 0.01), tx_k fell to 0.46 and cm_decay to 0.0 dB, so both rows see the loop. That scratch check was not repeated on the present circuit.
+     - sparam bench. Run at every corner on the extracted core: K, the least of differential and common mode, is 2.69 at tt and 2.74 at fast_cold on the present circuit, 2.69 the least (sim sparam). On the first cut, in a scratch copy at tt with the emitter resistors shorted and the tank halves uncoupled (k = 0.01), tx_k fell to 0.46 and cm_decay to 0.0 dB, so both rows see the loop. That scratch check was not repeated on the present circuit.
    * - R3
      - The break is bypassed through en or reset: en low for one cycle with tx
        flipped gave 2 ns of off time, and a reset pulse mid-TX gave less.
@@ -77,13 +77,13 @@ still open in signoff/pending.
      - medium
      - New budget with slow Liberty clock-to-output, equal settle in both
        directions and the base lag counted.
-     - modes bench prints the time of each step. Met at every corner on the extracted core with the kit-cell sequencer: sleep to TX 3.91, 4.48, 4.48 and 3.34 ns and TX to RX 7.30, 7.98, 7.88 and 6.63 ns at tt, slow_hot, slow_cold and fast_cold (sim modes). Clock edge to the macro pin is 0.14 to 0.27 ns from transistors, and the TX line settles more slowly than budgeted (Design notes, Reference thermal tail).
+     - modes bench prints the time of each step. Met at every corner on the extracted core with the kit-cell sequencer: sleep to TX 3.95, 4.55, 4.52 and 3.38 ns and TX to RX 7.34, 8.02, 7.91 and 6.66 ns at tt, slow_hot, slow_cold and fast_cold on the present circuit (sim modes). Clock edge to the macro pin is 0.14 to 0.27 ns from transistors, and the TX line settles more slowly than budgeted (Design notes, Reference thermal tail).
    * - R8
      - With PTAT bias, stage 2 had only 3.1 mA a side at -40 C against 3.3 to
        3.6 mA peak for 0 dBm.
      - medium
      - Stage 2 at Nx = 10, 3.9 mA a side at -40 C.
-     - compression bench, which also prints the least Vce. Met at every corner on the extracted core with stage 2 at Nx = 20: 1.50 dBm at slow_hot and 1.85 dBm at fast_cold the lowest, least Vce 0.36 V at slow_hot (sim compression).
+     - compression bench, which also prints the least Vce. Met at every corner on the extracted core with stage 2 at Nx = 20: on the present circuit 0.97 dBm at slow_hot is the lowest, least Vce 0.38 V at slow_hot (sim compression).
    * - R9
      - Swapping only stage 1's RX collectors leaves the chain near -34 to
        -52 dB, so the planted fault is not caught.
@@ -117,7 +117,7 @@ still open in signoff/pending.
      - high
      - Each half carries 2 pi f0 L (1 + k) / 12, so the differential Q is 12
        at 28 GHz.
-     - tank bench and tests/test_ind_ct.py. Fixed in cells/ind_ct.sp. The project rows tank_q_low and tank_q_high hold the three tanks' differential Q within 2% of 12 at every corner (sim tank, 12.00 at tt with the present 215, 100 and 96 pH), and tests/test_ind_ct.py checks the same on the bare model.
+     - tank bench and tests/test_ind_ct.py. Fixed in cells/ind_ct.sp. The project rows tank_q_low and tank_q_high hold the four tanks' differential Q within 2% of 12 at every corner (sim tank, 12.00 at every corner with the present 188, 100, 74 and 253 pH), and tests/test_ind_ct.py checks the same on the bare model.
    * - S2
      - Common-mode stability rested on an ideal AC ground at the coil centre
        taps. A tap lead of 84 pH moves the common-mode resonance onto 28 GHz.
@@ -159,7 +159,7 @@ results table of the README).
        with the references degenerated alike (Design notes, Common-mode loop
        through the vss feed). The README states both feed limits.
      - sparam, cmkick and modes at every corner with the vss feed.
-       Met on the extracted core: K 1.52 at fast_cold, the least, and cm_decay 98.8 dB or more at every corner (sim sparam, sim cmkick). The 1.5 margin on K is met.
+       Met on the extracted core: on the present circuit K 2.69 at tt, the least, and cm_decay 98.4 dB or more at every corner (sim sparam, sim cmkick). The 1.5 margin on K is met.
    * - C2
      - modes drove -30 dBm, past compression, so its settled gains were
        0.9 and 2.5 dB below sparam's.
@@ -167,7 +167,7 @@ results table of the README).
      - modes drives -55 dBm available, more than 20 dB below the input
        compression point at fast_cold. The -30 dBm run is `make largemodes`.
      - modes and sparam at every corner, settled gains within 0.5 dB.
-       Met: settled TX and RX gains within 0.42 dB of sparam at every corner, the largest difference TX at slow_hot (sim modes, sim sparam). The solver had to change for it (Design notes, Benches and scripts).
+       Met: on the present circuit settled TX and RX gains within 0.37 dB of sparam at every corner, the largest difference TX at slow_cold (sim modes, sim sparam). The solver had to change for it (Design notes, Benches and scripts).
    * - C3
      - The modes bench took about 16 CPU-minutes a run and timed out at
        30 minutes on a busy machine.
@@ -193,20 +193,20 @@ results table of the README).
        stage2_vce_peak holds the peak Vce up to 3 dB of compression at or
        under 1.4 V, the BVCEO minimum of the SG13G2 Process Specification,
        Rev. 1.2, section 3.1.
-     - compression at every corner. OP1dB is 1.50 dBm at slow_hot and 1.85 dBm at fast_cold at the least, above the 0 dBm row but short of the +2 dBm margin there, after the attempts listed in the Design notes. Peak Vce up to 3 dB of compression is 1.359 V at fast_cold at most, under 1.4 V at every corner (sim compression).
+     - compression at every corner. On the present circuit OP1dB is 0.97, 0.99 and 1.02 dBm at slow_hot, slow_cold and fast_cold, above the 0 dBm row but short of the +2 dBm margin there, mostly for the ant loading of the port match (Design notes, Return loss over the corners). Peak Vce up to 3 dB of compression is 1.380 V at fast_cold at most, under 1.4 V at every corner (sim compression).
    * - C6
      - tx_to_rx was 9.34 ns at slow_hot, with no margin for extraction.
      - medium
      - Line followers, sinks and drain switches doubled, reference followers
        scaled to keep their ratio.
-     - modes at every corner. Met: tx_to_rx is 7.98 ns at slow_hot at most (sim modes).
+     - modes at every corner. Met: tx_to_rx is 8.02 ns at slow_hot at most on the present circuit (sim modes).
    * - C7
      - The headline isolation came from exact symmetry.
      - low
      - Until the core was drawn the stage carried 1 fF on each crossing. The
        extraction now carries the drawn crossings, and the mismatch worst
        case is quoted beside the corner figure.
-     - sparam with 20 mismatch samples. With the estimated crossings, the schematic of an earlier state (stage 2 at Nx = 16, before the drawing) gave -74.0 and -68.0 dB at tt and -54.4 and -54.7 dB worst over the mismatch samples. On the extraction: -94.6 and -104.9 dB at tt, -88.7 dB at slow_hot the worst corner, and -61.5 and -63.3 dB worst over the 20 mismatch samples (sim sparam).
+     - sparam with 20 mismatch samples. With the estimated crossings, the schematic of an earlier state (stage 2 at Nx = 16, before the drawing) gave -74.0 and -68.0 dB at tt and -54.4 and -54.7 dB worst over the mismatch samples. On the extraction of the present circuit: -80.0 and -95.1 dB at tt, -73.2 dB (TX, slow_hot) at the worst corner, and -64.3 and -63.0 dB worst over the 20 mismatch samples at tt (sim sparam).
    * - C8
      - The half-emitter model fault cannot fail tx_gain.
      - medium
@@ -214,7 +214,7 @@ results table of the README).
        the Nx = 20 idle RX pair, and names tx_k, the row that it fails. The
        model bench prints the block and fitted figures before its checks, so
        the model figure that moves is printed.
-     - Met on a patched copy after make gds, whose LVS matched with 10 and 20 emitters: tx_k is -75.1 at tt and -57.4 at fast_cold against 1.71 and 1.52 clean, and rx_s22 is +1.7 dB at tt (sim sparam). tx_op1db still passes, 3.43 dBm at tt and 5.20 dBm at slow_hot against 4.09 and 1.50 dBm clean (sim compression), with the pair's emitter and injection resistors at their Nx = 20 sizes. The model bench stops on the patched copy because the fitted RX ant port conductance turns negative, -1.31 mS at tt against 4.75 mS clean and -0.20 mS at slow_hot, so model_agreement is not measured. Before it stops it prints the block TX gain, 24.91 against 30.25 dB, the fitted TX ant port conductance, 39.9 against 10.2 mS, and the fitted TX OP1dB, 2.70 against 3.67 dBm at tt (3.93 against 1.89 dBm at slow_hot) (sim model). The faults check of CI's make signoff caught it on tx_k at every corner, -120.7 at slow_cold to -57.4 on the extraction.
+     - On the first drawn core, on a patched copy after make gds, whose LVS matched with 10 and 20 emitters: tx_k is -75.1 at tt and -57.4 at fast_cold against 1.71 and 1.52 clean, and rx_s22 is +1.7 dB at tt (sim sparam). tx_op1db still passes, 3.43 dBm at tt and 5.20 dBm at slow_hot against 4.09 and 1.50 dBm clean (sim compression), with the pair's emitter and injection resistors at their Nx = 20 sizes. The model bench stops on the patched copy because the fitted RX ant port conductance turns negative, -1.31 mS at tt against 4.75 mS clean and -0.20 mS at slow_hot, so model_agreement is not measured. Before it stops it prints the block TX gain, 24.91 against 30.25 dB, the fitted TX ant port conductance, 39.9 against 10.2 mS, and the fitted TX OP1dB, 2.70 against 3.67 dBm at tt (3.93 against 1.89 dBm at slow_hot) (sim model). The faults check of CI's make signoff caught it on tx_k at every corner, -120.7 at slow_cold to -57.4 on the extraction. With the unit devices and the port match the patch draws each stage 2 TX device as units of 2, 3, 2 and 3 emitters in netlist and layout together, and CI's faults check on commit 1c8935b caught it on tx_k at every corner, -19.0 at fast_cold the worst (-10.2 the least negative).
 
 Review of the drawn and extracted design
 ----------------------------------------

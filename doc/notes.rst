@@ -664,7 +664,8 @@ forward admittance instead, the model's gain left the block's by up to
 1.6 dB within 26.5 to 29.5 GHz, because a conductance, a capacitance and one
 inductive branch follow each port only near 28 GHz.
 
-Model against the transistors at 28 GHz (sim model at each corner, on the
+Model against the transistors at 28 GHz on the first drawn core, before the
+unit devices and the port match (sim model at each corner, on the
 extracted core). One run takes 24 to 29 CPU-s, extraction included.
 
 .. list-table::
@@ -705,6 +706,10 @@ extracted core). One run takes 24 to 29 CPU-s, extraction included.
      - 0.04 dB
      - 1.70 dBm
      - 1.62 dBm
+
+On the present circuit the TX error is 0.31, 0.41, 0.29 and 0.09 dB at tt,
+slow_hot, slow_cold and fast_cold, and the model meets the block within
+0.30 dB across the band (sim model at each corner).
 
 The error is the block's, because the model meets the block within 0.13 dB
 from 26.5 to 29.5 GHz at every corner. The chain's gain is 0.04 to 0.53 dB
