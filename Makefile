@@ -85,7 +85,7 @@ smoke: build
 	@./tools/sweep.sh $(CONFIG) "slow_hot" "sleep" build/smoke
 
 # Modes runs beside the one in CI, kept in build/modes/: the final gain read
-# 60 ns after each edge as well as 25 ns at the slow corners, a -30 dBm tone,
+# 60 ns after each edge as well as 21 ns at the slow corners, a -30 dBm tone,
 # and the sequencer RTL in d_cosim in place of its kit cells. signoff prints
 # only the first figures of a long run, so every figure of the long window is
 # read again from the run's records into a file of its own.

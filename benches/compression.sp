@@ -4,9 +4,10 @@ rostrx TX output 1 dB compression at 28 GHz
 
 * SOURCE AND LOAD
 * 28 GHz tone at com through 100 ohm differential. The available power is
-* held at -50 dBm for 2 ns while the tanks settle, then rises 1 dB/ns, past
-* 3 dB of compression at every corner.
-.param fin=28g hold=2n rate=1e9 pstart=-50
+* held at -50 dBm for 2 ns while the tanks settle, then rises 2 dB/ns to
+* -12 dBm, past 3 dB of compression at every corner. At 5 dB/ns OP1dB moved
+* by 0.03 dB at most against 1 dB/ns.
+.param fin=28g hold=2n rate=2e9 pstart=-50
 bemf emf 0 v = sqrt(0.8*10**((pstart + rate*max(time - hold, 0))/10))*sin(2*3.141592653589793*fin*time)
 rin emf 0 1meg
 esrc_p src_p 0 emf 0 0.5
@@ -25,7 +26,7 @@ rload_n ant_n 0 50
 set wr_singlescale
 set wr_vecnames
 save com_p com_n ant_p ant_n xdut.ant_c_p xdut.ant_c_n xdut.xcore.xs2_etx
-tran 1p 40n 0 1p
+tran 1p 21n 0 1p
 let vin = v(com_p) - v(com_n)
 let vout = v(ant_p) - v(ant_n)
 let vce_p = v(xdut.ant_c_n) - v(xdut.xcore.xs2_etx)

@@ -1,6 +1,6 @@
 rostrx whole circuit with the sequencer RTL in d_cosim, sleep to TX then TX to RX
 
-.param tone_dbm=-55 window=25n
+.param tone_dbm=-55 window=21n
 .include modes.inc
 
 * SEQUENCER IN D_COSIM

@@ -1,7 +1,7 @@
 rostrx whole circuit with the sequencer as kit cells, final gain 60 ns after each edge
 
-* The modes bench with its window stretched from 25 ns to 61 ns, and
-* meas.modes reads the final gain at 25 ns and at 60 ns from the same records.
+* The modes bench with its window stretched from 21 ns to 61 ns, and
+* meas.modes reads the final gain at 21 ns and at 60 ns from the same records.
 .param tone_dbm=-55 window=61n
 .include modes.inc
 

@@ -717,7 +717,8 @@ above the block's, which has the bench's references in place of the bias
 cell and its line drivers.
 
 The held-tone OP1dB of the block is a model figure and differs from the
-compression bench's, which ramps 1 dB/ns through the whole chain for 40 ns:
+compression bench's, which ramped 1 dB/ns through the whole chain for 40 ns
+when these were taken:
 3.67 against 4.09 dBm at tt and 1.89 against 1.50 dBm at slow_hot. The held
 tones cost about 12 ns of transient a mode against 40 ns for TX alone. We
 have not separated the part of the difference due to the ramp from that due
@@ -879,14 +880,32 @@ Benches and scripts
 -------------------
 
 Modes run time
-   One modes run at tt took 702 s alone on this machine (`make` at tt) and
-   1,044 to 1,064 s at the other corners with eight to fifteen runs sharing
-   its 8 cores, against 396 CPU-s at tt before the unit devices and the
-   port match. That is over half of the bench's 30 minutes on a busy
-   machine. The cause was not separated between the match's added nodes
-   (the port-side resonator, the com load's capacitor) and the extraction
-   of the longer unit rows; it is the next thing to cut, since raising
-   minutes is no fix.
+   One modes run at tt took 702 s in `make` at tt and 1,044 to 1,064 s at
+   the other corners with eight to fifteen runs sharing the 8 cores, against
+   396 CPU-s at tt when the solver was chosen. The circuit is not the cause.
+   Over its first 8 ns at tt, the modes deck of the tree before the unit
+   devices and the port match took 21,117 Newton iterations and 105 CPU-s on
+   this machine, and the present deck 20,949 iterations and 93 to 99 CPU-s
+   (the machine's load differed between these runs), so this machine is
+   slower than the one that gave 396 s. Of those 93 s, 80 s is device
+   evaluation, and the sequencer's kit cells take about two thirds of the
+   run (31.7 s with the sequencer replaced by sources, a trial only).
+
+   Trials over the same 8 to 16 ns, against Gear at 1 ps: Gear at 2 ps with
+   maxord 3 or 4 read the TX tone 1.5 dB low, as order 2 did (below); the
+   trapezoidal rule with xmu 0.45, 0.4 and 0.3 at 2 ps read it 1.4, 2.8 and
+   5.5 dB low, and at 1 ps with xmu 0.45 it stopped (timestep too small on a
+   stage 1 device); reltol 2e-3, vntol 1e-5 and abstol 1e-10 each saved at
+   most 6% of the iterations. None was kept.
+
+   The window is now 21 ns instead of 25 ns, which is the 10 ns row plus the
+   10 ns that the settling script holds the gain in band before its final
+   value, and one more. A run is then 48.3 ns instead of 56.3 ns. At tt it
+   took 656 CPU-s, against 765 CPU-s for the 25 ns window just before, both
+   with other runs on the machine, and wake_to_tx, tx_to_rx and the RX gain
+   did not move in their fourth decimal while the TX gain rose by 0.008 dB
+   (sim modes at tt, extraction). The bench's limit is 40 minutes, so that a run
+   on a busy machine stays near a third of it.
 
 - A missing crossover in biasloop printed a false margin because ngspice's
   vector(2) is [0, 1], not zeros. It is now vector(2)*0, and a sweep cut
@@ -941,6 +960,13 @@ Modes run time
   at 5 dB/ns, stage 2's peak up to 3 dB of compression read 1.303 V at tt
   and 1.360 V at fast_cold, against 1.302 and 1.359 V from the compression
   bench at 1 dB/ns (sim loadpull and compression, extraction).
+- The compression bench now ramps 2 dB/ns from -50 to -12 dBm in 21 ns,
+  where it ramped 1 dB/ns for 40 ns, to save CPU. Its nominal record at
+  5 dB/ns in loadpull had given OP1dB within 0.03 dB of it at every corner.
+  At 2 dB/ns OP1dB moved by -0.013, -0.002, -0.012 and -0.013 dB at tt,
+  slow_hot, slow_cold and fast_cold, stage 2's peak up to 3 dB of
+  compression by under 1 mV, and a run took 111 to 141 CPU-s instead of
+  about 200 (sim compression at each corner, extraction).
 - The modes run misses its run-time target of a third of the first cut's
   16 CPU-minutes (about 320 CPU-s). Attempts at tt on the extracted core,
   CPU-s and TX gain against sparam: the trapezoidal rule at 2 ps, 225 s
@@ -949,4 +975,5 @@ Modes run time
   Gear at 1 ps, 396 s and 0.3 dB low, which is kept because the settled
   gains must agree with sparam within 0.5 dB; the clock stopped between the
   edges that the sequencer needs, 384 s. Seven runs sharing the machine took
-  450 to 480 CPU-s each, under half of the 30-minute limit.
+  450 to 480 CPU-s each, under half of the 30-minute limit. This machine
+  is slower (Modes run time, above).

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 FREQUENCY = 28e9
-FINAL_DELAY = 25e-9     # final gain is read this long after the edge
+FINAL_DELAY = 21e-9     # final gain is read this long after the edge
 FINAL_SPAN = 2e-9       # and averaged over one clock period before it
 HOLD = 10e-9            # least in-band stretch before the final gain
 BAND_DB = 1.0

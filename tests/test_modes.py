@@ -94,11 +94,11 @@ def test_long_window_reports_the_creep(tmp_path, capsys):
     (tmp_path / "edges.txt").write_text("wake_edge_s 5e-09\nchange_edge_s 7e-09\n")
     status, values = figures(capsys, tmp_path, "--long-ns", "60")
     assert status == 0
-    short_time, short_gain = settling_of_curve(1e-9, 18.0, 0.01, 25e-9)
+    short_time, short_gain = settling_of_curve(1e-9, 18.0, 0.01, 21e-9)
     long_time, long_gain = settling_of_curve(1e-9, 18.0, 0.01, 60e-9)
     assert values["tx_gain_db"] == pytest.approx(short_gain, abs=0.03)
     assert values["tx_gain_long_db"] == pytest.approx(long_gain, abs=0.03)
-    assert values["tx_gain_change_db"] == pytest.approx(0.35, abs=0.03)
+    assert values["tx_gain_change_db"] == pytest.approx(0.39, abs=0.03)
     assert values["wake_to_tx_ns"] == pytest.approx(short_time * 1e9, abs=0.06)
     assert values["wake_to_tx_long_ns"] == pytest.approx(long_time * 1e9, abs=0.06)
     assert values["wake_to_tx_change_ns"] == pytest.approx((long_time - short_time) * 1e9, abs=0.08)

@@ -58,10 +58,10 @@ def test_settle_from_below():
     assert result.final_gain_db == pytest.approx(FINAL_DB, abs=0.02)
 
 
-def test_final_gain_is_read_25_ns_after_the_edge():
+def test_final_gain_is_read_21_ns_after_the_edge():
     def slope(time):
         x = np.clip(time - EDGE, 0, None)
-        return 10 ** ((FINAL_DB + 0.02 * (x - 24.5e-9) / 1e-9) / 20)
+        return 10 ** ((FINAL_DB + 0.02 * (x - 20.5e-9) / 1e-9) / 20)
     result = settle(*record(slope), EDGE)
     assert result.final_gain_db == pytest.approx(FINAL_DB, abs=0.02)
     assert result.settle_time < 0.1e-9
@@ -102,7 +102,7 @@ def test_gain_that_never_settles_fails():
 
 def test_record_too_short_fails():
     time, vin, vout = record(exponential(1e-3, 2e-9))
-    keep = time < 34e-9
+    keep = time < 30e-9
     with pytest.raises(SettleError, match="does not cover"):
         settle(time[keep], vin[keep], vout[keep], EDGE)
 

@@ -159,7 +159,7 @@ falls both lines stay down for at least two full cycles.
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | sleep to TX | from the sampling edge, gain within 1 dB of final | 3.38 | 3.95 | 4.55 | ns | 10 max | extraction and kit-cell sequencer, modes |
 | TX to RX, break included | as above | 6.66 | 7.34 | 8.02 | ns | 10 max | extraction and kit-cell sequencer, modes |
-| settled TX gain in transient | 25 ns after the edge, -55 dBm tone | 21.4 | 25.5 | 28.4 | dB | 14 min | extraction, modes |
+| settled TX gain in transient | 21 ns after the edge, -55 dBm tone | 21.4 | 25.5 | 28.4 | dB | 14 min | extraction, modes |
 | settled RX gain in transient | as above | 18.4 | 19.9 | 20.2 | dB | 12 min | extraction, modes |
 | routed sequencer, slow corner slack | worst of setup and hold, 5% derate | | 0.039 | | ns | 0 min | flow |
 | routed sequencer, fast corner slack | as above | | 0.113 | | ns | 0 min | flow |
