@@ -260,8 +260,11 @@ with the power-down mode.
      - Feeds of 120 ohm at com and 50 ohm at mid held every pair under
        1.4 V up to 0 dBm, but the RX line then settled 2 ns later and TX to
        RX took 10.6 ns at slow_cold, so they were not kept (Design notes,
-       RX overdrive at ant and TX to RX too slow). The datasheet declares
-       the RX input that every pair withstands.
+       RX overdrive at ant and TX to RX too slow). A diode clamp on mid into
+       a PTAT-tracking node held the row at every corner (1.348 to 1.384 V)
+       but idled too near its threshold at fast_cold, where one mismatch
+       sample's RX gain fell to 9.97 dB, so it was not kept either. The
+       datasheet declares the RX input that every pair withstands.
      - rx_overdrive at every corner, with rows on the peak Vce of every
        pair up to -10 dBm and on the gain recovery. Recovery met (0.36 ns at
        most). Peak Vce not met: 1.787 V at tt and 1.845 V at fast_cold at -10 dBm; every pair stays

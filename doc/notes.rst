@@ -235,6 +235,117 @@ RX overdrive at ant
    1.52 to 2.37 at fast_cold. RX gain recovers within 1 dB 1.61 ns after a
    0 dBm tone ends at fast_cold and 0.25 ns at tt.
 
+   The fourth attempt left the taps alone and clamped mid with a trial cell
+   that is not in the tree. Each mid node had a diode-connected Nx = 8
+   device into a node vcl, which a flipped follower held one Vbe below a
+   reference. The clamps stayed off
+   at small signals and sank the tank's current once a node passed about
+   1.37 V. The reference was 1.27 Vbe plus a PTAT drop, fed from a copy of
+   the RX line's current, so the clamp ran in RX only and drew nothing in
+   TX or sleep. Scratch runs at tt with a fixed voltage in place of the
+   follower showed the window: vcl at 0.40 V held mid at 1.314 V with
+   0.21 mA of idle clamp current and 2.6 dB less RX gain, and 0.50 V let it
+   reach 1.411 V. Peak clamp current was 6.8 mA a side at -10 dBm
+   (slow_cold).
+
+   Steps on the way, largest peak at -10 dBm (sim rx_overdrive on the
+   extraction, scratch copies of the cell):
+
+   - vcl as a plain PTAT drop: 1.388 V at tt, but 1.447 V at slow_hot and
+     1.491 V at fast_cold. vcl rose 1.75 mV/K, about twice what the clamp's
+     Vbe at 10 mA falls, and the degenerated sink saturated at 0.37 V.
+   - Reference with a 1.27 Vbe multiplier (vcl up 0.7 mV/K) and an
+     undegenerated Nx = 16 sink: 1.370, 1.377, 1.400 and 1.383 V at tt,
+     slow_hot, slow_cold and fast_cold.
+   - A weaker pull-down at the sink's base for tighter regulation: vcl rang
+     near 2 GHz and still moved 30 mV peak to peak 7 ns after the tone at
+     slow_cold. Six times the follower current held vcl within 3 mV on
+     average, and 300 ohm with 1 pF at the sink's base damped the ringing.
+   - A copy of one Nx = 1 device with 84 mV across its resistor: every
+     corner held (1.360 to 1.387 V), but over 20 mismatch samples at
+     fast_cold RX gain fell to 7.8 dB, because the RX line sat 14 mV low
+     and took vcl 30 mV down with it (sim sparam). The copy then ran on
+     four Nx = 4 units at 1/40 of the pairs' density with 155 mV across
+     its resistor, which gave 9.97 dB in that sample.
+   - 20 kohm from the reference to vcc, so that the threshold rises with
+     vcc and mid's tap: that sample reached 13.2 dB and every corner held
+     (1.360 to 1.376 V), but the resistor fed the reference from vcc in TX
+     and sleep and biased the clamps in TX (TX gain 0.33 dB lower at tt).
+
+   The last circuit of the attempt, at -10 dBm (sim rx_overdrive on the
+   extraction):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Every pair, peak Vce
+        - RX gain within 1 dB after the tone
+      * - tt
+        - 1.361 V
+        - 0.25 ns
+      * - slow_hot
+        - 1.367 V
+        - 0.29 ns
+      * - slow_cold
+        - 1.384 V
+        - 0.29 ns
+      * - fast_cold
+        - 1.348 V
+        - 0.18 ns
+
+   Stage 1's idle TX pair was still the highest at every corner, with stage
+   2's idle TX pair on ant 2 mV under it at fast_cold. The clamp's costs,
+   against the tree without it: the clamps' capacitance on mid lowered TX
+   gain from 25.9 to 24.2 dB at tt and from 21.7 to 20.1 dB at slow_hot,
+   and RX gain from 20.0 to 18.9 dB at tt and from 18.5 to 17.0 dB at
+   slow_hot (sim sparam). The worst RX gain over the 20 mismatch samples
+   at tt fell from 17.9 to 15.7 dB. At fast_cold the clamps idled closest
+   to their threshold, since vcc is high there, and RX gain was 17.3 dB
+   with 9.97 dB in the worst sample. The return loss rows still held, TX
+   S22 at fast_cold by 0.14 dB where it holds by 0.5 dB without the clamp. NF at slow_hot
+   rose from 4.71 to 4.76 dB (sim noise). OP1dB fell from 0.97 to
+   0.62 dBm at slow_hot and from 1.02 to 0.92 dBm at fast_cold, where
+   stage 2's peak was 1.376 V against 1.380 V before (sim compression).
+   Into VSWR 2, stage 2 reached 1.358 V at fast_cold up to the 1 dB drive
+   (sim loadpull). At slow_cold TX to RX took 7.98 ns and the RX line
+   settled in 7.51 ns, against 7.95 and 7.38 ns before (sim modes). At
+   slow_hot TX to RX took 9.55 ns against 8.02 ns before, with the RX line
+   settled in 8.28 ns, so the row held by 0.45 ns and the 8.5 ns margin
+   was missed there. The cause was not separated. The copy's base
+   capacitance on the RX line accounted for little of it, and a second
+   follower from vcc that pulled vcl up as the RX line rose gave 9.63 ns.
+   The common-mode decay was 98.3 dB at fast_cold (sim cmkick), TX power at
+   tt 33.69 mW (sim power) and sleep current at 85 C 652.8 uA (sim sleep),
+   as without the clamp. With the clamp in the model block as well, the
+   model's TX gain error was 0.33 dB at tt and 0.51 dB at slow_hot (sim
+   model).
+
+   With the tone ramped to 0 dBm (a scratch copy of the bench with pmax at
+   0), every pair stayed under 1.4 V up to -5.1 dBm at tt and -5.8 dBm at
+   fast_cold. Beyond that stage 2's idle TX pair, whose collectors are on
+   ant, was the highest (1.533 V at fast_cold at 0 dBm), while mid reached
+   1.431 V. The 0 dBm aim needs a limit at ant as well, which was not
+   tried. The slow corners were not run at 0 dBm.
+
+   At -10 dBm the clamp also held at five of the six crossed corners
+   (signoff sim corners/crossed.toml rx_overdrive, extraction): 1.393 V at
+   x_slow_cold_high, the highest, where the slow devices meet the high
+   vcc, and 1.317 to 1.367 V at x_fast_hot_low, x_slow_hot_fastrc,
+   x_slow_cold_fastrc and x_fast_cold_slowrc. x_fast_hot_low_slowrc was
+   not run.
+
+   We did not keep the clamp. Its threshold sat only about 160 mV above
+   mid's idle voltage at fast_cold, where vcc is highest, so the copy's
+   mismatch moves the clamps into conduction at idle, and one of the 20
+   samples at fast_cold had 9.97 dB of RX gain against the 12 dB row. The
+   locked mismatch rows run at tt, where the worst sample had 15.7 dB, so
+   CI would not have seen it. TX to RX at slow_hot also came within 0.45 ns
+   of its row. The next things to try are a threshold that follows vcc in
+   RX only, and the cause of the slower TX to RX at slow_hot. The tree keeps
+   the 5 ohm feeds without a clamp, and the overdrive row stays open in
+   signoff/pending.
+
 TX to RX too slow at slow_cold with the feeds
    With the com and mid feeds, both mode changes slowed (sim modes on the
    extraction, against 10 ns):

@@ -298,8 +298,9 @@ compression figure there (Results in the README).
 - Every pair stays under the 1.4 V BVCEO in RX only up to -22.2 dBm at ant
   at fast_cold (-18.7 dBm at tt), against the -10 dBm that the project's
   rx_overdrive row holds. Tap feeds that drop the RX current met the row up
-  to 0 dBm but took TX to RX over its 10 ns limit at slow_cold, so they were
-  not kept.
+  to 0 dBm but took TX to RX over its 10 ns limit at slow_cold, and a diode
+  clamp on mid met it at -10 dBm but cut the RX gain of a mismatch sample at
+  fast_cold to 9.97 dB, so neither was kept.
 - Into VSWR 2 at ant, stage 2 stays under 1.4 V up to the 1 dB drive of the
   nominal load but reaches 1.519 V at fast_cold up to the 3 dB drive.
 - Sleep current is about 650 uA at 85 C against the 10 uA stretch target,
