@@ -167,15 +167,16 @@ results table of the README).
      - modes drives -55 dBm available, more than 20 dB below the input
        compression point at fast_cold. The -30 dBm run is `make largemodes`.
      - modes and sparam at every corner, settled gains within 0.5 dB.
-       Met: on the present circuit settled TX and RX gains within 0.37 dB of sparam at every corner, the largest difference TX at slow_cold (sim modes, sim sparam). The solver had to change for it (Design notes, Benches and scripts).
+       Met: on the present circuit settled TX and RX gains within 0.36 dB of sparam at every corner, the largest difference TX at slow_cold (modes and sparam in the CI run on 77e4d31). The solver had to change for it (Design notes, Benches and scripts).
    * - C3
      - The modes bench took about 16 CPU-minutes a run and timed out at
        30 minutes on a busy machine.
      - high
-     - The final gain is read 25 ns after each edge, the lead-in is 5 ns,
-       and the run is 56 ns instead of 132 ns. `make longmodes` records the
-       60 ns window at slow_hot and slow_cold.
-     - Partly met. A modes run is 56 ns and took 396 CPU-s at tt on a quiet machine and 450 to 480 CPU-s with seven runs sharing the machine, under half of its 30 minutes but about 40% of the first cut rather than a third, because Gear at 1 ps replaced the trapezoidal rule (Design notes). With the final gain read 60 ns after each edge (make longmodes, 1,030 to 1,050 CPU-s each), the TX and RX final gains moved by -0.006 and +0.004 dB at slow_hot and by -0.011 and +0.002 dB at slow_cold, and both settling times were unchanged.
+     - The final gain is read 21 ns after each edge, the 10 ns row plus
+       the settling script's 10 ns in-band hold and one more, the lead-in is
+       5 ns, and the run is 48 ns instead of 132 ns. `make longmodes`
+       records the 60 ns window at slow_hot and slow_cold.
+     - Partly met. A modes run is 48 ns. It took 396 CPU-s at tt with the 56 ns run on the machine that chose the solver, and on this slower machine 656 CPU-s at tt beside other runs and 676 to 689 s in CI, 29% of its 40-minute limit, against the third of the first cut that was aimed at (Design notes, Modes run time). With the final gain read 60 ns after each edge (make longmodes, 1,030 to 1,050 CPU-s each, with the 25 ns window), the TX and RX final gains moved by -0.006 and +0.004 dB at slow_hot and by -0.011 and +0.002 dB at slow_cold, and both settling times were unchanged.
    * - C4
      - An ideal delay (d_cosim bridges) stood between the sequencer and the
        analog blocks.

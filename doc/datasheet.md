@@ -100,7 +100,7 @@ Model figures are from `make modelrecords` at tt.
 | mu and mu', both modes | 1 to 80 GHz | 1.00013 | | | | | extraction, sparam (plot) |
 | RX noise figure | 28 GHz | 3.55 | 4.16 | 4.71 | dB | 6.5 max | extraction, noise |
 | RX noise figure | worst of 26.5 to 29.5 GHz | 3.77 | 4.46 | 4.95 | dB | | extraction, noise_band |
-| TX output 1 dB compression | 28 GHz, 1 dB drop of the port voltage gain | 0.97 | 2.94 | 2.94 | dBm | 0 min | extraction, compression |
+| TX output 1 dB compression | 28 GHz, 1 dB drop of the port voltage gain | 0.97 | 2.93 | 2.93 | dBm | 0 min | extraction, compression |
 | stage 2 peak Vce | up to 3 dB of compression | | 1.279 | 1.380 | V | 1.4 max | extraction, compression |
 | stage 2 peak Vce, VSWR 2 at ant | worst of four phases, up to the 1 dB drive | | 1.261 | 1.360 | V | 1.4 max | extraction, loadpull |
 | stage 2 peak Vce, VSWR 2 at ant | as above, up to the 3 dB drive | | 1.428 | 1.519 | V | 1.4 max, stretch | extraction, loadpull |
@@ -159,7 +159,7 @@ falls both lines stay down for at least two full cycles.
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | sleep to TX | from the sampling edge, gain within 1 dB of final | 3.38 | 3.95 | 4.55 | ns | 10 max | extraction and kit-cell sequencer, modes |
 | TX to RX, break included | as above | 6.66 | 7.34 | 8.02 | ns | 10 max | extraction and kit-cell sequencer, modes |
-| settled TX gain in transient | 21 ns after the edge, -55 dBm tone | 21.4 | 25.5 | 28.4 | dB | 14 min | extraction, modes |
+| settled TX gain in transient | 21 ns after the edge, -55 dBm tone | 21.4 | 25.6 | 28.4 | dB | 14 min | extraction, modes |
 | settled RX gain in transient | as above | 18.4 | 19.9 | 20.2 | dB | 12 min | extraction, modes |
 | routed sequencer, slow corner slack | worst of setup and hold, 5% derate | | 0.039 | | ns | 0 min | flow |
 | routed sequencer, fast corner slack | as above | | 0.113 | | ns | 0 min | flow |
@@ -313,7 +313,7 @@ compression figure there (Results in the README).
   instance, so the extraction's samples overstate the spread; on the
   core's schematic, with each unit drawn apart, TX ant is -6.5 dB at worst.
 - TX output 1 dB compression is above the 0 dBm limit at every corner but
-  below our own +2 dBm margin at slow_hot (0.97 dBm), slow_cold (0.99 dBm)
-  and fast_cold (1.02 dBm), mostly for the ant loading of the match.
+  below our own +2 dBm margin at slow_hot (0.97 dBm), slow_cold (0.98 dBm)
+  and fast_cold (1.01 dBm), mostly for the ant loading of the match.
 - The tanks, port capacitors and loading, bias cells and sequencer are
   schematics in every figure above, and only the core is extracted.
