@@ -176,7 +176,7 @@ results table of the README).
        the settling script's 10 ns in-band hold and one more, the lead-in is
        5 ns, and the run is 48 ns instead of 132 ns. `make longmodes`
        records the 60 ns window at slow_hot and slow_cold.
-     - Partly met. A modes run is 48 ns. It took 396 CPU-s at tt with the 56 ns run on the machine that chose the solver, and on this slower machine 656 CPU-s at tt beside other runs and 676 to 689 s in CI, 29% of its 40-minute limit, against the third of the first cut that was aimed at (Design notes, Modes run time). With the final gain read 60 ns after each edge (make longmodes, 1,030 to 1,050 CPU-s each, with the 25 ns window), the TX and RX final gains moved by -0.006 and +0.004 dB at slow_hot and by -0.011 and +0.002 dB at slow_cold, and both settling times were unchanged.
+     - Partly met. A modes run is 48 ns. It took 396 CPU-s at tt with the 56 ns run on the machine that chose the solver, and on this slower machine 656 CPU-s at tt beside other runs and 676 to 689 s in CI, 29% of its 40-minute limit, against the third of the first cut that was aimed at (Design notes, Modes run time). With the final gain read 60 ns after each edge (make longmodes, 1,030 to 1,050 CPU-s each, with the 25 ns window on an earlier circuit and not rerun since), the TX and RX final gains moved by -0.006 and +0.004 dB at slow_hot and by -0.011 and +0.002 dB at slow_cold, and both settling times were unchanged.
    * - C4
      - An ideal delay (d_cosim bridges) stood between the sequencer and the
        analog blocks.
@@ -194,7 +194,7 @@ results table of the README).
        stage2_vce_peak holds the peak Vce up to 3 dB of compression at or
        under 1.4 V, the BVCEO minimum of the SG13G2 Process Specification,
        Rev. 1.2, section 3.1.
-     - compression at every corner. On the present circuit OP1dB is 0.97, 0.99 and 1.02 dBm at slow_hot, slow_cold and fast_cold, above the 0 dBm row but short of the +2 dBm margin there, mostly for the ant loading of the port match (Design notes, Return loss over the corners). Peak Vce up to 3 dB of compression is 1.380 V at fast_cold at most, under 1.4 V at every corner (sim compression).
+     - compression at every corner. On the present circuit OP1dB is 0.97, 0.98 and 1.01 dBm at slow_hot, slow_cold and fast_cold, above the 0 dBm row but short of the +2 dBm margin there, mostly for the ant loading of the port match (Design notes, Return loss over the corners). Peak Vce up to 3 dB of compression is 1.380 V at fast_cold at most, under 1.4 V at every corner (compression in the CI run on 77e4d31).
    * - C6
      - tx_to_rx was 9.34 ns at slow_hot, with no margin for extraction.
      - medium

@@ -197,6 +197,10 @@ Return loss over the corners
    and the 0 dBm row holds by 0.97 dB at slow_hot. The smaller ant
    capacitors raised stage 2's peak at fast_cold from 1.343 to 1.380 V, 20 mV
    under its row. The crossed corners were not run again after this change.
+   The compression figures in this table are from the 1 dB/ns ramp. With
+   the 2 dB/ns ramp OP1dB is 2.93, 0.97, 0.98 and 1.01 dBm and stage 2's
+   peak 1.279, 1.073, 1.143 and 1.380 V (compression in the CI run on
+   77e4d31).
 
 RX overdrive at ant
    A strong RX tone saturates stage 2's RX pair. The saturated pair clamps
