@@ -5,11 +5,11 @@ vcc vcc 0 dc {vdd}
 vddh vddh 0 dc {vddh}
 
 * BENCH REFERENCE CURRENT
-* The bench's own PTAT reference, 5 uA at 27 C, sunk from each iref pin.
-biref_tx iref_tx 0 i=5u*(temper+273.15)/300.15
-rpar_tx iref_tx 0 1g
-biref_rx iref_rx 0 i=5u*(temper+273.15)/300.15
-rpar_rx iref_rx 0 1g
+* The bench's own PTAT reference, 5 uA at 27 C, sunk from each iref pin,
+* with the compliance of a cascoded NMOS sink (the current falls off below
+* about 0.3 V on the pin).
+biref_tx iref_tx 0 i=5u*(temper+273.15)/300.15*tanh(v(iref_tx)/0.1)
+biref_rx iref_rx 0 i=5u*(temper+273.15)/300.15*tanh(v(iref_rx)/0.1)
 
 * LINE LOAD
 * Stand-in for the core's bias network on one line, with the TX pairs'

@@ -5,9 +5,11 @@ vcc vcc 0 dc {vdd}
 vddh vddh 0 dc {vddh}
 
 * BENCH REFERENCE CURRENT
-* The bench's own PTAT reference, 5 uA at 27 C, sunk from the iref pin.
-biref iref 0 i=5u*(temper+273.15)/300.15
-rpar iref 0 1g
+* The bench's own PTAT reference, 5 uA at 27 C, sunk from the iref pin. Its
+* output is a current source with a real compliance: the current falls off
+* below about 0.3 V on the pin (99.5% at 0.3 V, 76% at 0.1 V), as a cascoded
+* NMOS sink's would, so the pin's voltage in every state is the circuit's.
+biref iref 0 i=5u*(temper+273.15)/300.15*tanh(v(iref)/0.1)
 
 * LINE LOAD
 * Stand-in for the core's bias network on one line, with the TX pairs'
