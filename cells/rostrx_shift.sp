@@ -18,9 +18,9 @@ xmpb set setn vddh vddh sg13_hv_pmos w=1.5u l=0.45u ng=1   $ as xmpa
 * Without vcc both pull-downs let go, and the latch alone would keep its
 * state and the line it drives. A weak pull-up on setn then takes it to
 * vddh, and the pull-down on set completes the flip to off (out low, out_n
-* high). Off, neither device carries current. On, the pull-up draws its
-* microamps through xmna.
-xmpw setn vss vddh vddh sg13_hv_pmos w=0.3u l=10u ng=1   $ 2.5 to 3.8 uA, 1/100 of xmna's drive
+* high). Off, neither device carries current. On, the pull-up's few
+* microamps flow through xmna (Design notes, Shifters without vcc).
+xmpw setn vss vddh vddh sg13_hv_pmos w=0.3u l=10u ng=1   $ long and narrow, far weaker than xmna
 xmnw set setn vss vss sg13_hv_nmos w=0.3u l=2u ng=1      $ idle unless setn is high, weak against xmpb
 
 * OUTPUT BUFFERS
