@@ -4,13 +4,13 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/rostrx.toml
-BENCHES := modes compression loadpull flow model rx_overdrive cmkick sparam power sleep noise biasloop sequencer tank
+BENCHES := modes compression loadpull flow model rx_overdrive cmkick sparam power sleep vccloss powerup noise biasloop sequencer tank
 CORNERS := tt slow_hot slow_cold fast_cold
 CORNER ?= tt
 COSIM := build/cosim/rostrx_seq_cosim.so
 PYTHON_EXE ?= python3
 
-.PHONY: all build cosim netlist bench test signoff pending unitmismatch corners steps smoke longmodes largemodes cosimmodes crossed gds picture flow va modelrecords clean
+.PHONY: all build cosim netlist bench test signoff pending unitmismatch corners steps smoke longmodes largemodes cosimmodes poweruptone crossed gds picture flow va modelrecords clean
 
 all: bench
 
@@ -106,6 +106,12 @@ largemodes: build
 
 cosimmodes: build
 	@./tools/sweep.sh $(CONFIG) "$(CORNERS)" "modes_cosim" build/modes
+
+# The reset release at the end of power-up with a -55 dBm tone at com, and
+# the TX gain within 1 dB, at tt in build/powerup/.
+poweruptone: build
+	@./tools/sweep.sh $(CONFIG) tt powerup_tone build/powerup
+	@cat build/powerup/powerup_tone.tt.log
 
 # Crossed corners (corners/crossed_corners.toml): the specification's ranges
 # crossed beyond the four locked corners (slow and cold at high supply, fast
