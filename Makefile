@@ -4,7 +4,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/rostrx.toml
-BENCHES := modes compression loadpull flow model rx_overdrive cmkick sparam power sleep vccloss powerup noise biasloop sequencer tank
+BENCHES := modes compression loadpull flow model rx_overdrive cmkick sparam power sleep vccloss powerup@order=0,1 noise biasloop sequencer tank
 CORNERS := tt slow_hot slow_cold fast_cold
 CORNER ?= tt
 COSIM := build/cosim/rostrx_seq_cosim.so

@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
 # Usage: sweep.sh CONFIG "CORNERS" "BENCHES" OUT, with JOBS runs at once (default: every core)
+# A bench given as NAME@KEY=VALUES runs with --at KEY=VALUES, as its row's at does.
 set -u
 config=$1 corners=$2 benches=$3 out=$4
 jobs=${JOBS:-$(nproc)}
@@ -9,11 +10,14 @@ start=$(date +%s)
 # One signoff sim a bench and corner, each on one core in a folder of its own,
 # side by side. A line is printed as each one ends.
 run() {
-  local bench=$1 corner=$2 begin status
+  local bench=${1%%@*} corner=$2 at=() begin status
+  if [ "$1" != "$bench" ]; then
+    at=(--at "${1#*@}")
+  fi
   begin=$(date +%s)
   # A run that ends with every figure measured but a row not met is
   # "missed", which the rows below show; any other failure is FAILED.
-  if signoff sim "$config" "$bench" --corner "$corner" -j 1 --out "$out/$bench.$corner" \
+  if signoff sim "$config" "$bench" --corner "$corner" "${at[@]}" -j 1 --out "$out/$bench.$corner" \
       > "$out/$bench.$corner.log" 2>&1; then
     status=ok
   elif grep -q '^row .*, missed' "$out/$bench.$corner.log" \
@@ -28,7 +32,7 @@ run() {
 
 for corner in $corners; do
   for bench in $benches; do
-    rm -f "$out/$bench.$corner.status"
+    rm -f "$out/${bench%%@*}.$corner.status"
     while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do
       wait -n
     done
@@ -42,7 +46,8 @@ echo
 # ROWS
 failed=0
 for corner in $corners; do
-  for bench in $benches; do
+  for entry in $benches; do
+    bench=${entry%%@*}
     log=$out/$bench.$corner.log
     status=$(cat "$out/$bench.$corner.status" 2> /dev/null || echo FAILED)
     [ "$status" = FAILED ] && failed=1
