@@ -55,7 +55,7 @@ rant_n ant_n 0 50
 .control
 set num_threads=1
 save bvcc#branch vddh#branch v(vcc)
-save v(xdut.btx) v(xdut.brx) v(xdut.gtx) v(xdut.grx) v(xdut.txo_hn) v(xdut.txb_h)
+save v(xdut.btx) v(xdut.brx) v(xdut.gtx) v(xdut.grx) v(xdut.txo_hn)
 tran 10p 80n 0 200p
 
 * TX BEFORE THE LOSS

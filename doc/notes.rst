@@ -494,6 +494,104 @@ Reference thermal tail
    TX to RX is now 7.30 ns at tt and 7.98 ns at slow_hot on the
    extraction (sim modes).
 
+Power states
+------------
+
+Shifters without vcc
+   With vcc gone both of a level shifter's pull-downs let go and its latch
+   kept the state it had. In TX at tt the TX line stayed released at
+   1.75 V with G at 3.20 V, vddh drew 6.60 mA and 2.42 mA flowed back into
+   vcc (sim vccloss at tt on the shifters of that time, as review case D5
+   found). Each shifter now has a weak PMOS from vddh to setn (0.3 by
+   10 um) and an NMOS from set to vss whose gate is setn. Without drive
+   the PMOS lifts setn, which turns off the load that holds set high, and
+   the NMOS then pulls set low, so the shifter falls to off (out low,
+   out_n high). Off, neither device carries current. On, the PMOS draws
+   2.07 uA at slow_hot to 4.53 uA at fast_cold through the pull-down, and
+   off the shifter draws 30 pA at slow_hot and 0.67 nA at fast_cold taken
+   to 85 C (sim shift at the four corners and at 85 C). The slowest delay
+   rose from 0.727 to 0.746 ns at slow_cold, 0.613 to 0.635 ns at tt and
+   0.425 to 0.442 ns at fast_cold (sim biasstep), every falling output
+   still leads the other's rise by 0.12 ns or more (sim shift), and the
+   sleep current is 652.67 uA at tt and 85 C with either shifter (sim
+   sleep).
+
+   After vcc falls, the lines now sit at 0.08 to 0.12 mV, vddh draws
+   435 uA (slow_cold, fast_cold) to 672 uA (slow_hot) and the cascode bias
+   returns 39 to 60 uA into vcc, its own current (sim vccloss at the four
+   corners). The tx_on shifter is off within 6.5 ns of vcc reaching 0 V
+   at slow_hot.
+
+Timestep too small at the end of the vcc fall
+   The vcc-loss bench stopped at fast_cold with a timestep too small on a
+   stage device in the extracted core, at the corner where the linear
+   ramp of vcc reached 0 V while the pairs were still biased. The fall is
+   now a half cosine over the same 20 ns, and the run completes at every
+   corner.
+
+Pair currents with the iref pin grounded
+   With the pin shorted to vss through 1 ohm, the mirror diode takes
+   17.8 uA through the 100 kohm cascode resistor at tt and 22.2 uA at
+   fast_cold. The pairs then draw 2.66 (stage 2) to 3.21 (stage 1) times
+   their currents in TX and 3.64 to 3.66 times in RX at tt, and 3.90 to
+   5.37 times in TX and 5.78 to 5.83 times in RX at fast_cold, with vcc at
+   65.5 mA in TX at tt and 76.8 mA at fast_cold (sim irefshort at tt and
+   fast_cold). The bound on the mirror current belongs to the bias
+   generator. The bench has no row, because no limit can be stated yet
+   that the bound is known to meet.
+
+Power-up
+   The mirror starts late after vddh rises. Its gate and the iref pin are
+   held near vddh by their decoupling while vddh ramps, and the 5 uA sink
+   alone must pull the gate (about 4.4 pF with its decoupling) a threshold
+   below vddh. With 20 ns ramps, vddh first, the mirror began to conduct
+   about 0.6 us after vddh was up at tt (sim powerup at tt, a trial with a
+   probe on the bias nodes). A line released before then runs open loop
+   once the mirror starts, because the x10 device that charges vkb starts
+   with it and G rises far faster than vkb. With the 20 ns ramps and reset
+   released 10 ns after the second supply, stage 2 reached 26.8 mA a
+   device against 9.91 mA settled (2.70 times) and stage 1 4.84 times, in
+   both orders, and the TX line came within 3 mV of its final value
+   2.16 us after the release (sim powerup at tt, 20 ns ramps, a trial).
+   The RX line also rose to 126 mV (vcc first) and 360 mV (vddh first)
+   while vddh ramped, because the shifters' off bias cannot follow a
+   20 ns ramp.
+
+   The bench ramps each supply in 1 us, the second as the first arrives,
+   and releases reset 10 ns after. At tt in both orders and at slow_cold
+   with vddh first the largest current is the settled one, and the TX line
+   is within 3 mV 1,282 ns (tt, vcc first), 262 ns (tt, vddh first) and
+   701 ns (slow_cold, vddh first) after the release. At slow_cold with vcc
+   first the line is released with vkb at 0.06 V, G goes to 3.13 V and the
+   TX line to 1.84 V, and stage 2 draws 23.4 mA a device against 7.70 mA
+   settled (3.04 times) for 270 ns until vkb has charged. The line is
+   within 3 mV 1,674 ns after the release (sim powerup at tt and
+   slow_cold). The row stays pending. A wake count of 8 cycles cannot
+   cover a mirror start of about 1 us, so the bias generator must start
+   vkb (or the mirror) by itself, or the power-up rule must hold rst_n low
+   well after vddh is up. Holding it 1 us after vddh in the failing case
+   gave 1.00 and 706 ns (sim powerup at slow_cold, vcc first, a trial).
+
+Power-up bench run time
+   The first power-up deck kept the clock running, and a 2 us run took
+   410 CPU-s at tt with 12.7 timepoints a nanosecond, because every corner
+   of the pulse source is a breakpoint, even with the clock gated off by a
+   behavioural source. The clock is now a burst of 20 cycles around the
+   release, which covers the synchroniser and the state edges, and a 5 us
+   run takes 46 to 54 CPU-s at tt (sim powerup). The burst must grow with
+   any wake count.
+
+Power-up with a tone
+   A -55 dBm tone at com needs the modes bench's 1 ps steps, which over the
+   1 us ramps, or over the mirror's start after vddh, would take hours. The
+   tone variant therefore starts with both supplies up and the mirror
+   settled, which is where the vddh-first order ends, and releases reset at
+   10 ns with en and tx high. Its operating point with vddh up and vcc at
+   0 V did not converge at tt with KLU, with or without 1 Gohm on every
+   node. The TX gain is within 1 dB of its final 25.54 dB 8.98 ns after
+   the release, the TX line within 3 mV after 11.1 ns, and the run took
+   485 CPU-s (sim powerup_tone at tt, `make poweruptone`).
+
 Drawn core
 ----------
 

@@ -68,6 +68,10 @@ terminations.
 | sleep to TX, gain within 1 dB | at most 10 ns | 3.95 ns | 4.55 ns (slow_hot) | modes |
 | TX to RX with the break | at most 10 ns | 7.34 ns | 8.02 ns (slow_hot) | modes |
 | TX power, both rails, tt only | at most 40 mW | 33.7 mW | | power |
+| higher line after vcc falls to 0 V in TX, tt and slow_hot (project row) | at most 0.1 V | 0.10 mV | 0.12 mV (slow_hot) | vccloss |
+| vddh current after vcc falls, tt and slow_hot (project row) | at most 700 uA | 562 uA | 672 uA (slow_hot) | vccloss |
+| vcc pin current after vcc falls, tt and slow_hot (project row) | at most 100 uA | 50.4 uA | 60.3 uA (slow_hot) | vccloss |
+| largest stage 2 current through power-up over its settled value, each supply order, tt and slow_cold (project row) | at most 1.5 | 1.00 | 3.04 (slow_cold, vcc first), not met | powerup |
 | settled TX gain, whole circuit in transient | at least 14 dB | 25.6 dB | 21.4 dB (slow_hot) | modes |
 | settled RX gain, whole circuit in transient | at least 12 dB | 19.9 dB | 18.4 dB (slow_hot) | modes |
 | TX gain, mismatch, tt | at least 14 dB | 22.2 dB | | sparam |
@@ -92,8 +96,10 @@ terminations.
 The flow and sequencer figures come from the runs of the last CI (the
 sequencer and its flow were not changed), and so do the compression and
 modes figures, which moved when the compression ramp became 2 dB/ns and
-the modes window 21 ns. Everything that misses is in
-signoff/pending with its reason: the RX overdrive row, three stretch rows,
+the modes window 21 ns. The vccloss and powerup rows run at the two corners
+named, each in both supply orders for powerup. Everything that misses is in
+signoff/pending with its reason: the RX overdrive row, the power-up row,
+three stretch rows,
 and the mismatch of the unit devices on the extraction, where signoff joins
 the four units of each device into one instance (a 'tool:' row). The
 units' own mismatch runs on the core's schematic in CI (`make
@@ -145,6 +151,22 @@ to 0 dBm, but slowed the RX line by 2 ns and took TX to RX over its 10 ns
 limit at slow_cold, so the row at -10 dBm stays open (Design notes). Into
 VSWR 2 at ant at any phase, stage 2 stays under 1.4 V up to the drive that
 gives 1 dB of compression into 100 ohm.
+
+### Power-up and loss of vcc
+
+Each level shifter falls to off when vcc is lost with vddh up, through a
+weak pull-up on one latch node that draws current only while the shifter
+is on. After vcc falls to 0 V in TX both lines sit at 0.12 mV or less and
+vddh draws at most 672 uA, the sleep level (sim vccloss at the four
+corners). The power-up bench ramps each supply in 1 us, in both orders,
+with en and tx high and reset released 10 ns after the second supply. The
+bias generator's mirror starts only about 1 us after vddh rises, and at
+slow_cold with vcc first the TX line is released before the cascode bias
+has charged, so stage 2 runs at 3.04 times its current for 270 ns (review
+case D4). Holding rst_n low for 1 us after vddh is up avoids it, and the
+datasheet states that rule. A grounded iref pin raises the pairs' currents
+up to 3.7 times at tt and 5.8 times at fast_cold (sim irefshort, a bench
+with no row).
 
 ### Crossed corners
 
@@ -316,6 +338,7 @@ modes window of 25 ns, before it was cut to 21 ns), and 2 cores need about
 | `make longmodes` | modes with the final gain also read 60 ns after each edge, at slow_hot and slow_cold |
 | `make largemodes` | modes with a -30 dBm tone, in compression, at every corner |
 | `make cosimmodes` | modes with the sequencer RTL in d_cosim, at every corner |
+| `make poweruptone` | the reset release at the end of power-up with a -55 dBm tone at com, and the time to TX gain within 1 dB, at tt |
 | `make crossed` | every row's bench and each block's shortest bench at six crossed corners (corners/crossed_corners.toml), outside CI |
 | `make netlist` | rewrites the gate-level sequencer after an RTL change |
 | `make flow` | the sequencer through the stock OpenROAD flow, with its violations and slack |

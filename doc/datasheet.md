@@ -173,6 +173,39 @@ slack.
 
 ![Gain after the wake and after the TX to RX edge](rostrx_modes.png)
 
+## Power-up and loss of vcc
+
+Hold rst_n low until vcc and vddh are both up, in either order. en and tx
+may be high throughout. With today's bias generator the mirror starts
+about 1 us after vddh has risen, and a line released before then runs the
+pairs open loop for a few hundred nanoseconds, so rst_n must also stay low
+for at least 1 us after vddh is up. The figures below are from supplies
+that ramp in 1 us each, the second as the first arrives, and reset
+released 10 ns after the second, at tt and slow_cold in both orders.
+
+| parameter | conditions | min | typ | max | unit | limit | source, bench |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| largest stage 2 current over its settled value | reset 10 ns after the second supply | 1.00 | 1.00 | 3.04 | | 1.5 max | extraction and kit-cell sequencer, powerup |
+| the same, reset 1 us after vddh | slow_cold, vcc first | | 1.00 | | | | powerup, a trial |
+| reset release to TX line within 3 mV | reset 10 ns after the second supply | 262 | 1282 | 1674 | ns | | powerup |
+| reset release to TX gain within 1 dB | both supplies settled, -55 dBm tone at com | | 8.98 | | ns | | powerup_tone, tt |
+
+The typical figures are at tt with vcc first, and 3.04 and 1674 ns are at
+slow_cold with vcc first.
+
+If vcc falls to 0 V while vddh stays up, every level shifter falls to off,
+so both lines are pulled down and the bias generator runs as in sleep.
+
+| parameter | conditions | min | typ | max | unit | limit | source, bench |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| higher of the TX and RX lines | 30 to 40 ns after vcc reaches 0 V in TX | 0.08 | 0.10 | 0.12 | mV | 100 max | vccloss |
+| vddh current | as above | 435 | 562 | 672 | uA | 700 max | vccloss |
+| current into the vcc pin | as above | 39 | 50 | 60 | uA | 100 max | vccloss |
+
+The iref pin must not be pulled to vss. Shorted to vss, it raises every
+pair's current 2.7 to 3.7 times at tt and 3.9 to 5.8 times at fast_cold,
+and vcc to 65.5 mA in TX at tt (irefshort).
+
 ## Behavioural model
 
 model/rostrx.va (OpenVAF) describes the macro between com and ant as a
@@ -301,6 +334,10 @@ compression figure there (Results in the README).
   to 0 dBm but took TX to RX over its 10 ns limit at slow_cold, and a diode
   clamp on mid met it at -10 dBm but cut the RX gain of a mismatch sample at
   fast_cold to 9.97 dB, so neither was kept.
+- With reset released 10 ns after the supplies are up and vcc first,
+  stage 2 reaches 3.04 times its settled current for 270 ns at slow_cold
+  while the bias generator starts, against the project's 1.5. Holding
+  rst_n low for 1 us after vddh is up avoids it.
 - Into VSWR 2 at ant, stage 2 stays under 1.4 V up to the 1 dB drive of the
   nominal load but reaches 1.519 V at fast_cold up to the 3 dB drive.
 - Sleep current is about 650 uA at 85 C against the 10 uA stretch target,
