@@ -571,6 +571,12 @@ Power-up
    vkb (or the mirror) by itself, or the power-up rule must hold rst_n low
    well after vddh is up. Holding it 1 us after vddh in the failing case
    gave 1.00 and 706 ns (sim powerup at slow_cold, vcc first, a trial).
+   With 20 ns ramps at slow_cold a hold of 1 us after the second supply
+   still gave 3.04 in both orders, and 2 us gave 1.00 with the line within
+   3 mV 636 to 656 ns after the release (sim powerup at slow_cold, trials),
+   so the datasheet asks for 2 us after vddh. With vddh up from the start
+   and a 20 ns vcc ramp, reset 10 ns after it gave 1.00 and 9.4 ns at
+   slow_cold (a trial).
 
 Power-up bench run time
    The first power-up deck kept the clock running, and a 2 us run took

@@ -160,13 +160,13 @@ is on. After vcc falls to 0 V in TX both lines sit at 0.12 mV or less and
 vddh draws at most 672 uA, the sleep level (sim vccloss at the four
 corners). The power-up bench ramps each supply in 1 us, in both orders,
 with en and tx high and reset released 10 ns after the second supply. The
-bias generator's mirror starts only about 1 us after vddh rises, and at
+bias generator's mirror can start more than 1 us after vddh rises, and at
 slow_cold with vcc first the TX line is released before the cascode bias
 has charged, so stage 2 runs at 3.04 times its current for 270 ns (review
-case D4). Holding rst_n low for 1 us after vddh is up avoids it, and the
-datasheet states that rule. A grounded iref pin raises the pairs' currents
-up to 3.7 times at tt and 5.8 times at fast_cold (sim irefshort, a bench
-with no row).
+case D4). Holding rst_n low for 2 us after vddh is up avoided it in every
+trial, down to 20 ns ramps at slow_cold, and the datasheet states that
+rule. A grounded iref pin raises the pairs' currents up to 3.7 times at tt
+and 5.8 times at fast_cold (sim irefshort, a bench with no row).
 
 ### Crossed corners
 

@@ -175,18 +175,19 @@ slack.
 
 ## Power-up and loss of vcc
 
-Hold rst_n low until vcc and vddh are both up, in either order. en and tx
-may be high throughout. With today's bias generator the mirror starts
-about 1 us after vddh has risen, and a line released before then runs the
-pairs open loop for a few hundred nanoseconds, so rst_n must also stay low
-for at least 1 us after vddh is up. The figures below are from supplies
+Hold rst_n low until vcc and vddh are both up, in either order, and for at
+least 2 us after vddh is up. en and tx may be high throughout. With
+today's bias generator the mirror starts more than 1 us after vddh has
+risen at slow_cold, and a line released before then runs the pairs open
+loop for a few hundred nanoseconds. The figures below are from supplies
 that ramp in 1 us each, the second as the first arrives, and reset
 released 10 ns after the second, at tt and slow_cold in both orders.
 
 | parameter | conditions | min | typ | max | unit | limit | source, bench |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | largest stage 2 current over its settled value | reset 10 ns after the second supply | 1.00 | 1.00 | 3.04 | | 1.5 max | extraction and kit-cell sequencer, powerup |
-| the same, reset 1 us after vddh | slow_cold, vcc first | | 1.00 | | | | powerup, a trial |
+| the same, reset 2 us after the second supply | slow_cold, 20 ns ramps, either order | | 1.00 | | | | powerup, a trial |
+| the same, reset 1 us after the second supply | slow_cold, 20 ns ramps, either order | | 3.04 | | | | powerup, a trial |
 | reset release to TX line within 3 mV | reset 10 ns after the second supply | 262 | 1282 | 1674 | ns | | powerup |
 | reset release to TX gain within 1 dB | both supplies settled, -55 dBm tone at com | | 8.98 | | ns | | powerup_tone, tt |
 
@@ -337,7 +338,7 @@ compression figure there (Results in the README).
 - With reset released 10 ns after the supplies are up and vcc first,
   stage 2 reaches 3.04 times its settled current for 270 ns at slow_cold
   while the bias generator starts, against the project's 1.5. Holding
-  rst_n low for 1 us after vddh is up avoids it.
+  rst_n low for 2 us after vddh is up avoids it.
 - Into VSWR 2 at ant, stage 2 stays under 1.4 V up to the 1 dB drive of the
   nominal load but reaches 1.519 V at fast_cold up to the 3 dB drive.
 - Sleep current is about 650 uA at 85 C against the 10 uA stretch target,
