@@ -7,7 +7,7 @@ rostrx reset release at the end of power-up with a -55 dBm tone at com, TX gain
 * about 1 us after vddh in its vcc-first order, would take hours of CPU, and
 * the operating point with vddh up and vcc at 0 V does not converge at tt
 * with KLU.
-.param ramp=1n hold=0 vcc_up=1 vddh_up=1
+.param ramp=1n vcc_up=1 vddh_up=1
 .param vcc_start=1n vddh_start=1n release=10n
 .param tone_dbm=-55 window=30n
 .param tone={14.142e-3*pow(10, (tone_dbm + 30)/20)}
