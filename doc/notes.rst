@@ -566,7 +566,9 @@ Power-up
    TX line to 1.84 V, and stage 2 draws 23.4 mA a device against 7.70 mA
    settled (3.04 times) for 270 ns until vkb has charged. The line is
    within 3 mV 1,674 ns after the release (sim powerup at tt and
-   slow_cold). The row stays pending. A wake count of 8 cycles cannot
+   slow_cold). At slow_hot and fast_cold the largest stage 2 current is
+   at most 1.014 times the settled one, and the line is within 3 mV 153
+   to 1,539 ns after the release (sim powerup, both orders). The row stays pending. A wake count of 8 cycles cannot
    cover a mirror start of about 1 us, so the bias generator must start
    vkb (or the mirror) by itself, or the power-up rule must hold rst_n low
    well after vddh is up. Holding it 1 us after vddh in the failing case

@@ -181,18 +181,19 @@ today's bias generator the mirror starts more than 1 us after vddh has
 risen at slow_cold, and a line released before then runs the pairs open
 loop for a few hundred nanoseconds. The figures below are from supplies
 that ramp in 1 us each, the second as the first arrives, and reset
-released 10 ns after the second, at tt and slow_cold in both orders.
+released 10 ns after the second, at the four corners in both orders.
 
 | parameter | conditions | min | typ | max | unit | limit | source, bench |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | largest stage 2 current over its settled value | reset 10 ns after the second supply | 1.00 | 1.00 | 3.04 | | 1.5 max | extraction and kit-cell sequencer, powerup |
 | the same, reset 2 us after the second supply | slow_cold, 20 ns ramps, either order | | 1.00 | | | | powerup, a trial |
 | the same, reset 1 us after the second supply | slow_cold, 20 ns ramps, either order | | 3.04 | | | | powerup, a trial |
-| reset release to TX line within 3 mV | reset 10 ns after the second supply | 262 | 1282 | 1674 | ns | | powerup |
+| reset release to TX line within 3 mV | reset 10 ns after the second supply | 153 | 1282 | 1674 | ns | | powerup |
 | reset release to TX gain within 1 dB | both supplies settled, -55 dBm tone at com | | 8.98 | | ns | | powerup_tone, tt |
 
-The typical figures are at tt with vcc first, and 3.04 and 1674 ns are at
-slow_cold with vcc first.
+The typical figures are at tt with vcc first, 3.04 and 1674 ns are at
+slow_cold with vcc first, and 153 ns is at fast_cold with vddh first. The
+row holds tt and slow_cold.
 
 If vcc falls to 0 V while vddh stays up, every level shifter falls to off,
 so both lines are pulled down and the bias generator runs as in sleep.
