@@ -511,8 +511,12 @@ Shifters without vcc
    off the shifter draws 30 pA at slow_hot and 0.67 nA at fast_cold taken
    to 85 C (sim shift at the four corners and at 85 C). The slowest delay
    rose from 0.727 to 0.746 ns at slow_cold, 0.613 to 0.635 ns at tt and
-   0.425 to 0.442 ns at fast_cold (sim biasstep), every falling output
-   still leads the other's rise by 0.12 ns or more (sim shift), and the
+   0.425 to 0.442 ns at fast_cold (sim biasstep). With a kit buffer and
+   100 fF on each output the slowest edge went from 0.932 to 0.968 ns at
+   slow_hot and 0.770 to 0.792 ns at slow_cold, every falling output still
+   leads the other's rise by 0.12 ns or more, the off current did not
+   change, and out now falls 3.5 to 15 ns after vcc reaches 0 V where it
+   stayed high before (sim shift on both shifters at the four corners). The
    sleep current is 652.67 uA at tt and 85 C with either shifter (sim
    sleep).
 
