@@ -518,7 +518,10 @@ Shifters without vcc
    change, and out now falls 3.5 to 15 ns after vcc reaches 0 V where it
    stayed high before (sim shift on both shifters at the four corners). The
    sleep current is 652.67 uA at tt and 85 C with either shifter (sim
-   sleep).
+   sleep). Sleep to TX now takes 3.98 ns at tt and 4.63 ns at slow_hot,
+   and TX to RX 7.38 and 8.05 ns, against 3.95, 4.55, 7.34 and 8.02 ns in
+   the last CI, with the settled gains within 0.05 dB (sim modes at tt and
+   slow_hot, extraction).
 
    After vcc falls, the lines now sit at 0.08 to 0.12 mV, vddh draws
    435 uA (slow_cold, fast_cold) to 672 uA (slow_hot) and the cascode bias
