@@ -521,8 +521,7 @@ Shifters without vcc
    sleep). Sleep to TX now takes 3.98 ns at tt and 4.63 ns at slow_hot,
    and TX to RX 7.38 and 8.05 ns, against 3.95, 4.55, 7.34 and 8.02 ns in
    the last CI, with settled gains of 25.55 and 21.40 dB in TX and 19.91
-   and 18.39 dB in RX (sim modes at tt and
-   slow_hot, extraction).
+   and 18.39 dB in RX (sim modes at tt and slow_hot, extraction).
 
    After vcc falls, the lines now sit at 0.08 to 0.12 mV, vddh draws
    435 uA (slow_cold, fast_cold) to 672 uA (slow_hot) and the cascode bias
