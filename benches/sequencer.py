@@ -12,6 +12,11 @@ BENCH_SOURCE = ROOT / "tests" / "rtl" / "rostrx_seq_tb.sv"
 RESET_SOURCE = ROOT / "tests" / "rtl" / "rostrx_seq_reset_tb.sv"
 TIMEOUT_S = 300
 
+# The kit's cell models, for the clock hold instance. Icarus elaborates only
+# the modules that the sequencer uses from a library file.
+KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.ref" / \
+    "sg13g2_stdcell" / "verilog" / "sg13g2_stdcell.v"
+
 BENCH_SUMMARY = re.compile(r"^summary cycles=(\d+) checks=(\d+) failures=(\d+)$")
 RESET_SUMMARY = re.compile(r"^summary checks=(\d+) unknowns=(\d+)$")
 
@@ -78,7 +83,9 @@ def run_bench(source, work, name):
     iverilog = _tool("iverilog")
     vvp = _tool("vvp")
     image = work / f"{name}.vvp"
-    _run([iverilog, "-g2012", "-Wall", "-o", str(image), str(RTL), str(source)],
+    if not KIT_VERILOG.is_file():
+        raise BenchError(f"missing {KIT_VERILOG}")
+    _run([iverilog, "-g2012", "-Wall", "-o", str(image), "-l", str(KIT_VERILOG), str(RTL), str(source)],
          f"compile of {name}", work / f"{name}.compile.log")
     return _run([vvp, "-n", str(image)], f"run of {name}", work / f"{name}.log")
 

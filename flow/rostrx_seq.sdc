@@ -11,7 +11,7 @@ set_load 0.020 [all_outputs]
 
 # PORT BUDGETS
 # Budgets count from the mean clock arrival at the registers.
-# en and tx come from the beamformer's registers on the same clock, which
+# pd, en and tx come from the beamformer's registers on the same clock, which
 # take the first half of the period to reach the macro edge. They may change
 # right at the edge, so every hold margin is the macro's own.
 # The outputs have 0.5 ns from the clock, the clock-to-output budget of the
@@ -19,8 +19,8 @@ set_load 0.020 [all_outputs]
 # hold requirement.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
-set_input_delay {*}$outside -max 1.0 [get_ports {en tx}]
-set_input_delay {*}$outside -min 0.0 [get_ports {en tx}]
+set_input_delay {*}$outside -max 1.0 [get_ports {pd en tx}]
+set_input_delay {*}$outside -min 0.0 [get_ports {pd en tx}]
 set_output_delay {*}$outside -max [expr {$clk_period - 0.5}] [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
@@ -29,6 +29,12 @@ set_output_delay {*}$outside -min 0.0 [all_outputs]
 # keeps only a one-period bound on its wire and no removal check.
 set_max_delay $clk_period -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# POWER-DOWN
+# pd's rise is asynchronous and clears every flop, so it keeps the same
+# bound as rst_n. Its fall is synchronous and keeps the port budget above.
+set_max_delay $clk_period -ignore_clock_latency -rise_from [get_ports pd]
+set_false_path -hold -rise_from [get_ports pd]
 
 # DERATE
 set_timing_derate -early 0.95

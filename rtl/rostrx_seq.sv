@@ -1,32 +1,86 @@
-// Mode sequencer of rostrx: steers the bias mirror and releases the TX and RX bias lines.
+// Mode sequencer of rostrx: powers the bias generator up and down, steers its mirror and releases the TX and RX bias lines.
 `timescale 1ns / 1ps
 
 module rostrx_seq (
   input  logic clk,
   input  logic rst_n,    // asynchronous, active low
+  input  logic pd,       // 1 powers down; asserted asynchronously, released synchronously
   input  logic en,       // 1 wakes the chain
   input  logic tx,       // 1 selects TX, 0 selects RX
   output logic tx_bias,  // mirror steered into the TX reference
   output logic tx_on,    // TX line released
   output logic rx_bias,  // mirror steered into the RX reference
-  output logic rx_on     // RX line released
+  output logic rx_on,    // RX line released
+  output logic bias_on   // bias generator running
 );
 
-  // RESET RELEASE SYNCHRONIZER
-  // Assertion is asynchronous and clears every output at once. Release is
-  // taken through two flops, so the state flops never see a release inside
-  // their recovery window, and reset holds the lines down for at least two
-  // full cycles after any pulse, however short.
-  logic [1:0] release_sync;
-  logic       state_rst_n;
+  // Edges from the one that starts the bias generator to the first that may
+  // raise a reference; the bias generator's restart time sets it.
+  localparam int WAKE_CYCLES = 8;
+  localparam int COUNT_BITS  = $clog2(WAKE_CYCLES);
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      release_sync <= 2'b00;
+  // CLOCK HOLD
+  // pd holds every flop's clock high, so nothing toggles in power-down. Its
+  // rise is asynchronous, and when clk is low it makes one spurious edge.
+  // Every flop reads pd itself as an asynchronous clear, so that edge finds
+  // them all cleared. pd falls synchronously, and a fall while clk is low
+  // only moves the falling clock edge earlier. The instance is kept through
+  // synthesis so that nothing but this static gate sits in the clock path.
+  logic flop_clk;
+
+  sg13g2_or2_1 clock_hold (
+    .A (clk),
+    .B (pd),
+    .X (flop_clk)
+  );
+
+  // BIAS GENERATOR ENABLE
+  // Reset leaves it alone, so a reset never restarts the mirror.
+  always_ff @(posedge flop_clk or posedge pd)
+    if (pd)
+      bias_on <= 1'b0;
     else
-      release_sync <= {release_sync[0], 1'b1};
+      bias_on <= 1'b1;
 
-  assign state_rst_n = release_sync[1];
+  // WAKE COUNT
+  // Loaded by pd or reset, it starts at the edge that raises bias_on (or the
+  // first edge after reset) and releases the mode state WAKE_CYCLES edges
+  // later. It counts in Gray code and stops on its last value, so one bit
+  // changes per edge. Its first two bits are therefore also the reset
+  // release synchronizer: only bit 0 may see a release inside its recovery
+  // window, and bit 1 samples it a cycle later.
+  typedef logic [COUNT_BITS-1:0] count_t;
+
+  function automatic count_t gray(input int value);
+    return count_t'(value ^ (value >> 1));
+  endfunction
+
+  localparam count_t LAST = gray(WAKE_CYCLES - 1);
+
+  function automatic int binary(input count_t code);
+    count_t value;
+    value[COUNT_BITS-1] = code[COUNT_BITS-1];
+    for (int i = COUNT_BITS - 2; i >= 0; i--)
+      value[i] = value[i+1] ^ code[i];
+    return int'(value);
+  endfunction
+
+  count_t wake_gray;
+  logic   wake_done;
+
+  logic count_clear_n;
+
+  assign count_clear_n = rst_n & ~pd;
+
+  always_ff @(posedge flop_clk or negedge count_clear_n)
+    if (!count_clear_n) begin
+      wake_gray <= '0;
+      wake_done <= 1'b0;
+    end
+    else if (wake_gray != LAST)
+      wake_gray <= gray(binary(wake_gray) + 1);
+    else
+      wake_done <= 1'b1;
 
   // MODE STATE
   // The state is the four outputs themselves: OFF, TX_REF, TX_ON, RX_REF
@@ -60,8 +114,12 @@ module rostrx_seq (
     endcase
   end
 
-  always_ff @(posedge clk or negedge state_rst_n)
-    if (!state_rst_n)
+  logic state_clear_n;
+
+  assign state_clear_n = wake_done & ~pd;
+
+  always_ff @(posedge flop_clk or negedge state_clear_n)
+    if (!state_clear_n)
       state <= OFF;
     else
       state <= state_next;

@@ -32,6 +32,7 @@ trap 'rm -rf "$work"' EXIT
 # abc writes its scratch files under TMPDIR.
 export TMPDIR=/tmp
 if ! yosys -q -l "$work/yosys.log" -p "
+  read_liberty -lib $liberty
   read_slang $rtl
   hierarchy -check -top rostrx_seq
   synth -top rostrx_seq -flatten
@@ -59,7 +60,7 @@ import re
 import sys
 
 json_path, spice_path, out_path = sys.argv[1:]
-ports = ["clk", "rst_n", "en", "tx", "tx_bias", "tx_on", "rx_bias", "rx_on"]
+ports = ["clk", "rst_n", "pd", "en", "tx", "tx_bias", "tx_on", "rx_bias", "rx_on", "bias_on"]
 
 
 def fail(message):
