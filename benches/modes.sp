@@ -8,5 +8,5 @@ rostrx whole circuit with the sequencer as kit cells, sleep to TX then TX to RX
 .include modes.inc
 
 * SEQUENCER AS KIT CELLS
-xseq clk rst_n en tx tx_bias tx_on rx_bias rx_on vdd_seq 0 rostrx_seq_gates
+xseq clk rst_n pd en tx tx_bias tx_on rx_bias rx_on bias_on vdd_seq 0 rostrx_seq_gates
 .end

@@ -22,18 +22,22 @@ biref iref 0 i=5u*(temper+273.15)/300.15*tanh(v(iref)/0.1)
 
 * CLOCK AND CONTROLS
 * 500 MHz with 50 ps edges, rising at 1 ns + 2 ns k. Reset is released at
-* 0.5 ns and reaches the state flops at the 3 ns edge. en and tx rise at
-* 4 ns when wake = 1 and are sampled at 5 ns, and tx falls at tx_fall.
+* 0.5 ns, and the wake count that it loads starts at the 1 ns edge and
+* holds every line down until the 17 ns edge. en and tx rise at 4 ns when
+* wake = 1, and tx falls at tx_fall. pd stays low.
 vclk clk_source 0 pulse(0 {vdd} 1n 50p 50p 0.95n 2n)
 vrst rst_source 0 pwl(0 0 0.5n 0 0.55n {vdd})
 ven en_source 0 pwl(0 0 4n 0 4.05n {vdd*wake})
 vtx tx_source 0 pwl(0 0 4n 0 4.05n {vdd*wake} {tx_fall} {vdd*wake} {tx_fall+50p} 0)
+vpd pd_source 0 0
 rclk clk_source clk_in 50
 rrst rst_source rst_in 50
+rpd pd_source pd_in 50
 ren en_source en_in 50
 rtx tx_source tx_in 50
 xbclk clk clk_in vdd_bench 0 sg13g2_buf_2
 xbrst rst_n rst_in vdd_bench 0 sg13g2_buf_2
+xbpd pd pd_in vdd_bench 0 sg13g2_buf_2
 xben en en_in vdd_bench 0 sg13g2_buf_2
 xbtx tx tx_in vdd_bench 0 sg13g2_buf_2
 

@@ -6,7 +6,7 @@ rostrx sleep current from both rails, with the sequencer as kit cells
 .include sequenced_top.inc
 
 * SEQUENCER AS KIT CELLS
-xseq clk rst_n en tx tx_bias tx_on rx_bias rx_on vdd_seq 0 rostrx_seq_gates
+xseq clk rst_n pd en tx tx_bias tx_on rx_bias rx_on bias_on vdd_seq 0 rostrx_seq_gates
 
 * RF PORTS
 rcom_p com_p 0 50

@@ -913,10 +913,40 @@ Failures met while building the model:
 Sequencer
 ---------
 
-Reset release
-   The state flops are released through a two-flop synchroniser, so a reset
-   pulse shorter than a cycle still holds both lines down for at least two
-   full cycles after it.
+Reset release and the wake count
+   pd and reset load a wake count of eight cycles, and the state flops are
+   released by the count's last flop, so a reset pulse shorter than a cycle
+   still holds both lines down for the whole count after it. The count runs
+   in Gray code and stops on its last value. In binary the second edge after
+   a release would change two bits, so a late resolution of the first flop
+   could skip a state and shorten the count. In Gray code one bit changes at
+   each edge, and the first two flops are the reset release synchroniser.
+   The sequencer grew from 18 cells (6 flops, 246 transistors) to 32 cells
+   (9 flops, an OR and 22 gates, 404 transistors). We synthesized all 18
+   orders of a three-bit Gray code with the count's table fixed at eight.
+   The best saved 10 transistors over the generic count, and we kept the
+   generic count, whose length follows WAKE_CYCLES.
+
+Power-down clear
+   pd makes one spurious clock edge through the clock hold OR when it rises
+   with clk low. With the state flops cleared only through the count's last
+   flop, that edge reached them before their clear in the RTL simulation,
+   and the testbench found 92 failures, lines that rose between edges. The
+   state flops now take pd in their own clear, as every other flop does. In
+   the gate netlist that clear goes through one gate and the edge through
+   the OR and its nine clock pins. With pd rising 0.5 ns after a falling
+   edge in RX_REF, rx_on stayed at 5.1 mV, and pd cleared rx_bias in 0.35 ns
+   and bias_on in 0.31 ns (sim logic at tt).
+
+Sleep clock
+   The flops' clock is gated only in power-down. In sleep the sequencer's
+   kit cells draw 98 uA at tt, against 0.10 uA in power-down (sim logic at
+   tt). The clock hold OR now drives the flops' clock pins inside the
+   sequencer's supply, where the bench's clock buffer drove them before, so
+   this figure is not comparable with the 49 uA of the old netlist. A sleep
+   gate would save most of it, but sleep stays above 0.6 mA for the mirror
+   and dump, and the gate's flop and gates would run in every whole-circuit
+   bench.
 
 Sequencer flow
 --------------
@@ -959,7 +989,19 @@ The SDC budgets:
    * - rst_n
      - 2.0 ns max delay, no removal check
      - asynchronous, and its release is taken through two flops
-   * - tx_bias, tx_on, rx_bias, rx_on
+   * - pd, falling
+     - input delay 1.0 ns max, 0 ns min, from the clk pin
+     - released by a beamformer register on the same clock; it gates the
+       clock at the root, so its budget cannot count from the registers
+   * - pd, rising
+     - 2.0 ns max delay to the clears, no hold check
+     - asynchronous; its one spurious clock edge finds the flops cleared
+   * - clock hold OR
+     - checked against the high phase, 0.25 ns setup before the rising
+       edge and hold to the same edge
+     - a fall of pd while clk is low only moves the falling clock edge;
+       0.25 ns covers the flops' minimum low pulse of 0.21 ns at slow
+   * - tx_bias, tx_on, rx_bias, rx_on, bias_on
      - output delay 1.5 ns max, 0 ns min
      - 0.5 ns from the clock, the clock-to-output budget of the wake timing;
        the bias lines are not clocked
@@ -968,15 +1010,36 @@ The SDC budgets:
      - the benches' drivers, and one buf_4 at the macro edge with up to
        about 100 um of wire
 
-Figures from `signoff sim signoff/rostrx.toml flow --corner tt`: no routing
-or antenna violations, 0.0385 ns of slack at slow (setup, on the outputs;
-hold 0.264 ns) and 0.1127 ns at fast (hold; setup 0.308 ns), and 6
-registers in the routed design as in the gate netlist. The run took 94 s of
-wall time and 110 CPU-s. The outputs' 0.5 ns budget binds at slow. In a
-scratch run with a 0.2 ns clock, setup slack fell to -1.544 ns at slow and
--1.098 ns at fast, so the figures respond to the constraint.
+Figures from `signoff sim signoff/rostrx.toml flow --corner tt`, with pd,
+bias_on and the wake count: no routing or antenna violations, 0.0281 ns of
+slack at slow (setup, on the outputs; hold 0.1003 ns) and 0.0429 ns at fast
+(hold; setup 0.3045 ns), and 9 registers in the routed design as in the
+gate netlist. The clock hold OR's check had 0.6370 ns of setup slack and
+0.1003 ns of hold at slow, 0.7017 and 0.0429 ns at fast, where its hold is
+the corner's worst. Each session prints the OR's two slacks, and the bench
+fails if either lies below the worst slack that it reports, so the printed
+figures cover the OR. The run took 140 s of wall time and 138 CPU-s. The
+outputs' 0.5 ns budget binds at slow. Before pd, the figures were 0.0385 ns
+at slow and 0.1127 ns at fast with 6 registers, and in a scratch run with a
+0.2 ns clock setup slack fell to -1.544 ns at slow and -1.098 ns at fast,
+so the figures respond to the constraint.
 
 Traps met:
+
+- pd's budget first counted from the registers' mean clock arrival, as en's
+  does. That is an input delay against a register's clock pin, behind the
+  OR that pd drives, and the flow's global route stage hung in its
+  register-to-register report (stopped after 12 CPU-minutes). pd now counts
+  from the clk pin.
+- OpenSTA infers the OR's gating check against the low phase, setup to the
+  falling edge, which gave -0.53 ns after the tree with pd's 1.0 ns budget.
+  The check that the circuit needs is against the high phase.
+- The flow's written SDC (6_final.sdc) leaves set_clock_gating_check out.
+  The timing sessions read that line from the committed SDC.
+- set_false_path -to the OR's B pin is refused as not a valid endpoint.
+- The tree's dummy load drove no net, so its output had no parasitics and
+  the sessions counted it as an unannotated driver. CTS_ARGS turns dummy
+  loads off.
 
 - The flow's own synthesis maps the RTL differently from
   tools/synth_seq.sh (a nor4 in the next-state logic, for one), so the bench

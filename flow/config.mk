@@ -29,6 +29,10 @@ export HOLD_SLACK_MARGIN = 0.05
 # The Liberty fanout limit of 8 binds clock nets too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# Dummy loads at the leaves drive no net, so the SPEF holds nothing for them
+# and the timing sessions would count them as unannotated drivers.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
+  -distance_between_buffers $(CTS_BUF_DISTANCE) -sink_clustering_size $(CTS_CLUSTER_SIZE)
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 

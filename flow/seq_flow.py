@@ -14,6 +14,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_DIR = ROOT / "flow"
+SDC = FLOW_DIR / "rostrx_seq.sdc"
 CONFIG = ROOT / "signoff" / "rostrx.toml"
 GATES = ROOT / "cells" / "rostrx_seq_gates.sp"
 BENCH = "flow"
@@ -24,6 +25,9 @@ LIBERTY = {
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 DERATE = (0.95, 1.05)
+
+# The kit OR that holds the clock in power-down, kept by name through synthesis
+CLOCK_HOLD_PIN = "clock_hold/B"
 
 # Time kept back from the flow for the two timing sessions
 SESSION_RESERVE_S = 60
@@ -101,13 +105,16 @@ def violations(report_text, metrics_data):
 
 # TIMING SESSIONS
 WORST_SLACK = re.compile(r"^worst slack (max|min) (-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)$")
+GATING_SLACK = re.compile(r"^clock gating slack (max|min) (-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)$")
 UNANNOTATED = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
 CELL_LINE = re.compile(r"^cell (\S+)$")
 
 
 def parse_session(text):
-    """Worst setup (max) and hold (min) slack, and the instance masters."""
+    """Worst setup (max) and hold (min) slack, the clock gating check's two
+    slacks and the instance masters."""
     slack = {}
+    gating = {"max": [], "min": []}
     unannotated = {}
     cells = []
     for line in text.splitlines():
@@ -125,6 +132,12 @@ def parse_session(text):
                 raise FlowError(f"timing session: worst slack {match[1]} is {match[2]}")
             slack[match[1]] = value
             continue
+        if line.startswith("clock gating slack"):
+            match = GATING_SLACK.match(line)
+            if match is None:
+                raise FlowError(f"timing session: unparsed gating line '{line[:80]}'")
+            gating[match[1]].append(float(match[2]))
+            continue
         match = UNANNOTATED.match(line)
         if match:
             unannotated[match[2]] = int(match[1])
@@ -139,16 +152,36 @@ def parse_session(text):
         if unannotated.get(kind) != 0:
             raise FlowError(f"timing session: {unannotated.get(kind, 'no count of')} "
                             f"{kind} drivers after reading the SPEF")
+
+    # The worst slacks cover the gating check, so it can be no lower.
+    for side in ("max", "min"):
+        if len(gating[side]) != 1:
+            raise FlowError(f"timing session: {len(gating[side])} clock gating checks {side} "
+                            f"on {CLOCK_HOLD_PIN}, expected one")
+        if not math.isfinite(gating[side][0]) or gating[side][0] < slack[side]:
+            raise FlowError(f"timing session: clock gating slack {side} {gating[side][0]} is "
+                            f"not within the worst slack {side} {slack[side]}")
     return {"setup": slack["max"], "hold": slack["min"],
+            "gating_setup": gating["max"][0], "gating_hold": gating["min"][0],
             "worst": min(slack["max"], slack["min"]), "cells": cells}
 
 
-def session_script(liberty, results, masters):
+def gating_checks(text):
+    """The SDC's clock gating check lines, which the flow's written SDC drops."""
+    lines = [line.strip() for line in text.splitlines()
+             if line.strip().startswith("set_clock_gating_check")]
+    if not lines:
+        raise FlowError(f"{SDC.name} sets no clock gating check on the clock hold OR")
+    return lines
+
+
+def session_script(liberty, results, masters, gating):
     odb, sdc, spef = (results / f"6_final.{kind}" for kind in ("odb", "sdc", "spef"))
     lines = [
         f"read_liberty {{{liberty}}}",
         f"read_db {{{odb}}}",
         f"read_sdc {{{sdc}}}",
+        *gating,
         f"read_spef {{{spef}}}",
         "report_parasitic_annotation",
         "set_propagated_clock [all_clocks]",
@@ -156,6 +189,12 @@ def session_script(liberty, results, masters):
         f"set_timing_derate -late {DERATE[1]}",
         "report_worst_slack -max -digits 4",
         "report_worst_slack -min -digits 4",
+        "foreach side {max min} {",
+        f"  foreach end [find_timing_paths -path_delay $side -to [get_pins {CLOCK_HOLD_PIN}]] {{",
+        '    if {[$end is_gated_clock]} { puts "clock gating slack $side '
+        '[sta::format_time [$end slack] 4]" }',
+        "  }",
+        "}",
     ]
     if masters:
         lines.append('foreach inst [[ord::get_db_block] getInsts] '
@@ -287,13 +326,14 @@ def main():
             if not (results / f"6_final.{kind}").is_file():
                 raise FlowError(f"missing {results / f'6_final.{kind}'}")
         openroad = tool("openroad")
+        gating = gating_checks(read(SDC))
         slack = {}
         for corner, name in LIBERTY.items():
             liberty = platform / "lib" / name
             if not liberty.is_file():
                 raise FlowError(f"missing {liberty}")
             script = work / f"timing_{corner}.tcl"
-            script.write_text(session_script(liberty, results, corner == "slow"))
+            script.write_text(session_script(liberty, results, corner == "slow", gating))
             slack[corner] = parse_session(run(
                 [openroad, "-no_init", "-no_splash", "-exit", str(script)],
                 work / f"timing_{corner}.log", deadline, f"{corner} timing session"))
@@ -311,7 +351,9 @@ def main():
           f"{usage.ru_utime + usage.ru_stime:.0f} s CPU in the flow and timing sessions")
     for corner in LIBERTY:
         print(f"{corner} corner: setup {slack[corner]['setup']:.4f} ns, "
-              f"hold {slack[corner]['hold']:.4f} ns")
+              f"hold {slack[corner]['hold']:.4f} ns, "
+              f"clock gating setup {slack[corner]['gating_setup']:.4f} ns, "
+              f"hold {slack[corner]['gating_hold']:.4f} ns")
     print(f"violations = {found_violations}")
     for corner in LIBERTY:
         print(f"{corner}_slack_ns = {slack[corner]['worst']:.4f}")

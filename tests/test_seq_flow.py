@@ -85,6 +85,35 @@ def test_met_session_gives_both_slacks():
     assert result["worst"] == pytest.approx(0.0385)
 
 
+def test_met_session_gives_the_gating_check():
+    result = seq_flow.parse_session(case("flow_timing_met.log"))
+    assert result["gating_setup"] == pytest.approx(0.6352)
+    assert result["gating_hold"] == pytest.approx(0.1203)
+
+
+def test_missing_gating_check_fails():
+    with pytest.raises(seq_flow.FlowError, match="0 clock gating checks max"):
+        seq_flow.parse_session(case("flow_timing_no_gating.log"))
+
+
+def test_gating_check_below_the_worst_setup_fails():
+    with pytest.raises(seq_flow.FlowError, match="slack max 0.15 is not within"):
+        seq_flow.parse_session(case("flow_timing_gating_outside.log"))
+
+
+def test_gating_hold_below_the_worst_hold_fails():
+    text = case("flow_timing_met.log").replace("clock gating slack min 0.1203",
+                                                "clock gating slack min 0.0500")
+    with pytest.raises(seq_flow.FlowError, match="slack min 0.05 is not within"):
+        seq_flow.parse_session(text)
+
+
+def test_repeated_gating_line_fails():
+    text = case("flow_timing_met.log") + "clock gating slack min 0.2000\n"
+    with pytest.raises(seq_flow.FlowError, match="2 clock gating checks min"):
+        seq_flow.parse_session(text)
+
+
 def test_negative_setup_is_the_worst():
     result = seq_flow.parse_session(case("flow_timing_setup_miss.log"))
     assert result["worst"] == pytest.approx(-1.2170)
@@ -126,13 +155,30 @@ def test_repeated_slack_line_fails():
         seq_flow.parse_session("worst slack max 0.1\nworst slack max 0.2\nworst slack min 0.1\n")
 
 
+def test_gating_checks_are_taken_from_the_sdc():
+    text = "set_load 0.02 [all_outputs]\n  set_clock_gating_check -high -setup 0.25 [get_cells x]\n"
+    assert seq_flow.gating_checks(text) == ["set_clock_gating_check -high -setup 0.25 [get_cells x]"]
+
+
+def test_sdc_without_gating_check_fails():
+    with pytest.raises(seq_flow.FlowError, match="no clock gating check"):
+        seq_flow.gating_checks("set_load 0.02 [all_outputs]\n")
+
+
+def test_committed_sdc_has_its_gating_check():
+    assert seq_flow.gating_checks(seq_flow.SDC.read_text())
+
+
 def test_session_script_sets_the_derate_and_reads_the_final_views():
-    script = seq_flow.session_script(Path("/kit/slow.lib"), Path("/run/results"), False)
+    gating = ["set_clock_gating_check -high -setup 0.25 [get_cells clock_hold]"]
+    script = seq_flow.session_script(Path("/kit/slow.lib"), Path("/run/results"), False, gating)
+    assert script.index(gating[0]) > script.index("6_final.sdc")
     assert "set_timing_derate -early 0.95" in script
     assert "set_timing_derate -late 1.05" in script
     for name in ("6_final.odb", "6_final.sdc", "6_final.spef", "/kit/slow.lib"):
         assert name in script
     assert script.count("read_liberty") == 1
+    assert "clock_hold/B" in script and "is_gated_clock" in script
     assert "getMaster" not in script
 
 

@@ -24,7 +24,7 @@ two-cycle break between modes. In sleep every pair is off.
                      ▲                 ▲
                      rostrx_bias ◄── iref (PTAT, 5 uA at 27 C)
                           ▲ tx_bias, tx_on, rx_bias, rx_on (kit buffers, level shifters)
-                     rostrx_seq ◄── clk (500 MHz), rst_n, en, tx
+                     rostrx_seq ◄── clk (500 MHz), rst_n, pd, en, tx
 ```
 
 ## Ports
@@ -38,7 +38,8 @@ two-cycle break between modes. In sleep every pair is off.
 | vss | ground | |
 | iref | analog input | PTAT reference current, sunk from the pin, 5 uA at 27 C |
 | clk | digital input | 500 MHz clock of the beamformer |
-| rst_n | digital input | asynchronous reset, active low, released through two flops |
+| rst_n | digital input | asynchronous reset, active low; its release starts the wake count |
+| pd | digital input | 1 powers down, asserted asynchronously; released within 1.0 ns of a rising edge at the clk pin, which starts the wake count |
 | en | digital input | 1 wakes the chain, 0 puts it to sleep, sampled on clk |
 | tx | digital input | 1 selects TX, 0 selects RX, sampled on clk |
 
@@ -155,21 +156,27 @@ falls both lines stay down for at least two full cycles.
 | TX to RX | tx_on, tx_bias fall | rx_bias rises | rx_on rises |
 | any mode to sleep | both fall | | |
 
+pd clears every output at once and holds the sequencer's clock high. pd
+and rst_n load a wake count of eight cycles, which starts at the first edge
+that finds pd low and rst_n high (edge k, where bias_on rises after pd), and
+no reference rises before edge k+8. Reset leaves bias_on alone.
+
 | parameter | conditions | min | typ | max | unit | limit | source, bench |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | sleep to TX | from the sampling edge, gain within 1 dB of final | 3.38 | 3.95 | 4.55 | ns | 10 max | extraction and kit-cell sequencer, modes |
 | TX to RX, break included | as above | 6.66 | 7.34 | 8.02 | ns | 10 max | extraction and kit-cell sequencer, modes |
 | settled TX gain in transient | 21 ns after the edge, -55 dBm tone | 21.4 | 25.6 | 28.4 | dB | 14 min | extraction, modes |
 | settled RX gain in transient | as above | 18.4 | 19.9 | 20.2 | dB | 12 min | extraction, modes |
-| routed sequencer, slow corner slack | worst of setup and hold, 5% derate | | 0.039 | | ns | 0 min | flow |
-| routed sequencer, fast corner slack | as above | | 0.113 | | ns | 0 min | flow |
+| routed sequencer, slow corner slack | worst of setup and hold, 5% derate | | 0.028 | | ns | 0 min | flow |
+| routed sequencer, fast corner slack | as above | | 0.043 | | ns | 0 min | flow |
 | routed sequencer, routing DRC and antenna violations | | | 0 | | | 0 max | flow |
 
 The flow figures are from `signoff sim signoff/rostrx.toml flow`, the
 kit's stock OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V,
 -40 C) Liberty, each corner timed in its own session. The outputs have a
 0.5 ns clock-to-output budget, and that budget sets the slow corner's
-slack.
+slack. The fast corner's is the hold of the clock hold OR, which pd must
+not open before the clock's own rising edge reaches it.
 
 ![Gain after the wake and after the TX to RX edge](rostrx_modes.png)
 
