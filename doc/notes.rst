@@ -940,13 +940,13 @@ Power-down clear
 
 Sleep clock
    The flops' clock is gated only in power-down. In sleep the sequencer's
-   kit cells draw 98 uA at tt, against 0.10 uA in power-down (sim logic at
-   tt). The clock hold OR now drives the flops' clock pins inside the
-   sequencer's supply, where the bench's clock buffer drove them before, so
-   this figure is not comparable with the 49 uA of the old netlist. A sleep
-   gate would save most of it, but sleep stays above 0.6 mA for the mirror
-   and dump, and the gate's flop and gates would run in every whole-circuit
-   bench.
+   kit cells draw 100 uA at tt and 85 C (sim sleep at tt), where they drew
+   49 uA before pd. Three flops were added, and the clock hold OR now
+   charges the flops' clock pins inside the sequencer's supply, which the
+   bench's clock buffer did before. In power-down they draw 0.10 uA (sim
+   logic at tt). A sleep gate would save most of the 100 uA, but sleep
+   stays above 0.6 mA for the mirror and dump, and the gate's flop and
+   gates would run in every whole-circuit bench.
 
 Sequencer flow
 --------------

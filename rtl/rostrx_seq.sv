@@ -20,12 +20,14 @@ module rostrx_seq (
   localparam int COUNT_BITS  = $clog2(WAKE_CYCLES);
 
   // CLOCK HOLD
-  // pd holds every flop's clock high, so nothing toggles in power-down. Its
-  // rise is asynchronous, and when clk is low it makes one spurious edge.
-  // Every flop reads pd itself as an asynchronous clear, so that edge finds
-  // them all cleared. pd falls synchronously, and a fall while clk is low
-  // only moves the falling clock edge earlier. The instance is kept through
-  // synthesis so that nothing but this static gate sits in the clock path.
+  // pd holds every flop's clock high, so nothing toggles in power-down. pd
+  // is the OR's only enable, and the clock is not gated in sleep. Its rise
+  // is asynchronous and, with clk low, makes one spurious edge. Every flop
+  // takes pd into its asynchronous clear through one gate, while the edge
+  // goes through the OR and the clock tree, so the edge finds them cleared.
+  // pd falls synchronously, and a fall while clk is low only moves the
+  // falling clock edge earlier. The instance is kept through synthesis so
+  // that nothing but this static gate sits in the clock path.
   logic flop_clk;
 
   sg13g2_or2_1 clock_hold (
@@ -44,11 +46,12 @@ module rostrx_seq (
 
   // WAKE COUNT
   // Loaded by pd or reset, it starts at the edge that raises bias_on (or the
-  // first edge after reset) and releases the mode state WAKE_CYCLES edges
-  // later. It counts in Gray code and stops on its last value, so one bit
-  // changes per edge. Its first two bits are therefore also the reset
-  // release synchronizer: only bit 0 may see a release inside its recovery
-  // window, and bit 1 samples it a cycle later.
+  // first edge after reset), and wake_done releases the mode state in time
+  // for a reference to rise WAKE_CYCLES edges after that. It counts in Gray
+  // code and stops on its last value, so one bit changes per edge. Its
+  // first two bits are therefore also the reset release synchronizer: only
+  // bit 0 may see a release inside its recovery window, and bit 1 samples
+  // it a cycle later.
   typedef logic [COUNT_BITS-1:0] count_t;
 
   function automatic count_t gray(input int value);
@@ -114,6 +117,8 @@ module rostrx_seq (
     endcase
   end
 
+  // pd clears the state directly too, not only through wake_done, which
+  // would reach it a flop's delay after the spurious edge.
   logic state_clear_n;
 
   assign state_clear_n = wake_done & ~pd;

@@ -87,7 +87,7 @@ terminations.
 | S11, S22 in band, TX then RX (stretch) | at most -10 dB | -13.0, -14.9, -19.2, -12.1 dB | -10.8 (slow_hot), -10.5 (fast_cold), -14.3 (slow_hot), -10.3 dB (slow_cold) | sparam |
 | the same, worst of 20 mismatch samples at tt and fast_cold (stretch) | at most -10 dB | -12.1, -4.0, -18.0, -5.1 dB | -12.1 (tt), -3.3 (fast_cold), -13.8 (fast_cold), -5.1 dB (tt) | sparam |
 | stage 2 peak Vce into VSWR 2, up to the 3 dB drive (stretch) | at most 1.4 V | 1.428 V | 1.519 V (fast_cold) | loadpull |
-| sleep current at 85 C (stretch) | at most 10 uA | 653 uA | 658 uA (fast_cold) | sleep |
+| sleep current at 85 C (stretch) | at most 10 uA | 704 uA | not run again (658 uA at fast_cold before pd) | sleep |
 
 The flow and sequencer figures come from `signoff sim` runs of the
 sequencer with pd and its wake count (flow at tt, sequencer). The
@@ -122,11 +122,14 @@ with a -55 dBm tone, and their settled gains agree with sparam's within
 
 The sleep figure is the sum of vddh (663 uA, the mirror, its cascode bias
 and the dump), vcc (-59 uA, because the cascode bias diode returns 50 uA
-from vddh into vcc) and the sequencer's own cells (49 uA) at tt. The logic
-current is simulated, with the sequencer as its Yosys netlist of kit cells,
-the 500 MHz clock running and en low, on a supply of its own. The 21 uA that
-the bench's clock driver spends on the clock pin is printed apart and not
-counted. The power bench counts the sequencer's cells in the same way.
+from vddh into vcc) and the sequencer's own cells (100 uA) at tt (sim sleep
+at tt, with pd and the wake count). The logic current is simulated, with
+the sequencer as its Yosys netlist of kit cells, the 500 MHz clock running
+and en low, on a supply of its own. It was 49 uA before pd. The nine flops
+now take the three of the count and bias_on, and the clock hold OR inside
+the sequencer charges their clock pins, which the bench's clock driver did
+before. That driver now spends 8.8 uA on the clock pin, printed apart and
+not counted. The power bench counts the sequencer's cells in the same way.
 
 ### Matched ports and limits
 
@@ -230,8 +233,8 @@ the port-side resonator of the match.
 
 ## Sequencer
 
-rostrx_seq samples pd, en and tx on the rising edge of clk. Its outputs are
-registered.
+rostrx_seq samples en and tx, and the release of pd, on the rising edge of
+clk. Its outputs are registered.
 
 | output | function | cleared at once by |
 | --- | --- | --- |
@@ -272,12 +275,13 @@ first two flops are also the reset release synchroniser.
 In power-down a kit OR (sg13g2_or2_1) at the macro's clock input holds
 every flop's clock high. Its one spurious edge, when pd rises with clk low,
 finds every flop cleared by the same pd. The sequencer's kit cells drew
-0.10 uA in power-down against 98 uA in sleep with the clock running (sim
-logic at tt). In sleep the clock is not gated. That would save those 98 uA,
-but the mirror, its cascode bias and the dump keep 663 uA on vddh in sleep
-(sleep at tt), over 60 times the stretch row whatever the logic does, and
-the gate would add a flop and its gates to every whole-circuit run, where
-CPU time is the project's tightest budget.
+0.10 uA in power-down (sim logic at tt) and 100 uA in sleep with the clock
+running (sim sleep at tt, 85 C). In sleep the clock is not gated. That
+would save most of those 100 uA, but the mirror, its cascode bias and the
+dump keep 663 uA on vddh in sleep (the same run), over 60 times the stretch
+row whatever the logic does, and the gate would add a flop and its gates
+to every whole-circuit run, where CPU time is the project's tightest
+budget.
 
 ## Behavioural model
 
