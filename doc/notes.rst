@@ -936,15 +936,29 @@ Power-down clear
    the gate netlist that clear goes through one gate and the edge through
    the OR and its nine clock pins. With pd rising 0.5 ns after a falling
    edge in RX_REF, rx_on stayed at 5.1 mV, and pd cleared rx_bias in 0.35 ns
-   and bias_on in 0.31 ns (sim logic at tt).
+   and bias_on in 0.31 ns (sim logic at tt). At fast_cold rx_on stayed at
+   6.2 mV and the clears took 0.25 and 0.22 ns, at slow_hot 4.5 mV and
+   0.49 and 0.44 ns, with no sequence error (sim logic at each corner).
+
+Simulation cost
+   The kit-cell sequencer now costs about twice the CPU time per simulated
+   nanosecond. In a scratch deck of the sequencer alone, driven as in the
+   modes deck and run with its solver options at 1 ps for 30 ns at tt, the
+   old netlist took 164.7 CPU-s and the new one 339.6 CPU-s. The old cells
+   took about two thirds of the 656 CPU-s of a modes run at tt, so each
+   modes run should grow by about 450 CPU-s with no other change. The logic bench, now 158 ns long
+   with the power-down steps, took 968 CPU-s at tt against 323 CPU-s for
+   the old deck's 110 ns.
 
 Sleep clock
    The flops' clock is gated only in power-down. In sleep the sequencer's
    kit cells draw 100 uA at tt and 85 C (sim sleep at tt), where they drew
    49 uA before pd. Three flops were added, and the clock hold OR now
    charges the flops' clock pins inside the sequencer's supply, which the
-   bench's clock buffer did before. In power-down they draw 0.10 uA (sim
-   logic at tt). A sleep gate would save most of the 100 uA, but sleep
+   bench's clock buffer did before. In the logic bench at tt the sequencer
+   and the bench's clock buffer drew 98.2 and 8.7 uA in sleep, against 48.5
+   and 21.1 uA for the old netlist and deck. In power-down the sequencer
+   draws 0.10 uA (sim logic at tt). A sleep gate would save most of the 100 uA, but sleep
    stays above 0.6 mA for the mirror and dump, and the gate's flop and
    gates would run in every whole-circuit bench.
 
