@@ -75,3 +75,12 @@ def test_missing_simulator_exits_nonzero(monkeypatch, tmp_path, capsys):
     captured = capsys.readouterr()
     assert "iverilog not found" in captured.err
     assert "failures =" not in captured.out
+
+
+def test_missing_kit_models_exit_nonzero(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(sequencer, "KIT_VERILOG", tmp_path / "sg13g2_stdcell.v")
+    assert sequencer.main() != 0
+    captured = capsys.readouterr()
+    assert "missing" in captured.err and "sg13g2_stdcell.v" in captured.err
+    assert "failures =" not in captured.out
