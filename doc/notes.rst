@@ -1025,14 +1025,16 @@ The SDC budgets:
        about 100 um of wire
 
 Figures from `signoff sim signoff/rostrx.toml flow --corner tt`, with pd,
-bias_on and the wake count: no routing or antenna violations, 0.0281 ns of
-slack at slow (setup, on the outputs; hold 0.1003 ns) and 0.0429 ns at fast
-(hold; setup 0.3045 ns), and 9 registers in the routed design as in the
-gate netlist. The clock hold OR's check had 0.6370 ns of setup slack and
-0.1003 ns of hold at slow, 0.7017 and 0.0429 ns at fast, where its hold is
+bias_on and the wake count: no routing or antenna violations, 0.0318 ns of
+slack at slow (setup, on the outputs; hold 0.1160 ns) and 0.0500 ns at fast
+(hold; setup 0.3059 ns), and 9 registers in the routed design as in the
+gate netlist. The clock hold OR's check had 0.6128 ns of setup slack and
+0.1160 ns of hold at slow, 0.6899 and 0.0500 ns at fast, where its hold is
 the corner's worst. Each session prints the OR's two slacks, and the bench
 fails if either lies below the worst slack that it reports, so the printed
-figures cover the OR. The run took 140 s of wall time and 138 CPU-s. The
+figures cover the OR. The flow's own final report (6_finish.rpt) shows the
+same check, against the rising edge. The run took 87 s of wall time and
+103 CPU-s. The
 outputs' 0.5 ns budget binds at slow. Before pd, the figures were 0.0385 ns
 at slow and 0.1127 ns at fast with 6 registers, and in a scratch run with a
 0.2 ns clock setup slack fell to -1.544 ns at slow and -1.098 ns at fast,
@@ -1048,8 +1050,12 @@ Traps met:
 - OpenSTA infers the OR's gating check against the low phase, setup to the
   falling edge, which gave -0.53 ns after the tree with pd's 1.0 ns budget.
   The check that the circuit needs is against the high phase.
-- The flow's written SDC (6_final.sdc) leaves set_clock_gating_check out.
-  The timing sessions read that line from the committed SDC.
+- The flow writes its SDC again after each step without
+  set_clock_gating_check, and the next step reloads that copy. Every step
+  that times or repairs the design (PRE_*_TCL hooks in flow/config.mk) and
+  both timing sessions apply the committed SDC's line again. The resizer
+  step has no hook, so its report (3_resizer.rpt) alone shows the OR checked
+  against the low phase.
 - set_false_path -to the OR's B pin is refused as not a valid endpoint.
 - The tree's dummy load drove no net, so its output had no parasitics and
   the sessions counted it as an unannotated driver. CTS_ARGS turns dummy

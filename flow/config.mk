@@ -11,6 +11,16 @@ export SYNTH_HDL_FRONTEND = slang
 # The SDC is sourced again once the tree is built, when SDC_FILE is no longer set.
 export ROSTRX_SEQ_SDC = $(SDC_FILE)
 
+# Each step reloads the SDC that the step before it wrote, which has lost
+# set_clock_gating_check, so every step that times or repairs the design
+# applies the SDC's own line again.
+export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/clock_hold_check.tcl
+export PRE_GLOBAL_PLACE_TCL = $(FLOW_DIR)/clock_hold_check.tcl
+export PRE_DETAIL_PLACE_TCL = $(FLOW_DIR)/clock_hold_check.tcl
+export PRE_CTS_TCL = $(FLOW_DIR)/clock_hold_check.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/clock_hold_check.tcl
+export PRE_FINAL_REPORT_TCL = $(FLOW_DIR)/clock_hold_check.tcl
+
 # FLOORPLAN
 # A core under about 54 um wide leaves no room for the stock TopMetal1 grid.
 export DIE_AREA = 0 0 100 100

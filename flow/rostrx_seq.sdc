@@ -51,8 +51,8 @@ set_false_path -hold -rise_from [get_ports pd]
 # checked against the high phase, not the low phase that its function
 # implies: setup to the rising edge, and hold to the rising edge too, which
 # is half the period (1.0 ns) before the falling edge that such a check
-# holds to. The flow's written SDC leaves this line out, so the flow bench
-# reads it from here.
+# holds to. The SDC that the flow writes after each step leaves this line
+# out, so the flow's steps and the flow bench read it from here.
 set_clock_gating_check -high -setup 0.25 -hold -1.0 [get_cells clock_hold]
 
 # DERATE

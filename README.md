@@ -82,8 +82,8 @@ terminations.
 | unknown outputs after reset | 0 | 0 | | sequencer (RTL in Icarus) |
 | model against transistors, TX gain at 28 GHz | at most 1 dB | 0.31 dB | 0.41 dB (slow_hot) | model |
 | routed sequencer, routing and antenna violations | 0 | 0 | | flow |
-| routed sequencer, slow corner slack, 5% derate | at least 0 ns | 0.028 ns | | flow |
-| routed sequencer, fast corner slack, 5% derate | at least 0 ns | 0.043 ns | | flow |
+| routed sequencer, slow corner slack, 5% derate | at least 0 ns | 0.032 ns | | flow |
+| routed sequencer, fast corner slack, 5% derate | at least 0 ns | 0.050 ns | | flow |
 | S11, S22 in band, TX then RX (stretch) | at most -10 dB | -13.0, -14.9, -19.2, -12.1 dB | -10.8 (slow_hot), -10.5 (fast_cold), -14.3 (slow_hot), -10.3 dB (slow_cold) | sparam |
 | the same, worst of 20 mismatch samples at tt and fast_cold (stretch) | at most -10 dB | -12.1, -4.0, -18.0, -5.1 dB | -12.1 (tt), -3.3 (fast_cold), -13.8 (fast_cold), -5.1 dB (tt) | sparam |
 | stage 2 peak Vce into VSWR 2, up to the 3 dB drive (stretch) | at most 1.4 V | 1.428 V | 1.519 V (fast_cold) | loadpull |

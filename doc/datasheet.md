@@ -167,8 +167,8 @@ no reference rises before edge k+8. Reset leaves bias_on alone.
 | TX to RX, break included | as above | 6.66 | 7.34 | 8.02 | ns | 10 max | extraction and kit-cell sequencer, modes |
 | settled TX gain in transient | 21 ns after the edge, -55 dBm tone | 21.4 | 25.6 | 28.4 | dB | 14 min | extraction, modes |
 | settled RX gain in transient | as above | 18.4 | 19.9 | 20.2 | dB | 12 min | extraction, modes |
-| routed sequencer, slow corner slack | worst of setup and hold, 5% derate | | 0.028 | | ns | 0 min | flow |
-| routed sequencer, fast corner slack | as above | | 0.043 | | ns | 0 min | flow |
+| routed sequencer, slow corner slack | worst of setup and hold, 5% derate | | 0.032 | | ns | 0 min | flow |
+| routed sequencer, fast corner slack | as above | | 0.050 | | ns | 0 min | flow |
 | routed sequencer, routing DRC and antenna violations | | | 0 | | | 0 max | flow |
 
 The flow figures are from `signoff sim signoff/rostrx.toml flow`, the
