@@ -20,8 +20,8 @@ save vcc#branch vddh#branch vseq#branch vbench#branch v(tx_on)
 tran 2p 70n 0 10p
 
 * AVERAGES OVER FIVE CLOCK CYCLES
-* Taken from 60 ns to 70 ns, more than 50 ns after the wake edge, once the
-* pairs' self-heating has settled.
+* Taken from 60 ns to 70 ns, 43 ns after the 17 ns edge at which the wake
+* count lets tx_bias rise, once the pairs' self-heating has settled.
 meas tran tx_on_rise when v(tx_on)=0.6 rise=1
 meas tran vcc_ma avg vcc#branch from=60n to=70n
 meas tran vddh_ma avg vddh#branch from=60n to=70n

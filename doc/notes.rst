@@ -958,7 +958,8 @@ Sleep clock
    bench's clock buffer did before. In the logic bench at tt the sequencer
    and the bench's clock buffer drew 98.2 and 8.7 uA in sleep, against 48.5
    and 21.1 uA for the old netlist and deck. In power-down the sequencer
-   draws 0.10 uA (sim logic at tt). A sleep gate would save most of the 100 uA, but sleep
+   draws 0.10 uA (sim logic at tt). In TX it draws 98.5 uA, and TX power
+   stayed at 33.7 mW (sim power at tt). A sleep gate would save most of the 100 uA, but sleep
    stays above 0.6 mA for the mirror and dump, and the gate's flop and
    gates would run in every whole-circuit bench.
 
