@@ -4,7 +4,7 @@ rostrx TX power from both rails, with the sequencer as kit cells
 .include sequenced_top.inc
 
 * SEQUENCER AS KIT CELLS
-xseq clk rst_n en tx tx_bias tx_on rx_bias rx_on vdd_seq 0 rostrx_seq_gates
+xseq clk rst_n pd en tx tx_bias tx_on rx_bias rx_on bias_on vdd_seq 0 rostrx_seq_gates
 
 * RF PORTS
 rcom_p com_p 0 50
@@ -20,8 +20,8 @@ save vcc#branch vddh#branch vseq#branch vbench#branch v(tx_on)
 tran 2p 70n 0 10p
 
 * AVERAGES OVER FIVE CLOCK CYCLES
-* Taken from 60 ns to 70 ns, more than 50 ns after the wake edge, once the
-* pairs' self-heating has settled.
+* Taken from 60 ns to 70 ns, 43 ns after the 17 ns edge at which the wake
+* count lets tx_bias rise, once the pairs' self-heating has settled.
 meas tran tx_on_rise when v(tx_on)=0.6 rise=1
 meas tran vcc_ma avg vcc#branch from=60n to=70n
 meas tran vddh_ma avg vddh#branch from=60n to=70n

@@ -24,7 +24,7 @@ state in which every pair is off.
                      ▲ G_tx            ▲ G_rx
                      rostrx_bias ◄── iref (PTAT, 5 uA at 27 C)
                           ▲ tx_bias, tx_on, rx_bias, rx_on through kit buffers and rostrx_shift
-                     rostrx_seq ◄── clk (500 MHz), rst_n, en, tx
+                     rostrx_seq ◄── clk (500 MHz), rst_n, pd, en, tx
 ```
 
 Stage 1 has Nx = 4 and stage 2 Nx = 20 in each device, both at 0.5 mA an
@@ -86,18 +86,20 @@ terminations.
 | unknown outputs after reset | 0 | 0 | | sequencer (RTL in Icarus) |
 | model against transistors, TX gain at 28 GHz | at most 1 dB | 0.31 dB | 0.41 dB (slow_hot) | model |
 | routed sequencer, routing and antenna violations | 0 | 0 | | flow |
-| routed sequencer, slow corner slack, 5% derate | at least 0 ns | 0.039 ns | | flow |
-| routed sequencer, fast corner slack, 5% derate | at least 0 ns | 0.113 ns | | flow |
+| routed sequencer, slow corner slack, 5% derate | at least 0 ns | 0.032 ns | | flow |
+| routed sequencer, fast corner slack, 5% derate | at least 0 ns | 0.050 ns | | flow |
 | S11, S22 in band, TX then RX (stretch) | at most -10 dB | -13.0, -14.9, -19.2, -12.1 dB | -10.8 (slow_hot), -10.5 (fast_cold), -14.3 (slow_hot), -10.3 dB (slow_cold) | sparam |
 | the same, worst of 20 mismatch samples at tt and fast_cold (stretch) | at most -10 dB | -12.1, -4.0, -18.0, -5.1 dB | -12.1 (tt), -3.3 (fast_cold), -13.8 (fast_cold), -5.1 dB (tt) | sparam |
 | stage 2 peak Vce into VSWR 2, up to the 3 dB drive (stretch) | at most 1.4 V | 1.428 V | 1.519 V (fast_cold) | loadpull |
-| sleep current at 85 C (stretch) | at most 10 uA | 653 uA | 658 uA (fast_cold) | sleep |
+| sleep current at 85 C (stretch) | at most 10 uA | 704 uA | not run again (658 uA at fast_cold before pd) | sleep |
 
-The flow and sequencer figures come from the runs of the last CI (the
-sequencer and its flow were not changed), and so do the compression and
-modes figures, which moved when the compression ramp became 2 dB/ns and
-the modes window 21 ns. The vccloss and powerup rows run at the two corners
-named, each in both supply orders for powerup. Everything that misses is in
+The flow and sequencer figures come from `signoff sim` runs of the
+sequencer with pd and its wake count (flow at tt, sequencer). The
+compression and modes figures come from the runs of the last CI, as they
+moved when the compression ramp became 2 dB/ns and the modes window 21 ns,
+and the modes and sleep figures predate the wake count and the power-down
+logic. The vccloss and powerup rows run at the two corners named, each in
+both supply orders for powerup. Everything that misses is in
 signoff/pending with its reason: the RX overdrive row, the power-up row,
 three stretch rows,
 and the mismatch of the unit devices on the extraction, where signoff joins
@@ -126,11 +128,14 @@ with a -55 dBm tone, and their settled gains agree with sparam's within
 
 The sleep figure is the sum of vddh (663 uA, the mirror, its cascode bias
 and the dump), vcc (-59 uA, because the cascode bias diode returns 50 uA
-from vddh into vcc) and the sequencer's own cells (49 uA) at tt. The logic
-current is simulated, with the sequencer as its Yosys netlist of kit cells,
-the 500 MHz clock running and en low, on a supply of its own. The 21 uA that
-the bench's clock driver spends on the clock pin is printed apart and not
-counted. The power bench counts the sequencer's cells in the same way.
+from vddh into vcc) and the sequencer's own cells (100 uA) at tt (sim sleep
+at tt, with pd and the wake count). The logic current is simulated, with
+the sequencer as its Yosys netlist of kit cells, the 500 MHz clock running
+and en low, on a supply of its own. It was 49 uA before pd. The nine flops
+now take the three of the count and bias_on, and the clock hold OR inside
+the sequencer charges their clock pins, which the bench's clock driver did
+before. That driver now spends 8.8 uA on the clock pin, printed apart and
+not counted. The power bench counts the sequencer's cells in the same way.
 
 ### Matched ports and limits
 
@@ -227,11 +232,14 @@ layout/rostrx_core_png.py from the built GDS (`make picture`).
 | iref | analog input | PTAT reference current sunk by the user, 5 uA at 27 C |
 | clk | digital input | 500 MHz beamformer clock |
 | rst_n | digital input | asynchronous reset, active low |
+| pd | digital input | 1 powers down; asserted asynchronously, released within 1.0 ns of a rising edge at the clk pin |
 | en | digital input | 1 wakes the chain, 0 puts it to sleep, synchronous to clk |
 | tx | digital input | 1 selects TX, 0 selects RX, synchronous to clk |
 
-The analog top cell (cells/rostrx.sp) takes the sequencer's four outputs
-(tx_bias, tx_on, rx_bias, rx_on) on kit buffers. In the whole-circuit,
+The analog top cell (cells/rostrx.sp) takes the sequencer's four mode
+outputs (tx_bias, tx_on, rx_bias, rx_on) on kit buffers. The fifth output,
+bias_on, is for the bias generator's power-down and is left on a node of
+its own in the benches until the top cell takes it. In the whole-circuit,
 power and sleep benches the sequencer's Yosys netlist of kit cells
 (cells/rostrx_seq_gates.sp, generated by tools/synth_seq.sh) drives them, so
 that its clock-to-output and its current are simulated. The RTL in d_cosim
@@ -247,15 +255,55 @@ the port-side resonator of the match.
 
 ## Sequencer
 
+rostrx_seq samples en and tx, and the release of pd, on the rising edge of
+clk. Its outputs are registered.
+
+| output | function | cleared at once by |
+| --- | --- | --- |
+| tx_bias | mirror steered into the TX reference | pd, rst_n |
+| tx_on | TX line released | pd, rst_n |
+| rx_bias | mirror steered into the RX reference | pd, rst_n |
+| rx_on | RX line released | pd, rst_n |
+| bias_on | bias generator running | pd |
+
 | transition | edge k | edge k+1 | edge k+2 |
 | --- | --- | --- | --- |
 | sleep to TX | tx_bias rises | tx_on rises | |
 | TX to RX | tx_on, tx_bias fall | rx_bias rises | rx_on rises |
 | any mode to sleep | both fall | | |
 
-After any line falls, from a change of tx, en low or reset, both lines stay
-down for at least two full cycles. Reset is asserted asynchronously and
-released through a two-flop synchroniser.
+After any line falls, from a change of tx, en low, pd or reset, both lines
+stay down for at least two full cycles.
+
+pd and rst_n each load a wake count of eight cycles (WAKE_CYCLES in the
+RTL), which will follow the bias generator's restart time. The count starts
+at the first edge that finds pd low and rst_n high, and no reference may
+rise before eight edges later. With en and tx held high through the count,
+the sequence is as follows.
+
+| event | edge | outputs |
+| --- | --- | --- |
+| pd rises | between edges | all five fall at once, and the flops' clock is held high |
+| first edge that finds pd low | k | bias_on rises, the count starts |
+| count running | k to k+7 | the four mode outputs stay low |
+| count ended | k+8 | tx_bias rises |
+| | k+9 | tx_on rises |
+
+Reset acts in the same way but leaves bias_on alone, and its count starts
+at the first edge after its release. The count is a Gray code in three
+flops with a fourth flop for its end, which releases the mode state. Its
+first two flops are also the reset release synchroniser.
+
+In power-down a kit OR (sg13g2_or2_1) at the macro's clock input holds
+every flop's clock high. Its one spurious edge, when pd rises with clk low,
+finds every flop cleared by the same pd. The sequencer's kit cells drew
+0.10 uA in power-down (sim logic at tt) and 100 uA in sleep with the clock
+running (sim sleep at tt, 85 C). In sleep the clock is not gated. That
+would save most of those 100 uA, but the mirror, its cascode bias and the
+dump keep 663 uA on vddh in sleep (the same run), over 60 times the stretch
+row whatever the logic does, and the gate would add a flop and its gates
+to every whole-circuit run, where CPU time is the project's tightest
+budget.
 
 ## Behavioural model
 
@@ -304,7 +352,8 @@ stock OpenROAD flow for ihp-sg13g2 at 500 MHz in build/flow/, with the slow
 and fast Liberty as its two corners and a 5% derate in flow/rostrx_seq.sdc.
 It prints the routing DRC and antenna violations, the worst of setup and
 hold at each corner (each timed in an OpenROAD session of its own Liberty
-alone) and the routed register count beside that of
+alone), the setup and hold slack of the clock hold OR's gating check, which
+the worst figures cover, and the routed register count beside that of
 cells/rostrx_seq_gates.sp. The flow's make lvs fails as installed and is
 not used. The analog benches keep simulating the Yosys netlist of kit
 cells, not the routed netlist.
