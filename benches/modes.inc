@@ -1,17 +1,22 @@
 * TIMING
-* The wake edge is at 5 ns. tx falls one window later, on the falling edge
-* before the change edge, and the run ends one window after the change edge.
-* The window must be an odd number of nanoseconds, or tx falls on a rising
-* edge.
-.param wake=1 tx_fall={5n + window} tone_swap={5.5n + window} stop={6.3n + 2*window}
-.param tone={14.142e-3*pow(10, (tone_dbm + 30)/20)}
+* The run starts powered down and in reset. Both are released at 0.5 ns, the
+* 1 ns edge samples pd low and starts the bias generator and the wake count,
+* and the wake edge, the first that may raise a reference, is at wake_at
+* (17 ns). en and tx are high from 16 ns, so the wake edge samples them. tx
+* falls one window later, on the falling edge before the change edge, and
+* the run ends one window after the change edge. The window must be an odd
+* number of nanoseconds, or tx falls on a rising edge.
+.param wake=1 pd_start=1 pd_release=0.5n
 .include sequenced_top.inc
+.param tx_fall={wake_at + window} tone_swap={wake_at + 0.5n + window}
+.param stop={wake_at + 1.3n + 2*window}
+.param tone={14.142e-3*pow(10, (tone_dbm + 30)/20)}
 
 * RF PORTS
-* 100 ohm differential at both ends. The com tone runs from 4.5 ns to the
+* 100 ohm differential at both ends. The com tone runs from 16.5 ns to the
 * swap and the ant tone from then on, so each source is a plain termination
 * while the other port is driven. Both gates switch at a zero of the tone.
-vgate_tx gate_tx 0 pwl(0 0 4.5n 0 4.51n 1 {tone_swap} 1 {tone_swap+10p} 0)
+vgate_tx gate_tx 0 pwl(0 0 {wake_at - 0.5n} 0 {wake_at - 0.49n} 1 {tone_swap} 1 {tone_swap+10p} 0)
 vgate_rx gate_rx 0 pwl(0 0 {tone_swap} 0 {tone_swap+10p} 1)
 bcom_p scom_p 0 v=tone*sin(2*pi*28e9*time)*v(gate_tx)
 bcom_n scom_n 0 v=-tone*sin(2*pi*28e9*time)*v(gate_tx)
@@ -33,21 +38,51 @@ rant_n sant_n ant_n 50
 * 1 Gohm to ground, about 1 nA at these voltages.
 .options method=gear reltol=1e-3 klu rshunt=1e9
 
-.csparam half={vdd/2} half_high={vddh/2} window_s={window} stop_s={stop}
+.csparam half={vdd/2} half_high={vddh/2} window_s={window} stop_s={stop} wake_look={wake_at - 0.5n}
 .control
 set num_threads=1
-save v(clk) v(tx_bias) v(tx_on) v(rx_bias) v(rx_on)
+save v(clk) v(pd) v(bias_on) v(tx_bias) v(tx_on) v(rx_bias) v(rx_on)
 save v(com_p) v(com_n) v(ant_p) v(ant_n) v(scom_p) v(scom_n) v(sant_p) v(sant_n)
 save v(xdut.txb_h) v(xdut.txo_hn) v(xdut.rxb_h) v(xdut.rxo_hn)
 save v(xdut.btx) v(xdut.brx)
 tran 1p $&stop_s 0 1p
 
 * SAMPLING EDGES
-meas tran wake_edge when v(clk)=$&half rise=1 td=4.5n
+meas tran pd_fall when v(pd)=$&half fall=1
+meas tran pd_edge when v(clk)=$&half rise=1 td=$&pd_fall
+meas tran wake_edge when v(clk)=$&half rise=1 td=$&wake_look
 let change_after = wake_edge + window_s + 0.5n
 meas tran change_edge when v(clk)=$&half rise=1 td=$&change_after
-echo "wake_edge_s $&wake_edge" > edges.txt
+echo "pd_edge_s $&pd_edge" > edges.txt
+echo "wake_edge_s $&wake_edge" >> edges.txt
 echo "change_edge_s $&change_edge" >> edges.txt
+
+* MODE WINDOWS
+* Each control's first transitions at the macro pins, and the highest line
+* control before the wake edge, so that the script can check that every
+* measuring window lies in the mode it is meant for.
+meas tran bias_on_rise when v(bias_on)=$&half rise=1
+meas tran tx_bias_rise when v(tx_bias)=$&half rise=1
+meas tran tx_on_rise when v(tx_on)=$&half rise=1
+meas tran tx_on_fall when v(tx_on)=$&half fall=1
+meas tran tx_bias_fall when v(tx_bias)=$&half fall=1
+meas tran rx_bias_rise when v(rx_bias)=$&half rise=1
+meas tran rx_on_rise when v(rx_on)=$&half rise=1
+meas tran count_control_max max v(tx_on) from=0 to=$&wake_edge
+meas tran count_bias_max max v(tx_bias) from=0 to=$&wake_edge
+meas tran rx_bias_late_min min v(rx_bias) from=$&rx_bias_rise to=$&stop_s
+meas tran rx_on_late_min min v(rx_on) from=$&rx_on_rise to=$&stop_s
+echo "bias_on_rise_s $&bias_on_rise" >> edges.txt
+echo "tx_bias_rise_s $&tx_bias_rise" >> edges.txt
+echo "tx_on_rise_s $&tx_on_rise" >> edges.txt
+echo "tx_on_fall_s $&tx_on_fall" >> edges.txt
+echo "tx_bias_fall_s $&tx_bias_fall" >> edges.txt
+echo "rx_bias_rise_s $&rx_bias_rise" >> edges.txt
+echo "rx_on_rise_s $&rx_on_rise" >> edges.txt
+echo "count_line_max_v $&count_control_max" >> edges.txt
+echo "count_bias_max_v $&count_bias_max" >> edges.txt
+echo "rx_bias_late_min_v $&rx_bias_late_min" >> edges.txt
+echo "rx_on_late_min_v $&rx_on_late_min" >> edges.txt
 
 * TONE RECORDS
 * Input is the incident wave at the driven port, half the source voltage.

@@ -1,6 +1,6 @@
 rostrx TX power from both rails, with the sequencer as kit cells
 
-.param wake=1 tx_fall=1u
+.param wake=1 tx_fall=1u pd_start=0 pd_release=0.5n
 .include sequenced_top.inc
 
 * SEQUENCER AS KIT CELLS

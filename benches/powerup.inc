@@ -25,18 +25,21 @@ vclk clk_source 0 pulse(0 {vdd} {release - 3n} 50p 50p 0.95n 2n {clock_cycles})
 vrst rst_source 0 pwl(0 0 {release} 0 {release + 50p} {vdd})
 ven en_source 0 {vdd}
 vtx tx_source 0 {vdd}
+vpd pd_source 0 0
 rclk clk_source clk_in 50
 rrst rst_source rst_in 50
+rpd pd_source pd_in 50
 ren en_source en_in 50
 rtx tx_source tx_in 50
 xbclk clk clk_in vdd_bench 0 sg13g2_buf_2
 xbrst rst_n rst_in vdd_bench 0 sg13g2_buf_2
+xbpd pd pd_in vdd_bench 0 sg13g2_buf_2
 xben en en_in vdd_bench 0 sg13g2_buf_2
 xbtx tx tx_in vdd_bench 0 sg13g2_buf_2
 
 * DEVICE UNDER TEST
 .include ../cells/rostrx.sp
-xdut com_p com_n ant_p ant_n vcc vddh vss iref tx_bias tx_on rx_bias rx_on rostrx
+xdut com_p com_n ant_p ant_n vcc vddh vss iref tx_bias tx_on rx_bias rx_on bias_on rostrx
 
 * SEQUENCER AS KIT CELLS
-xseq clk rst_n en tx tx_bias tx_on rx_bias rx_on vdd_seq 0 rostrx_seq_gates
+xseq clk rst_n pd en tx tx_bias tx_on rx_bias rx_on bias_on vdd_seq 0 rostrx_seq_gates

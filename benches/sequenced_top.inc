@@ -22,14 +22,17 @@ biref iref 0 i=5u*(temper+273.15)/300.15*tanh(v(iref)/0.1)
 
 * CLOCK AND CONTROLS
 * 500 MHz with 50 ps edges, rising at 1 ns + 2 ns k. Reset is released at
-* 0.5 ns, and the wake count that it loads starts at the 1 ns edge and
-* holds every line down until the 17 ns edge. en and tx rise at 4 ns when
-* wake = 1, and tx falls at tx_fall. pd stays low.
+* 0.5 ns, and so is pd when pd_start = 1. The wake count that either loads
+* starts at the 1 ns edge and holds every line down until the 17 ns edge
+* (wake_at). en and tx rise at request_at, one nanosecond before it, when
+* wake = 1, and tx falls at tx_fall. Each deck sets wake, tx_fall, pd_start
+* and pd_release; a pd_release past the run keeps the macro powered down.
+.param wake_at=17n request_at={wake_at - 1n}
 vclk clk_source 0 pulse(0 {vdd} 1n 50p 50p 0.95n 2n)
 vrst rst_source 0 pwl(0 0 0.5n 0 0.55n {vdd})
-ven en_source 0 pwl(0 0 4n 0 4.05n {vdd*wake})
-vtx tx_source 0 pwl(0 0 4n 0 4.05n {vdd*wake} {tx_fall} {vdd*wake} {tx_fall+50p} 0)
-vpd pd_source 0 0
+ven en_source 0 pwl(0 0 {request_at} 0 {request_at + 50p} {vdd*wake})
+vtx tx_source 0 pwl(0 0 {request_at} 0 {request_at + 50p} {vdd*wake} {tx_fall} {vdd*wake} {tx_fall+50p} 0)
+vpd pd_source 0 pwl(0 {vdd*pd_start} {pd_release} {vdd*pd_start} {pd_release + 50p} 0)
 rclk clk_source clk_in 50
 rrst rst_source rst_in 50
 rpd pd_source pd_in 50
@@ -43,4 +46,4 @@ xbtx tx tx_in vdd_bench 0 sg13g2_buf_2
 
 * DEVICE UNDER TEST
 .include ../cells/rostrx.sp
-xdut com_p com_n ant_p ant_n vcc vddh vss iref tx_bias tx_on rx_bias rx_on rostrx
+xdut com_p com_n ant_p ant_n vcc vddh vss iref tx_bias tx_on rx_bias rx_on bias_on rostrx

@@ -2,7 +2,7 @@ rostrx sleep current from both rails, with the sequencer as kit cells
 
 * The logic current is simulated. The sequencer runs as its Yosys netlist of
 * kit cells with the 500 MHz clock running and en low, on its own source.
-.param wake=0 tx_fall=1u
+.param wake=0 tx_fall=1u pd_start=0 pd_release=0.5n
 .include sequenced_top.inc
 
 * SEQUENCER AS KIT CELLS

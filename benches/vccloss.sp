@@ -2,11 +2,11 @@ rostrx loss of vcc in TX with vddh up, with the sequencer as kit cells
 
 * SUPPLIES
 * As sequenced_top.inc, except that vcc and the sequencer's own supply fall
-* to 0 V over 20 ns from 20 ns, once the TX line has settled. vddh and the
+* to 0 V over 20 ns from 40 ns, once the TX line has settled. vddh and the
 * bench's input drivers stay up, as the system's would. The fall is a half
 * cosine, because at fast_cold a stage device stopped the run with a
 * timestep too small at the corner of a linear ramp.
-.param loss=20n fall=20n
+.param loss=40n fall=20n
 .func falling(t) {0.5 + 0.5*cos(pi*min(max((t - loss)/fall, 0), 1))}
 bvcc vcc_source 0 v={vdd}*falling(time)
 rsupply vcc_source vcc_feed 0.2
@@ -21,27 +21,31 @@ vbench vdd_bench 0 {vdd}
 biref iref 0 i=5u*(temper+273.15)/300.15*tanh(v(iref)/0.1)
 
 * CLOCK AND CONTROLS
-* As sequenced_top.inc with wake = 1: en and tx rise at 4 ns, the wake edge
-* is at 5 ns and tx_on follows at 7 ns. The clock keeps running.
+* As sequenced_top.inc with wake = 1: en and tx rise at 16 ns, the wake
+* edge is at 17 ns, after the wake count that reset loads, and tx_on follows
+* at 19 ns. pd stays low. The clock keeps running.
 vclk clk_source 0 pulse(0 {vdd} 1n 50p 50p 0.95n 2n)
 vrst rst_source 0 pwl(0 0 0.5n 0 0.55n {vdd})
-ven en_source 0 pwl(0 0 4n 0 4.05n {vdd})
-vtx tx_source 0 pwl(0 0 4n 0 4.05n {vdd})
+ven en_source 0 pwl(0 0 16n 0 16.05n {vdd})
+vtx tx_source 0 pwl(0 0 16n 0 16.05n {vdd})
+vpd pd_source 0 0
 rclk clk_source clk_in 50
 rrst rst_source rst_in 50
+rpd pd_source pd_in 50
 ren en_source en_in 50
 rtx tx_source tx_in 50
 xbclk clk clk_in vdd_bench 0 sg13g2_buf_2
 xbrst rst_n rst_in vdd_bench 0 sg13g2_buf_2
+xbpd pd pd_in vdd_bench 0 sg13g2_buf_2
 xben en en_in vdd_bench 0 sg13g2_buf_2
 xbtx tx tx_in vdd_bench 0 sg13g2_buf_2
 
 * DEVICE UNDER TEST
 .include ../cells/rostrx.sp
-xdut com_p com_n ant_p ant_n vcc vddh vss iref tx_bias tx_on rx_bias rx_on rostrx
+xdut com_p com_n ant_p ant_n vcc vddh vss iref tx_bias tx_on rx_bias rx_on bias_on rostrx
 
 * SEQUENCER AS KIT CELLS
-xseq clk rst_n en tx tx_bias tx_on rx_bias rx_on vdd_seq 0 rostrx_seq_gates
+xseq clk rst_n pd en tx tx_bias tx_on rx_bias rx_on bias_on vdd_seq 0 rostrx_seq_gates
 
 * RF PORTS
 rcom_p com_p 0 50
@@ -56,24 +60,24 @@ rant_n ant_n 0 50
 set num_threads=1
 save bvcc#branch vddh#branch v(vcc)
 save v(xdut.btx) v(xdut.brx) v(xdut.gtx) v(xdut.grx) v(xdut.txo_hn)
-tran 10p 80n 0 200p
+tran 10p 100n 0 200p
 
 * TX BEFORE THE LOSS
-meas tran tx_btx find v(xdut.btx) at=19n
-meas tran tx_vddh avg vddh#branch from=17n to=19n
+meas tran tx_btx find v(xdut.btx) at=39n
+meas tran tx_vddh avg vddh#branch from=37n to=39n
 let tx_btx_v = tx_btx
 let tx_vddh_ma = -1e3*tx_vddh
 print tx_btx_v tx_vddh_ma
 
 * AFTER THE LOSS
 * Averages over the last five clock cycles, from 30 ns after vcc reached 0 V.
-meas tran vddh_a avg vddh#branch from=70n to=80n
-meas tran vcc_a avg bvcc#branch from=70n to=80n
-meas tran vcc_end avg v(vcc) from=70n to=80n
-meas tran btx_a avg v(xdut.btx) from=70n to=80n
-meas tran brx_a avg v(xdut.brx) from=70n to=80n
-meas tran gtx_a avg v(xdut.gtx) from=70n to=80n
-meas tran grx_a avg v(xdut.grx) from=70n to=80n
+meas tran vddh_a avg vddh#branch from=90n to=100n
+meas tran vcc_a avg bvcc#branch from=90n to=100n
+meas tran vcc_end avg v(vcc) from=90n to=100n
+meas tran btx_a avg v(xdut.btx) from=90n to=100n
+meas tran brx_a avg v(xdut.brx) from=90n to=100n
+meas tran gtx_a avg v(xdut.gtx) from=90n to=100n
+meas tran grx_a avg v(xdut.grx) from=90n to=100n
 let loss_vddh_ua = -1e6*vddh_a
 let loss_vcc_back_ua = 1e6*vcc_a
 let loss_vcc_current_ua = abs(loss_vcc_back_ua)
