@@ -43,10 +43,12 @@ xshift in out out_n vcc vddh vss rostrx_shift
 vtx_bias tx_bias_src 0 dc {vdd}
 vtx_on tx_on_src 0 dc {vdd}
 vtx_rxb tx_rxb_src 0 dc 0
+vtx_bon tx_bon_src 0 dc {vdd}
 xtx_c1 tx_bias_src t_txb t_txb_n vcc vddh 0 control
 xtx_c2 tx_on_src t_txo t_txo_n vcc vddh 0 control
 xtx_c3 tx_rxb_src t_rxb t_rxb_n vcc vddh 0 control
-xtx iref_tx t_txb t_txb_n t_rxb t_rxb_n t_gtx t_ftx t_grx t_grx vcc vddh 0 rostrx_bias
+xtx_c4 tx_bon_src t_bon t_bon_n vcc vddh 0 control
+xtx iref_tx t_txb t_txb_n t_rxb t_rxb_n t_bon t_bon_n t_gtx t_ftx t_grx t_grx vcc vddh 0 rostrx_bias
 vinj_tx t_ftx t_gtx dc 0 ac 0
 iinj_tx 0 t_gtx dc 0 ac 0
 xtx_line t_gtx t_btx t_txo_n vddh 0 rostrx_linedrv
@@ -58,10 +60,12 @@ xtx_rxload t_brx vcc 0 lineload
 vrx_bias rx_bias_src 0 dc {vdd}
 vrx_on rx_on_src 0 dc {vdd}
 vrx_txb rx_txb_src 0 dc 0
+vrx_bon rx_bon_src 0 dc {vdd}
 xrx_c1 rx_bias_src r_rxb r_rxb_n vcc vddh 0 control
 xrx_c2 rx_on_src r_rxo r_rxo_n vcc vddh 0 control
 xrx_c3 rx_txb_src r_txb r_txb_n vcc vddh 0 control
-xrx iref_rx r_txb r_txb_n r_rxb r_rxb_n r_gtx r_gtx r_grx r_frx vcc vddh 0 rostrx_bias
+xrx_c4 rx_bon_src r_bon r_bon_n vcc vddh 0 control
+xrx iref_rx r_txb r_txb_n r_rxb r_rxb_n r_bon r_bon_n r_gtx r_gtx r_grx r_frx vcc vddh 0 rostrx_bias
 vinj_rx r_frx r_grx dc 0 ac 0
 iinj_rx 0 r_grx dc 0 ac 0
 xrx_line r_grx r_brx r_rxo_n vddh 0 rostrx_linedrv

@@ -37,31 +37,40 @@ xshift in out out_n vcc vddh vss rostrx_shift
 
 * SEQUENCE
 * 500 MHz cycles: sleep, TX at 20 ns (tx_on one cycle later), TX to RX at
-* 90 ns (rx_bias one cycle and rx_on two cycles later), sleep at 160 ns.
-vtx_bias tx_bias_src 0 pwl(0 0 20n 0 20.05n {vdd} 90n {vdd} 90.05n 0)
-vtx_on tx_on_src 0 pwl(0 0 22n 0 22.05n {vdd} 90n {vdd} 90.05n 0)
+* 90 ns (rx_bias one cycle and rx_on two cycles later), sleep at 160 ns,
+* power-down at 200 ns and a restart at 400 ns, once the diode has settled
+* alone. tx_bias rises again wake ns after bias_on, as the sequencer raises it
+* after its wake count, and tx_on one cycle later.
+.param wake=20n
+.param restart_tx={400n + wake}
+vtx_bias tx_bias_src 0 pwl(0 0 20n 0 20.05n {vdd} 90n {vdd} 90.05n 0 {restart_tx} 0 {restart_tx + 50p} {vdd})
+vtx_on tx_on_src 0 pwl(0 0 22n 0 22.05n {vdd} 90n {vdd} 90.05n 0 {restart_tx + 2n} 0 {restart_tx + 2.05n} {vdd})
+vbias_on bias_on_src 0 pwl(0 {vdd} 200n {vdd} 200.05n 0 400n 0 400.05n {vdd})
 vrx_bias rx_bias_src 0 pwl(0 0 92n 0 92.05n {vdd} 160n {vdd} 160.05n 0)
 vrx_on rx_on_src 0 pwl(0 0 94n 0 94.05n {vdd} 160n {vdd} 160.05n 0)
 xc_txb tx_bias_src tx_bias tx_bias_n vcc vddh 0 control
 xc_txo tx_on_src tx_on tx_on_n vcc vddh 0 control
 xc_rxb rx_bias_src rx_bias rx_bias_n vcc vddh 0 control
 xc_rxo rx_on_src rx_on rx_on_n vcc vddh 0 control
+xc_bon bias_on_src bias_on bias_on_n vcc vddh 0 control
 
 * BIAS, DRIVERS AND LINES
-xbias iref tx_bias tx_bias_n rx_bias rx_bias_n gtx gtx grx grx vcc vddh 0 rostrx_bias
+xbias iref tx_bias tx_bias_n rx_bias rx_bias_n bias_on bias_on_n gtx gtx grx grx vcc vddh 0 rostrx_bias
 xdrive_tx gtx btx tx_on_n vddh 0 rostrx_linedrv
 xdrive_rx grx brx rx_on_n vddh 0 rostrx_linedrv
 xload_tx btx vcc 0 lineload
 xload_rx brx vcc 0 lineload
 
 .options method=gear reltol=1e-4
+.csparam restart_tx_s={restart_tx}
 .control
 set num_threads=1
-save gtx grx btx brx tx_bias tx_bias_n rx_bias rx_bias_n xc_txb.in vcc vddh
+save gtx grx btx brx tx_bias tx_bias_n rx_bias rx_bias_n bias_on xc_txb.in xc_bon.in vcc vddh iref xbias.vkb
 save vcc#branch vddh#branch
 save @q.xload_tx.xq1p.qnpn13g2[ic] @q.xload_tx.xq2p.qnpn13g2[ic] @q.xload_rx.xq1p.qnpn13g2[ic] @q.xload_rx.xq2p.qnpn13g2[ic]
 save @n.xbias.xmpo.nsg13_hv_pmos[ids]
-tran 5p 200n 0 10p
+let stop = restart_tx_s + 64n
+tran 5p $&stop 0 10p
 let ids = @n.xbias.xmpo.nsg13_hv_pmos[ids]
 let half_vdd = vcc[0]/2
 let half_vddh = vddh[0]/2
@@ -181,5 +190,39 @@ let tx_vddh_ma = -1000*tx_vddh_i
 let rx_vddh_ma = -1000*rx_vddh_i
 let sleep_vddh_ma = -1000*sleep_vddh_i
 print tx_stage1_ma tx_stage2_ma rx_stage1_ma rx_stage2_ma tx_vddh_ma rx_vddh_ma sleep_vddh_ma
+
+* POWER-DOWN
+* Currents averaged over the last 20 ns of power-down, and the pin voltage.
+meas tran pd_vddh_i avg vddh#branch from=380n to=400n
+meas tran pd_vcc_i avg vcc#branch from=380n to=400n
+meas tran pd_iref find v(iref) at=399n
+let pd_vddh_ua = -1e6*pd_vddh_i
+let pd_vcc_ua = -1e6*pd_vcc_i
+let pd_iref_v = pd_iref
+print pd_vddh_ua pd_vcc_ua pd_iref_v
+
+* RESTART
+* The x100 current when tx_bias rises against its settled value in the dump
+* before power-down, vkb against its value just before tx_bias rises, and the
+* TX line against its value 60 ns after the restart's tx_on, as from sleep.
+meas tran t_bias_on when v(bias_on)=$&half_vddh rise=1 td=390n
+meas tran t_restart_tx when v(tx_bias)=$&half_vddh rise=1 td=390n
+meas tran restart_ids find ids at=$&t_restart_tx
+meas tran dump_ids find ids at=199n
+let restart_error_pct = 100*abs(restart_ids - dump_ids)/dump_ids
+let restart_on = restart_tx_s + 2.025n
+let restart_final = restart_on + 60n
+meas tran restart_btx find v(btx) at=$&restart_final
+let after_restart = (time gt restart_on) * (time lt restart_final)
+let late_restart = vecmax(after_restart * (abs(v(btx) - restart_btx) gt 3m) * time)
+let restart_line_settle_ns = 1e9*(late_restart - restart_on)
+let before_tx = t_restart_tx - 0.1n
+meas tran restart_vkb find v(xbias.vkb) at=$&before_tx
+let after_bias_on = (time gt t_bias_on) * (time lt before_tx)
+let late_vkb = vecmax(after_bias_on * (abs(v(xbias.vkb) - restart_vkb) gt 3m) * time)
+let restart_vkb_ns = 1e9*(late_vkb - t_bias_on)
+let restart_tx_gap_ns = 1e9*(t_restart_tx - t_bias_on)
+let restart_line_over_sleep_ns = restart_line_settle_ns - tx_line_settle_ns
+print restart_tx_gap_ns restart_error_pct restart_vkb_ns restart_line_settle_ns restart_line_over_sleep_ns
 .endc
 .end

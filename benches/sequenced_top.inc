@@ -37,6 +37,12 @@ xbrst rst_n rst_in vdd_bench 0 sg13g2_buf_2
 xben en en_in vdd_bench 0 sg13g2_buf_2
 xbtx tx tx_in vdd_bench 0 sg13g2_buf_2
 
+* BIAS ENABLE
+* Held high through 50 ohm, standing in for the sequencer's bias_on until the
+* sequencer drives it.
+vbon bon_source 0 {vdd}
+rbon bon_source bias_on 50
+
 * DEVICE UNDER TEST
 .include ../cells/rostrx.sp
-xdut com_p com_n ant_p ant_n vcc vddh vss iref tx_bias tx_on rx_bias rx_on rostrx
+xdut com_p com_n ant_p ant_n vcc vddh vss iref tx_bias tx_on rx_bias rx_on bias_on rostrx

@@ -18,17 +18,20 @@ biref iref 0 i=5u*(temper+273.15)/300.15*tanh(v(iref)/0.1)
 
 * MODE
 * Static controls at logic levels through 50 ohm. txmode = 1 is TX with its
-* line released, txmode = 0 is RX, changed by alterparam and reset.
+* line released, txmode = 0 is RX, changed by alterparam and reset. The bias
+* generator runs (bias_on high).
 .param txmode=1
 vtxb txb_source 0 {vdd*txmode}
 vtxo txo_source 0 {vdd*txmode}
 vrxb rxb_source 0 {vdd*(1-txmode)}
 vrxo rxo_source 0 {vdd*(1-txmode)}
+vbon bon_source 0 {vdd}
 rtxb txb_source tx_bias 50
 rtxo txo_source tx_on 50
 rrxb rxb_source rx_bias 50
 rrxo rxo_source rx_on 50
+rbon bon_source bias_on 50
 
 * DEVICE UNDER TEST
 .include ../cells/rostrx.sp
-xdut com_p com_n ant_p ant_n vcc vddh vss iref tx_bias tx_on rx_bias rx_on rostrx
+xdut com_p com_n ant_p ant_n vcc vddh vss iref tx_bias tx_on rx_bias rx_on bias_on rostrx

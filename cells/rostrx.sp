@@ -1,4 +1,4 @@
-.subckt rostrx com_p com_n ant_p ant_n vcc vddh vss iref tx_bias tx_on rx_bias rx_on
+.subckt rostrx com_p com_n ant_p ant_n vcc vddh vss iref tx_bias tx_on rx_bias rx_on bias_on
 
 * CONTROL BUFFERS
 * Kit buffers take the sequencer's outputs at the macro edge.
@@ -6,17 +6,19 @@ xbtxb txb_l tx_bias vcc vss sg13g2_buf_4   ; x4 for the shifter's 16 um input pa
 xbtxo txo_l tx_on vcc vss sg13g2_buf_4   ; as xbtxb
 xbrxb rxb_l rx_bias vcc vss sg13g2_buf_4   ; as xbtxb
 xbrxo rxo_l rx_on vcc vss sg13g2_buf_4   ; as xbtxb
+xbbon bon_l bias_on vcc vss sg13g2_buf_4   ; as xbtxb
 
 * LEVEL SHIFTERS
 xstxb txb_l txb_h txb_hn vcc vddh vss rostrx_shift
 xstxo txo_l txo_h txo_hn vcc vddh vss rostrx_shift
 xsrxb rxb_l rxb_h rxb_hn vcc vddh vss rostrx_shift
 xsrxo rxo_l rxo_h rxo_hn vcc vddh vss rostrx_shift
+xsbon bon_l bon_h bon_hn vcc vddh vss rostrx_shift
 
 * BIAS AND LINE DRIVERS
 * The reference follower gates (ftx, frx) join G here. They are separate
 * pins of the bias cell only so that its loop can be broken in biasloop.
-xbias iref txb_h txb_hn rxb_h rxb_hn gtx gtx grx grx vcc vddh vss rostrx_bias
+xbias iref txb_h txb_hn rxb_h rxb_hn bon_h bon_hn gtx gtx grx grx vcc vddh vss rostrx_bias
 xdtx gtx btx txo_hn vddh vss rostrx_linedrv
 xdrx grx brx rxo_hn vddh vss rostrx_linedrv
 
@@ -77,6 +79,8 @@ xwtxb txb_h vss cparasitic c=10f
 xwtxbn txb_hn vss cparasitic c=10f
 xwrxb rxb_h vss cparasitic c=10f
 xwrxbn rxb_hn vss cparasitic c=10f
+xwbon bon_h vss cparasitic c=10f
+xwbonn bon_hn vss cparasitic c=10f
 xwtxo txo_hn vss cparasitic c=10f
 xwrxo rxo_hn vss cparasitic c=10f
 xwgtx gtx vss cparasitic c=5f

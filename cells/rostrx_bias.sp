@@ -1,4 +1,4 @@
-.subckt rostrx_bias iref tx_bias tx_bias_n rx_bias rx_bias_n gtx ftx grx frx vcc vddh vss
+.subckt rostrx_bias iref tx_bias tx_bias_n rx_bias rx_bias_n bias_on bias_on_n gtx ftx grx frx vcc vddh vss
 
 * Junction areas are left at 0 on purpose, so the kit model computes them from w and ng.
 * rppd lengths follow R = 256.9 ohm * l/w + 70.2 ohm * 1u/w.
@@ -6,20 +6,36 @@
 * grx; they are separate so that each loop can be broken for its loop gain.
 
 * MIRROR
-* iref runs through the diode and then through rcas, so the pin sits one
-* iref*rcas drop below the diode gate. That drop sets the output cascode gate
-* and leaves the x100 device about 0.5 V of drain-source voltage.
-xmpd pg pg vddh vddh sg13_hv_pmos w=4u l=2u ng=1              $ unit, 5 uA at 27 C
-xrcas pg iref vss rppd w=0.5u l=194u                          $ 100 kohm, 0.5 V at 27 C
-xmpo drain pg vddh vddh sg13_hv_pmos w=406u l=2u ng=58        $ x100, 500 uA; 1.5% wider for its lower drain-source voltage
-xmpk vkb pg vddh vddh sg13_hv_pmos w=40u l=2u ng=5            $ x10, cascode bias
-xmpc steer iref drain drain sg13_hv_pmos w=100u l=0.5u ng=10   $ output cascode in its own well, keeps the x100 drain still while the steering node swings
+* The diode conducts iref in every state. While the bias runs, a PMOS follower
+* drives pg from the diode's drain (d1), so the gate node sees the follower's
+* gm instead of the diode's and recovers in a few ns from the kick of the
+* x100 leaving triode at each restart. In power-down the follower's bias is
+* cut and xmsw makes the diode a plain diode again. Neither gate is switched.
+xmpd d1 pg vddh vddh sg13_hv_pmos w=4u l=2u ng=1              $ unit, 5 uA at 27 C
+xrcas d1 iref vss rppd w=0.5u l=194u                          $ 100 kohm, keeps the pin clear of d1
+xmsw pg bias_on d1 vddh sg13_hv_pmos w=1u l=0.45u ng=1        $ diode connection in power-down
+xmf vss d1 pg pg sg13_hv_pmos w=60u l=0.45u ng=6              $ follower, about 2.5 mS at 300 uA, in its own well
+xmfu fbias bias_on_n vddh vddh sg13_hv_pmos w=20u l=0.45u ng=2 $ cuts the follower's bias
+xrfu fbias pg vss rppd w=2u l=28.5u                           $ 3.7 kohm, about 300 uA
+xmpo drain pg vddh vddh sg13_hv_pmos w=409u l=2u ng=58        $ x100, 500 uA; wider for its lower drain-source voltage
+xmpc steer vcb drain drain sg13_hv_pmos w=100u l=0.5u ng=10   $ output cascode in its own well, keeps the x100 drain still while the steering node swings
 
-* MIRROR DECOUPLING
-* Gate charge from the steering node reaches pg only through the cascode, and
-* the residue must stay below 2% of the current 1 ns after each switch.
-xcpg vddh pg cap_cmim w=30u l=30u                             $ 1.4 pF
-xckb vddh iref cap_cmim w=30u l=30u                           $ 1.4 pF
+* RESTART KICK
+* d1 must fall by the follower's gate-source voltage when the bias starts,
+* and only iref can pull it down. The falling bias_on_n pulls it most of the
+* way through xckr, and the loop lifts it the rest quickly, because the
+* diode's current rises steeply as pg falls.
+xckr bias_on_n d1 cap_cmim w=5u l=5u                          $ 37 fF
+
+* OUTPUT CASCODE BIAS
+* Its own branch, so that the cascode's gate charge at each restart never
+* reaches the diode. Mb runs at the cascode's density, so the x100 keeps
+* I*rcb1, about 0.5 V, of drain-source voltage.
+xrcb1 vddh cba vss rppd w=3u l=19.2u                          $ 1.67 kohm
+xmcb vcb vcb cba cba sg13_hv_pmos w=60u l=0.5u ng=6           $ 300 uA, 3/5 of the cascode
+xrcb2 vcb cbsw vss rppd w=3u l=69.3u                          $ 6 kohm
+xmcbs cbsw bias_on vss vss sg13_hv_nmos w=12u l=0.45u ng=2    $ cuts the branch in power-down
+xccb vddh vcb cap_cmim w=18u l=18u                            $ 0.5 pF against the steering node's kick
 
 * STEERING
 * The level shifter's falling outputs lead its rising ones, so a switch
@@ -34,15 +50,18 @@ xmsd2 dmid rx_bias dump dmid sg13_hv_pmos w=40u l=0.45u ng=4   $ as xmsd1, so th
 * steering node moves little between modes.
 xmnd dump dump dq vss sg13_hv_nmos w=40u l=0.45u ng=4            $ Vgs near the reference followers'
 xqd dq dq de vss npn13G2 Nx=1                                    $ Vbe of the TX reference
-xrde de vss vss rppd w=0.62u l=0.5u                              $ 320 ohm, as the TX reference
+xrde de dcut vss rppd w=0.62u l=0.5u                             $ 320 ohm, as the TX reference
+xmdc dcut bias_on vss vss sg13_hv_nmos w=20u l=0.45u ng=4         $ cuts the dump in power-down, about 10 mV at 0.5 mA
 
 * CASCODE BIAS
 * The bias diode sits on vcc at the cascodes' current density, so the
-* reference collectors track vcc. Each wake lifts a collector from vss and
-* kicks vkb through the cascode's gate capacitance. A slow recovery there
-* shows up as a slow thermal tail on G, so vkb gets 50 uA and 1 pF.
-xmnk vkb vkb vcc vss sg13_hv_nmos w=3u l=0.45u ng=1              $ 50 uA, 1/10 of the cascode
-xckc vkb vss cap_cmim w=26u l=26u                                $ 1 pF
+* reference collectors track vcc. It is fed from vddh through a resistor, not
+* from the mirror, so that it starts in a few ns at each restart and after
+* power-up in either supply order.
+xmkb kbias bias_on_n vddh vddh sg13_hv_pmos w=10u l=0.45u ng=1   $ cuts the branch in power-down
+xrkb kbias vkb vss rppd w=1u l=34.8u                             $ 9 kohm, about 100 uA
+xmnk vkb vkb vcc vss sg13_hv_nmos w=6u l=0.45u ng=2              $ 1/5 of the cascode
+xckc vkb vss cap_cmim w=18u l=18u                                $ 0.5 pF, holds vkb against the cascodes' kick at each wake
 
 * TX REFERENCE
 * The line followers are 28 and 14 times the reference followers, and they
