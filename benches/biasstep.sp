@@ -202,12 +202,13 @@ let pd_iref_v = pd_iref
 print pd_vddh_ua pd_vcc_ua pd_iref_v
 
 * RESTART
-* The x100 current when tx_bias rises against its settled value in the dump
-* before power-down, vkb against its value just before tx_bias rises, and the
-* TX line against its value 60 ns after the restart's tx_on, as from sleep.
+* The x100 current at the tx_bias source edge, before the steering switch
+* kicks it, against its settled value in the dump before power-down, vkb
+* against its value 1 ns before the shifted tx_bias rises, and the TX line
+* against its value 60 ns after the restart's tx_on, as from sleep.
 meas tran t_bias_on when v(bias_on)=$&half_vddh rise=1 td=390n
 meas tran t_restart_tx when v(tx_bias)=$&half_vddh rise=1 td=390n
-meas tran restart_ids find ids at=$&t_restart_tx
+meas tran restart_ids find ids at=$&restart_tx_s
 meas tran dump_ids find ids at=199n
 let restart_error_pct = 100*abs(restart_ids - dump_ids)/dump_ids
 let restart_on = restart_tx_s + 2.025n
@@ -216,7 +217,7 @@ meas tran restart_btx find v(btx) at=$&restart_final
 let after_restart = (time gt restart_on) * (time lt restart_final)
 let late_restart = vecmax(after_restart * (abs(v(btx) - restart_btx) gt 3m) * time)
 let restart_line_settle_ns = 1e9*(late_restart - restart_on)
-let before_tx = t_restart_tx - 0.1n
+let before_tx = t_restart_tx - 1n
 meas tran restart_vkb find v(xbias.vkb) at=$&before_tx
 let after_bias_on = (time gt t_bias_on) * (time lt before_tx)
 let late_vkb = vecmax(after_bias_on * (abs(v(xbias.vkb) - restart_vkb) gt 3m) * time)

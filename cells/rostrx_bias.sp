@@ -6,33 +6,41 @@
 * grx; they are separate so that each loop can be broken for its loop gain.
 
 * MIRROR
-* The diode conducts iref in every state. While the bias runs, a PMOS follower
-* drives pg from the diode's drain (d1), so the gate node sees the follower's
-* gm instead of the diode's and recovers in a few ns from the kick of the
-* x100 leaving triode at each restart. In power-down the follower's bias is
-* cut and xmsw makes the diode a plain diode again. Neither gate is switched.
-xmpd d1 pg vddh vddh sg13_hv_pmos w=4u l=2u ng=1              $ unit, 5 uA at 27 C
-xrcas d1 iref vss rppd w=0.5u l=194u                          $ 100 kohm, keeps the pin clear of d1
-xmsw pg bias_on d1 vddh sg13_hv_pmos w=1u l=0.45u ng=1        $ diode connection in power-down
-xmf vss d1 pg pg sg13_hv_pmos w=60u l=0.45u ng=6              $ follower, about 2.5 mS at 300 uA, in its own well
-xmfu fbias bias_on_n vddh vddh sg13_hv_pmos w=20u l=0.45u ng=2 $ cuts the follower's bias
-xrfu fbias pg vss rppd w=2u l=28.5u                           $ 3.7 kohm, about 300 uA
-xmpo drain pg vddh vddh sg13_hv_pmos w=409u l=2u ng=58        $ x100, 500 uA; wider for its lower drain-source voltage
+* The diode conducts iref in every state. While the bias runs, two matched
+* PMOS followers drive the gates from the diode's drain (d1): a small one
+* drives the diode's own gate (pgd), a 4x one the x100's (pg). The x100's gate
+* then sees a follower's gm instead of the diode's, and the kick of the x100
+* leaving triode at each restart lands on the large follower only, outside
+* the diode's loop. In power-down the followers' bias is cut, xmsw makes the
+* diode a plain diode again and xmsg joins the x100's gate to it. Neither
+* gate is ever pulled to a rail.
+xmpd dd pgd vddh vddh sg13_hv_pmos w=4u l=2u ng=1             $ unit, 5 uA at 27 C
+xmpdc d1 vcb dd dd sg13_hv_pmos w=1u l=0.5u ng=1              $ cascode at xmpc's density, so the diode's drain-source voltage is the x100's
+xmpdb d1 bias_on dd vddh sg13_hv_pmos w=1u l=0.45u ng=1       $ bypasses the cascode in power-down, when vcb is off
+xrcas d1 iref vss rppd w=0.5u l=116.5u                        $ 60 kohm, keeps the pin above 0.3 V at slow_hot
+xmsw pgd bias_on d1 vddh sg13_hv_pmos w=1u l=0.45u ng=1       $ diode connection in power-down
+xmsg pg bias_on pgd vddh sg13_hv_pmos w=1u l=0.45u ng=1       $ holds the x100's gate on the diode in power-down
+xmf vss d1 pg pg sg13_hv_pmos w=20u l=0.45u ng=4              $ x100 follower, about 250 uA, in its own well
+xmfs vss d1 pgd pgd sg13_hv_pmos w=5u l=0.45u ng=1            $ diode follower, 1/4 of xmf at its density
+xmfu fbias bias_on_n vddh vddh sg13_hv_pmos w=20u l=0.45u ng=2 $ cuts both followers' bias
+xrfu fbias pg vss rppd w=2u l=28.5u                           $ 3.7 kohm
+xrfs fbias pgd vss rppd w=0.5u l=28.53u                       $ 14.8 kohm, 4 times xrfu
+xmpo drain pg vddh vddh sg13_hv_pmos w=404u l=2u ng=58        $ x100, 500 uA; 1% wider for its lower drain-source voltage at slow_hot
 xmpc steer vcb drain drain sg13_hv_pmos w=100u l=0.5u ng=10   $ output cascode in its own well, keeps the x100 drain still while the steering node swings
 
 * RESTART KICK
-* d1 must fall by the follower's gate-source voltage when the bias starts,
+* d1 must fall by the followers' gate-source voltage when the bias starts,
 * and only iref can pull it down. The falling bias_on_n pulls it most of the
 * way through xckr, and the loop lifts it the rest quickly, because the
-* diode's current rises steeply as pg falls.
-xckr bias_on_n d1 cap_cmim w=5u l=5u                          $ 37 fF
+* diode's current rises steeply as pgd falls.
+xckr bias_on_n d1 cap_cmim w=4u l=4u                          $ 24 fF
 
 * OUTPUT CASCODE BIAS
 * Its own branch, so that the cascode's gate charge at each restart never
 * reaches the diode. Mb runs at the cascode's density, so the x100 keeps
-* I*rcb1, about 0.5 V, of drain-source voltage.
-xrcb1 vddh cba vss rppd w=3u l=19.2u                          $ 1.67 kohm
-xmcb vcb vcb cba cba sg13_hv_pmos w=60u l=0.5u ng=6           $ 300 uA, 3/5 of the cascode
+* about I*xrcb1 of drain-source voltage.
+xrcb1 vddh cba vss rppd w=3u l=28.9u                          $ 2.5 kohm, about 0.6 V
+xmcb vcb vcb cba cba sg13_hv_pmos w=60u l=0.5u ng=6           $ about 250 uA, 3/5 of the cascode
 xrcb2 vcb cbsw vss rppd w=3u l=69.3u                          $ 6 kohm
 xmcbs cbsw bias_on vss vss sg13_hv_nmos w=12u l=0.45u ng=2    $ cuts the branch in power-down
 xccb vddh vcb cap_cmim w=18u l=18u                            $ 0.5 pF against the steering node's kick
