@@ -18,14 +18,15 @@ biref iref 0 i=5u*(temper+273.15)/300.15*tanh(v(iref)/0.1)
 
 * MODE
 * Static controls at logic levels through 50 ohm. txmode = 1 is TX with its
-* line released, txmode = 0 is RX, changed by alterparam and reset. The bias
-* generator runs (bias_on high).
-.param txmode=1
-vtxb txb_source 0 {vdd*txmode}
-vtxo txo_source 0 {vdd*txmode}
-vrxb rxb_source 0 {vdd*(1-txmode)}
-vrxo rxo_source 0 {vdd*(1-txmode)}
-vbon bon_source 0 {vdd}
+* line released, txmode = 0 is RX, changed by alterparam and reset. bias = 1
+* runs the bias generator, and bias = 0 powers it down with every control
+* low.
+.param txmode=1 bias=1
+vtxb txb_source 0 {vdd*txmode*bias}
+vtxo txo_source 0 {vdd*txmode*bias}
+vrxb rxb_source 0 {vdd*(1-txmode)*bias}
+vrxo rxo_source 0 {vdd*(1-txmode)*bias}
+vbon bon_source 0 {vdd*bias}
 rtxb txb_source tx_bias 50
 rtxo txo_source tx_on 50
 rrxb rxb_source rx_bias 50

@@ -20,8 +20,8 @@ xmpdb d1 bias_on dd vddh sg13_hv_pmos w=1u l=0.45u ng=1       $ bypasses the cas
 xrcas d1 iref vss rppd w=0.5u l=116.5u                        $ 60 kohm, keeps the pin above 0.3 V at slow_hot
 xmsw pgd bias_on d1 vddh sg13_hv_pmos w=1u l=0.45u ng=1       $ diode connection in power-down
 xmsg pg bias_on pgd vddh sg13_hv_pmos w=1u l=0.45u ng=1       $ holds the x100's gate on the diode in power-down
-xmf vss d1 pg pg sg13_hv_pmos w=20u l=0.45u ng=4              $ x100 follower, about 250 uA, in its own well
-xmfs vss d1 pgd pgd sg13_hv_pmos w=5u l=0.45u ng=1            $ diode follower, 1/4 of xmf at its density
+xmf vcc d1 pg pg sg13_hv_pmos w=20u l=0.45u ng=4              $ x100 follower, about 250 uA, in its own well
+xmfs vcc d1 pgd pgd sg13_hv_pmos w=5u l=0.45u ng=1            $ diode follower, 1/4 of xmf at its density
 xmfu fbias bias_on_n vddh vddh sg13_hv_pmos w=20u l=0.45u ng=2 $ cuts both followers' bias
 xrfu fbias pg vss rppd w=2u l=28.5u                           $ 3.7 kohm
 xrfs fbias pgd vss rppd w=0.5u l=28.53u                       $ 14.8 kohm, 4 times xrfu
@@ -38,11 +38,14 @@ xckr bias_on_n d1 cap_cmim w=4u l=4u                          $ 24 fF
 * OUTPUT CASCODE BIAS
 * Its own branch, so that the cascode's gate charge at each restart never
 * reaches the diode. Mb runs at the cascode's density, so the x100 keeps
-* about I*xrcb1 of drain-source voltage.
-xrcb1 vddh cba vss rppd w=3u l=28.9u                          $ 2.5 kohm, about 0.6 V
+* about I*xrcb1 of drain-source voltage. The branch and both followers
+* return their current into vcc, as the vkb diode does, so that the sleep
+* current from both rails does not rise. In sleep vcc then takes back about
+* 0.6 mA.
+xrcb1 vddh cba vss rppd w=3u l=27.75u                         $ 2.4 kohm, about 0.6 V
 xmcb vcb vcb cba cba sg13_hv_pmos w=60u l=0.5u ng=6           $ about 250 uA, 3/5 of the cascode
-xrcb2 vcb cbsw vss rppd w=3u l=69.3u                          $ 6 kohm
-xmcbs cbsw bias_on vss vss sg13_hv_nmos w=12u l=0.45u ng=2    $ cuts the branch in power-down
+xrcb2 vcb cbsw vss rppd w=3u l=18.41u                         $ 1.6 kohm
+xmcbs cbsw bias_on vcc vss sg13_hv_nmos w=12u l=0.45u ng=2    $ cuts the branch in power-down
 xccb vddh vcb cap_cmim w=18u l=18u                            $ 0.5 pF against the steering node's kick
 
 * STEERING

@@ -494,6 +494,73 @@ Reference thermal tail
    TX to RX is now 7.30 ns at tt and 7.98 ns at slow_hot on the
    extraction (sim modes).
 
+Power-down and restart
+----------------------
+
+In power-down (bias_on low) the diode keeps iref and the dump, the cascode
+bias, the output cascode's bias and the followers' bias are cut. Restart
+figures below are from a scratch deck of the bias cell and line drivers
+that starts in power-down and raises bias_on at 5 ns, with the time for the
+x100 current to come within 1% of its final value in the dump (schematic,
+slow_cold unless named).
+
+Plain mirror restarts in 680 ns
+   With only the dump cut, the x100 left triode and kicked pg by 64 mV
+   (40% of its current), and the current took 684 ns to come within 1%.
+   The diode's gm is 23 uS at slow_cold, against 4.2 pF on pg.
+
+Cascode gate on the iref pin
+   The output cascode's gate sat on the pin node, which has 1.4 pF behind
+   the 100 kohm cascode resistor. The cascode's own kick moved that node by
+   65 mV, and it recovered with a time constant near 200 ns, which dragged pg
+   after it. The cascode now has its own resistor and diode branch (vcb),
+   cut in power-down, and the pin node carries no capacitor. With that
+   branch held at its value, the restart took 350 ns with L = 2 um, 135 ns
+   with L = 1 um and 36 ns with L = 0.5 um (diode, x100 and vkb copy scaled
+   at constant W/L). The shorter mirrors were not kept, because the diode's
+   threshold mismatch grows as 1/L.
+
+One follower on the mirror gate
+   A PMOS follower from the diode's drain (d1) to pg gave pg the follower's
+   gm. d1 must fall by the follower's gate-source voltage at each restart,
+   and only iref pulls it down, so pg first rose and the x100 stayed off for
+   40 ns. A 37 fF capacitor from bias_on_n to d1 now pulls it most of the
+   way. The x100's kick still loaded the follower, whose output is the
+   diode's gate, so it moved d1 by about 50 mV, and the restart took 27 to
+   50 ns over a sweep of follower size, bias and kick capacitor.
+
+Two matched followers
+   A small follower drives the diode's gate and a 4x one at the same density
+   drives the x100's, so the x100's kick no longer reaches the diode's loop.
+   The restart took 12.2, 16.3, 16.6 and 14.5 ns at slow_hot, tt, slow_cold
+   and fast_cold with a 24 fF kick capacitor. With 37 fF slow_hot took
+   28 ns, because the kick took the pin below its compliance. Followers of
+   60 um (the small one 15 um) took 22 ns at slow_cold, for the capacitance
+   they put on d1.
+
+Pin below its compliance at slow_hot
+   With the followers the pin sits the followers' gate-source voltage lower,
+   and at slow_hot it fell to 0.16 V, where the bench's sink gives 8% less
+   current (x100 552 uA against 599 uA). rcas went from 100 to 60 kohm, and
+   the pin now sits at 0.35 V there.
+
+x100 in triode at slow_hot
+   The new cascode bias left the x100 0.33 V of drain-source voltage at
+   slow_hot, with an overdrive near 0.45 V, and its current was 2.4% low. The
+   branch's top resistor went from 1.67 to 2.5 kohm. The diode now has a
+   cascode at xmpc's density, so both see the same drain-source voltage.
+
+Steering error without the gate capacitors
+   Without the 1.4 pF on pg and on the pin node, the x100 was 2.5% off 1 ns
+   after a switch into a reference at slow_cold (sim biasstep). 0.5 pF on
+   vcb and 300 uA in its branch brought it to 0.39% there, 0.26% at tt and
+   1.26% at slow_hot (sim biasstep at each corner).
+
+Restart figure taken during the steering kick
+   biasstep first read the x100 at the shifted tx_bias edge, when the TX
+   switch has already closed, and gave 1.2 to 4.5%. It now reads it at the
+   tx_bias source edge.
+
 Drawn core
 ----------
 
