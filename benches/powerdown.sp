@@ -1,8 +1,7 @@
 rostrx power-down current from both rails at 85 C
 
-* Every control is low and bias_on is low. The run is at 85 C whatever the
-* corner's own temperature, because leakage is largest there.
-.param bias=0
+* Every control is low and bias_on is low. The budget holds at 85 C, where
+* leakage is largest, so the bench is run with --at temp=85 at every corner.
 .include static_top.inc
 
 * RF PORTS
@@ -15,7 +14,8 @@ rant_n ant_n 0 50
 
 .control
 set num_threads=1
-option temp=85
+alterparam bias=0
+reset
 save vcc#branch vddh#branch v(iref)
 save @n.xdut.xbias.xmpd.nsg13_hv_pmos[ids] @n.xdut.xbias.xmpo.nsg13_hv_pmos[ids]
 save @n.xdut.xbias.xmfu.nsg13_hv_pmos[ids] @n.xdut.xbias.xmkb.nsg13_hv_pmos[ids] @n.xdut.xbias.xmcbs.nsg13_hv_nmos[ids]

@@ -25,7 +25,7 @@ xmfs vcc d1 pgd pgd sg13_hv_pmos w=5u l=0.45u ng=1            $ diode follower, 
 xmfu fbias bias_on_n vddh vddh sg13_hv_pmos w=20u l=0.45u ng=2 $ cuts both followers' bias
 xrfu fbias pg vss rppd w=2u l=28.5u                           $ 3.7 kohm
 xrfs fbias pgd vss rppd w=0.5u l=28.53u                       $ 14.8 kohm, 4 times xrfu
-xmpo drain pg vddh vddh sg13_hv_pmos w=404u l=2u ng=58        $ x100, 500 uA; 1% wider for its lower drain-source voltage at slow_hot
+xmpo drain pg vddh vddh sg13_hv_pmos w=400.4u l=2u ng=58      $ x100, 500 uA; 0.1% over 100 units keeps the former current at slow_hot
 xmpc steer vcb drain drain sg13_hv_pmos w=100u l=0.5u ng=10   $ output cascode in its own well, keeps the x100 drain still while the steering node swings
 
 * RESTART KICK
@@ -40,8 +40,8 @@ xckr bias_on_n d1 cap_cmim w=4u l=4u                          $ 24 fF
 * reaches the diode. Mb runs at the cascode's density, so the x100 keeps
 * about I*xrcb1 of drain-source voltage. The branch and both followers
 * return their current into vcc, as the vkb diode does, so that the sleep
-* current from both rails does not rise. In sleep vcc then takes back about
-* 0.6 mA.
+* current from both rails stays near its former value. In sleep vcc then
+* takes back 0.7 to 0.8 mA.
 xrcb1 vddh cba vss rppd w=3u l=27.75u                         $ 2.4 kohm, about 0.6 V
 xmcb vcb vcb cba cba sg13_hv_pmos w=60u l=0.5u ng=6           $ about 250 uA, 3/5 of the cascode
 xrcb2 vcb cbsw vss rppd w=3u l=18.41u                         $ 1.6 kohm
@@ -67,8 +67,7 @@ xmdc dcut bias_on vss vss sg13_hv_nmos w=20u l=0.45u ng=4         $ cuts the dum
 * CASCODE BIAS
 * The bias diode sits on vcc at the cascodes' current density, so the
 * reference collectors track vcc. It is fed from vddh through a resistor, not
-* from the mirror, so that it starts in a few ns at each restart and after
-* power-up in either supply order.
+* from the mirror, so that it starts in a few ns at each restart.
 xmkb kbias bias_on_n vddh vddh sg13_hv_pmos w=10u l=0.45u ng=1   $ cuts the branch in power-down
 xrkb kbias vkb vss rppd w=1u l=34.8u                             $ 9 kohm, about 100 uA
 xmnk vkb vkb vcc vss sg13_hv_nmos w=6u l=0.45u ng=2              $ 1/5 of the cascode

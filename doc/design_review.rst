@@ -282,6 +282,43 @@ with the power-down mode.
        the 1 dB drive and a stretch row up to the 3 dB drive. Met up to the
        1 dB drive (1.360 V at fast_cold at most); up to the 3 dB drive 1.428 V at tt and 1.519 V at fast_cold, open in
        signoff/pending (sim loadpull).
+   * - D4
+     - At power-up vkb charged at 50 uA into 1 pF for 40 to 60 ns, and the
+       reference loop could not hold G before it was up.
+     - medium
+     - vkb is fed from vddh through 9 kohm (about 100 uA) onto 0.5 pF and
+       cut in power-down, so it starts with bias_on. The lines stay down
+       for the sequencer's wake count.
+     - biasstep's restart: vkb is within 3 mV 3.2 to 6.8 ns after bias_on
+       rises (sim biasstep at each corner). The power-up bench with each
+       supply order was not run with this change.
+   * - D6
+     - With the iref pin grounded the diode took 18 uA and stage 2 drew
+       26 mA a device at tt.
+     - medium
+     - Not fixed. With the gate followers the short current is d1 over
+       the 60 kohm of rcas, and a larger rcas would take the pin below the
+       sink's compliance at slow_hot (Design notes, Grounded iref pin).
+     - A scratch deck with the pin shorted in TX: the pin takes 11.9 uA at
+       tt and 16.7 uA at fast_cold, and vcc draws 2.3 and 3.9 times its
+       normal current (54.1 and 70.6 mA). Not met against the 1.5 times
+       aimed for.
+   * - E2
+     - Cutting the mirror's diode or gates made the wake from power-down
+       0.76 to 1.9 us at slow_cold, and cutting only below the x100 drain
+       280 to 410 ns.
+     - high
+     - The diode keeps iref and no gate goes to a rail. While the bias
+       runs, matched followers drive the diode's and the x100's gates from
+       the diode's drain, the output cascode has its own bias branch, and a
+       small capacitor from bias_on_n starts the loop (Design notes,
+       Power-down and restart).
+     - biasstep with 200 ns of power-down and tx_bias 20 ns after bias_on:
+       the x100 is within 0.29, 0.45, 0.38 and 0.82% (tt, slow_hot, slow_cold, fast_cold) of its settled current when tx_bias rises
+       (sim biasstep at each corner). The TX line then settles 0.57 to 0.88 ns
+       later than from sleep, which is not met. In power-down the macro
+       without the sequencer draws 5.97 to 6.08 uA at 85 C, 5.97 uA of it
+       in the diode (sim powerdown at tt, slow_hot and fast_cold).
    * - D7
      - The model and the plots were hard to use as a new user.
      - low

@@ -561,6 +561,62 @@ Restart figure taken during the steering kick
    switch has already closed, and gave 1.2 to 4.5%. It now reads it at the
    tx_bias source edge.
 
+Sleep current with the new branches
+   Both followers (about 310 uA) and the output cascode's bias branch
+   (about 250 uA) run in sleep, as the mirror must stay ready there. Returned
+   to vss they raised sleep's vddh current from 0.56 to 1.21 mA at tt (sim
+   biasstep). They now return into vcc, as the vkb diode does, so the sum of
+   both rails stays near its former value, and vcc takes back 0.70 mA at tt
+   and 0.80 mA at fast_cold in sleep at 85 C (sim sleep, extraction). The
+   x100 first ran 1.7% above its former current at tt and 0.9% at slow_hot,
+   which took the sleep figure from 653.0 to 660.7 uA at tt and from 657.7
+   to 666.1 uA at fast_cold. At 400.4 um it gives its former current at
+   slow_hot, and the sleep figure is 655.4 and 660.8 uA (sim sleep at 85 C,
+   extraction). The last 2.4 to 3.1 uA were not recovered, because a
+   narrower x100 would lower the current at slow_hot, where OP1dB has the
+   least margin.
+
+Restart figures
+   With bias_on 200 ns low and tx_bias 20 ns after bias_on rises, the x100
+   is within 0.29, 0.45, 0.38 and 0.82% of its settled current at tt,
+   slow_hot, slow_cold and fast_cold when tx_bias rises, and vkb is within
+   3 mV 4.8, 6.8, 4.7 and 3.2 ns after bias_on (sim biasstep). In power-down
+   the bench's bias cell, drivers and shifters draw the diode's iref and
+   0.08 to 0.15 uA from vcc. The steering error 1 ns after a switch is
+   0.18, 0.94, 0.24 and 0.24%. The TX line from sleep settles in 5.02,
+   6.21, 4.76 and 4.18 ns, against 4.49 ns at tt and 4.50 ns at slow_cold
+   before the change. One biasstep run takes about 150 CPU-s.
+
+TX line after a restart later than from sleep (missed)
+   After the restart the TX line comes within 3 mV of its final value 0.88,
+   0.57, 0.65 and 0.63 ns later than from sleep at tt, slow_hot, slow_cold and
+   fast_cold (sim biasstep, tx_bias 20 ns after bias_on). With tx_bias 24 ns
+   after bias_on it was still 0.34, 0.33, 0.32 and 0.15 ns later, and the
+   x100 still 0.28, 0.01, 0.34 and 0.31% off (a scratch copy of biasstep,
+   with the x100 at 404 um), so a slow
+   tail near 0.3% of the mirror current, about 0.6 mV on the line, remains
+   after the fast part of the restart. Its source was not found.
+
+Power-down current
+   With every control low and bias_on low at 85 C the whole macro without
+   the sequencer draws 5.98, 5.97 and 6.08 uA from both rails at tt,
+   slow_hot and fast_cold, of which the diode takes 5.97 uA and everything
+   else 0.018, 0.002 and 0.115 uA (sim powerdown --at temp=85, extraction).
+
+Grounded iref pin (missed)
+   With the pin shorted to vss in TX, the pin takes 11.9 uA at tt and
+   16.7 uA at fast_cold (2.4 and 4.3 times nominal), and vcc rises from 23.3
+   to 54.1 mA and from 18.0 to 70.6 mA (a scratch deck on static_top, at tt
+   and fast_cold). The follower loop holds d1, so the short current is d1
+   over the 60 kohm of rcas, and d1 follows vddh. A larger rcas would take
+   the pin below the sink's compliance at slow_hot. No bound was built.
+
+OP1dB at slow_hot
+   With the x100 at 404 um OP1dB was 0.943 dBm at slow_hot (sim
+   compression, extraction), against 0.97 dBm before the change, although
+   the mirror ran 0.9% higher there. At 400.4 um it is 0.962 dBm, 2.977 dBm
+   at tt and 1.112 dBm at fast_cold.
+
 Drawn core
 ----------
 
