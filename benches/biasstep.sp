@@ -38,9 +38,9 @@ xshift in out out_n vcc vddh vss rostrx_shift
 * SEQUENCE
 * 500 MHz cycles: sleep, TX at 20 ns (tx_on one cycle later), TX to RX at
 * 90 ns (rx_bias one cycle and rx_on two cycles later), sleep at 160 ns,
-* power-down at 200 ns and a restart at 400 ns, once the diode has settled
-* alone. tx_bias rises again wake ns after bias_on, as the sequencer raises it
-* after its wake count, and tx_on one cycle later.
+* power-down at 200 ns and a restart at 400 ns. tx_bias rises again wake ns
+* after bias_on, as the sequencer raises it after its wake count, and tx_on
+* one cycle later.
 .param wake=20n
 .param restart_tx={400n + wake}
 vtx_bias tx_bias_src 0 pwl(0 0 20n 0 20.05n {vdd} 90n {vdd} 90.05n 0 {restart_tx} 0 {restart_tx + 50p} {vdd})

@@ -617,6 +617,18 @@ OP1dB at slow_hot
    the mirror ran 0.9% higher there. At 400.4 um it is 0.962 dBm, 2.977 dBm
    at tt and 1.112 dBm at fast_cold.
 
+Rows after the change
+   On the final circuit (x100 at 400.4 um), on the extraction: TX gain
+   25.92, 21.75 and 28.68 dB and RX gain 20.04, 18.48 and 20.26 dB at tt,
+   slow_hot and fast_cold, K 2.73 or more, isolation -73.2 dB at worst
+   (sim sparam); bias loop margin 75.6 deg at worst (sim biasloop); RX
+   noise figure 4.71 dB at slow_hot (sim noise); OP1dB 2.98, 0.96 and
+   1.11 dBm and stage 2's peak 1.381 V at fast_cold (sim compression); TX
+   power 35.2 mW at tt (sim power). Sleep to TX is 3.95 and 4.52 ns, TX to
+   RX 7.30 and 7.91 ns, and the settled gains 25.58 and 24.29 dB (TX) and
+   19.96 and 19.28 dB (RX) at tt and slow_cold (sim modes), where a modes
+   run took about 635 CPU-s with another run beside it.
+
 Drawn core
 ----------
 
