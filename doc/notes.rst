@@ -617,6 +617,15 @@ OP1dB at slow_hot
    the mirror ran 0.9% higher there. At 400.4 um it is 0.962 dBm, 2.977 dBm
    at tt and 1.112 dBm at fast_cold.
 
+Follower mismatch (open)
+   The two followers set pg against pgd, so their threshold mismatch moves
+   the x100's current. By the kit's mismatch parameters (4.5 mV um for the
+   hv PMOS) the 5 um by 0.45 um follower and the 20 um one differ by about
+   3.4 mV at one sigma, about 2% of the x100's current, against about 0.9%
+   for the diode and the x100 themselves. This is a hand estimate; no
+   mismatch run of the mirror current was made. Longer followers would add
+   capacitance on d1 and slow the restart.
+
 Rows after the change
    On the final circuit (x100 at 400.4 um), on the extraction: TX gain
    25.92, 21.75 and 28.68 dB and RX gain 20.04, 18.48 and 20.26 dB at tt,
