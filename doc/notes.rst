@@ -607,6 +607,150 @@ Power-up with a tone
    the release, the TX line within 3 mV after 11.1 ns, and the run took
    485 CPU-s (sim powerup_tone at tt, `make poweruptone`).
 
+Power-down and restart
+----------------------
+
+In power-down (bias_on low) the diode keeps iref and the dump, the cascode
+bias, the output cascode's bias and the followers' bias are cut. Restart
+figures below are from a scratch deck of the bias cell and line drivers
+that starts in power-down and raises bias_on at 5 ns, with the time for the
+x100 current to come within 1% of its final value in the dump (schematic,
+slow_cold unless named).
+
+Plain mirror restarts in 680 ns
+   With only the dump cut, the x100 left triode and kicked pg by 64 mV
+   (40% of its current), and the current took 684 ns to come within 1%.
+   The diode's gm is 23 uS at slow_cold, against 4.2 pF on pg.
+
+Cascode gate on the iref pin
+   The output cascode's gate sat on the pin node, which has 1.4 pF behind
+   the 100 kohm cascode resistor. The cascode's own kick moved that node by
+   65 mV, and it recovered with a time constant near 200 ns, which dragged pg
+   after it. The cascode now has its own resistor and diode branch (vcb),
+   cut in power-down, and the pin node carries no capacitor. With that
+   branch held at its value, the restart took 350 ns with L = 2 um, 135 ns
+   with L = 1 um and 36 ns with L = 0.5 um (diode, x100 and vkb copy scaled
+   at constant W/L). The shorter mirrors were not kept, because the diode's
+   threshold mismatch grows as 1/L.
+
+One follower on the mirror gate
+   A PMOS follower from the diode's drain (d1) to pg gave pg the follower's
+   gm. d1 must fall by the follower's gate-source voltage at each restart,
+   and only iref pulls it down, so pg first rose and the x100 stayed off for
+   40 ns. A 37 fF capacitor from bias_on_n to d1 now pulls it most of the
+   way. The x100's kick still loaded the follower, whose output is the
+   diode's gate, so it moved d1 by about 50 mV, and the restart took 27 to
+   50 ns over a sweep of follower size, bias and kick capacitor.
+
+Two matched followers
+   A small follower drives the diode's gate and a 4x one at the same density
+   drives the x100's, so the x100's kick no longer reaches the diode's loop.
+   The restart took 12.2, 16.3, 16.6 and 14.5 ns at slow_hot, tt, slow_cold
+   and fast_cold with a 24 fF kick capacitor. With 37 fF slow_hot took
+   28 ns, because the kick took the pin below its compliance. Followers of
+   60 um (the small one 15 um) took 22 ns at slow_cold, for the capacitance
+   they put on d1.
+
+Pin below its compliance at slow_hot
+   With the followers the pin sits the followers' gate-source voltage lower,
+   and at slow_hot it fell to 0.16 V, where the bench's sink gives 8% less
+   current (x100 552 uA against 599 uA). rcas went from 100 to 60 kohm, and
+   the pin now sits at 0.35 V there.
+
+x100 in triode at slow_hot
+   The new cascode bias left the x100 0.33 V of drain-source voltage at
+   slow_hot, with an overdrive near 0.45 V, and its current was 2.4% low. The
+   branch's top resistor went from 1.67 to 2.5 kohm. The diode now has a
+   cascode at xmpc's density, so both see the same drain-source voltage.
+
+Steering error without the gate capacitors
+   Without the 1.4 pF on pg and on the pin node, the x100 was 2.5% off 1 ns
+   after a switch into a reference at slow_cold (sim biasstep). 0.5 pF on
+   vcb and 300 uA in its branch brought it to 0.39% there, 0.26% at tt and
+   1.26% at slow_hot (sim biasstep at each corner).
+
+Restart figure taken during the steering kick
+   biasstep first read the x100 at the shifted tx_bias edge, when the TX
+   switch has already closed, and gave 1.2 to 4.5%. It now reads it at the
+   tx_bias source edge.
+
+Sleep current with the new branches
+   Both followers (about 310 uA) and the output cascode's bias branch
+   (about 250 uA) run in sleep, as the mirror must stay ready there. Returned
+   to vss they raised sleep's vddh current from 0.56 to 1.21 mA at tt (sim
+   biasstep). They now return into vcc, as the vkb diode does, so the sum of
+   both rails stays near its former value, and vcc takes back 0.70 mA at tt
+   and 0.80 mA at fast_cold in sleep at 85 C (sim sleep, extraction). The
+   x100 first ran 1.7% above its former current at tt and 0.9% at slow_hot,
+   which took the sleep figure from 653.0 to 660.7 uA at tt and from 657.7
+   to 666.1 uA at fast_cold. At 400.4 um it gives its former current at
+   slow_hot, and the sleep figure is 655.4 and 660.8 uA (sim sleep at 85 C,
+   extraction). The last 2.4 to 3.1 uA were not recovered, because a
+   narrower x100 would lower the current at slow_hot, where OP1dB has the
+   least margin.
+
+Restart figures
+   With bias_on 200 ns low and tx_bias 20 ns after bias_on rises, the x100
+   is within 0.29, 0.45, 0.38 and 0.82% of its settled current at tt,
+   slow_hot, slow_cold and fast_cold when tx_bias rises, and vkb is within
+   3 mV 4.8, 6.8, 4.7 and 3.2 ns after bias_on (sim biasstep). In power-down
+   the bench's bias cell, drivers and shifters draw the diode's iref and
+   0.08 to 0.15 uA from vcc. The steering error 1 ns after a switch is
+   0.18, 0.94, 0.24 and 0.24%. The TX line from sleep settles in 5.02,
+   6.21, 4.76 and 4.18 ns, against 4.49 ns at tt and 4.50 ns at slow_cold
+   before the change. One biasstep run takes about 150 CPU-s.
+
+TX line after a restart later than from sleep (missed)
+   After the restart the TX line comes within 3 mV of its final value 0.88,
+   0.57, 0.65 and 0.63 ns later than from sleep at tt, slow_hot, slow_cold and
+   fast_cold (sim biasstep, tx_bias 20 ns after bias_on). With tx_bias 24 ns
+   after bias_on it was still 0.34, 0.33, 0.32 and 0.15 ns later, and the
+   x100 still 0.28, 0.01, 0.34 and 0.31% off (a scratch copy of biasstep,
+   with the x100 at 404 um), so a slow
+   tail near 0.3% of the mirror current, about 0.6 mV on the line, remains
+   after the fast part of the restart. Its source was not found.
+
+Power-down current
+   With every control low and bias_on low at 85 C the whole macro without
+   the sequencer draws 5.98, 5.97 and 6.08 uA from both rails at tt,
+   slow_hot and fast_cold, of which the diode takes 5.97 uA and everything
+   else 0.018, 0.002 and 0.115 uA (sim powerdown --at temp=85, extraction).
+
+Grounded iref pin (missed)
+   With the pin shorted to vss in TX, the pin takes 11.9 uA at tt and
+   16.7 uA at fast_cold (2.4 and 4.3 times nominal), and vcc rises from 23.3
+   to 54.1 mA and from 18.0 to 70.6 mA (a scratch deck on static_top, at tt
+   and fast_cold). The follower loop holds d1, so the short current is d1
+   over the 60 kohm of rcas, and d1 follows vddh. A larger rcas would take
+   the pin below the sink's compliance at slow_hot. No bound was built.
+
+OP1dB at slow_hot
+   With the x100 at 404 um OP1dB was 0.943 dBm at slow_hot (sim
+   compression, extraction), against 0.97 dBm before the change, although
+   the mirror ran 0.9% higher there. At 400.4 um it is 0.962 dBm, 2.977 dBm
+   at tt and 1.112 dBm at fast_cold.
+
+Follower mismatch (open)
+   The two followers set pg against pgd, so their threshold mismatch moves
+   the x100's current. By the kit's mismatch parameters (4.5 mV um for the
+   hv PMOS) the 5 um by 0.45 um follower and the 20 um one differ by about
+   3.4 mV at one sigma, about 2% of the x100's current, against about 0.9%
+   for the diode and the x100 themselves. This is a hand estimate; no
+   mismatch run of the mirror current was made. Longer followers would add
+   capacitance on d1 and slow the restart.
+
+Rows after the change
+   On the final circuit (x100 at 400.4 um), on the extraction: TX gain
+   25.92, 21.75 and 28.68 dB and RX gain 20.04, 18.48 and 20.26 dB at tt,
+   slow_hot and fast_cold, K 2.73 or more, isolation -73.2 dB at worst
+   (sim sparam); bias loop margin 75.6 deg at worst (sim biasloop); RX
+   noise figure 4.71 dB at slow_hot (sim noise); OP1dB 2.98, 0.96 and
+   1.11 dBm and stage 2's peak 1.381 V at fast_cold (sim compression); TX
+   power 35.2 mW at tt (sim power). Sleep to TX is 3.95 and 4.52 ns, TX to
+   RX 7.30 and 7.91 ns, and the settled gains 25.58 and 24.29 dB (TX) and
+   19.96 and 19.28 dB (RX) at tt and slow_cold (sim modes), where a modes
+   run took about 635 CPU-s with another run beside it.
+
 Drawn core
 ----------
 

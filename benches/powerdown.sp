@@ -1,0 +1,41 @@
+rostrx power-down current from both rails, with the sequencer as kit cells
+
+* pd is high from the start and never falls, so the operating point is the
+* power-down state: every flop cleared, bias_on low and the clock held high
+* at the sequencer's OR gate. en and tx are high, as a system that powers the
+* element down in TX would leave them.
+.param wake=1 tx_fall=1u pd_start=1 pd_release=1u
+.include sequenced_top.inc
+
+* SEQUENCER AS KIT CELLS
+xseq clk rst_n pd en tx tx_bias tx_on rx_bias rx_on bias_on vdd_seq 0 rostrx_seq_gates
+
+* RF PORTS
+rcom_p com_p 0 50
+rcom_n com_n 0 50
+rant_p ant_p 0 50
+rant_n ant_n 0 50
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save vcc#branch vddh#branch vseq#branch vbench#branch v(bias_on) v(tx_on) v(rx_on) v(iref) v(clk)
+tran 5p 24n 0 20p
+
+* AVERAGES OVER FIVE CLOCK CYCLES
+meas tran vcc_a avg vcc#branch from=14n to=24n
+meas tran vddh_a avg vddh#branch from=14n to=24n
+meas tran logic_a avg vseq#branch from=14n to=24n
+meas tran clock_driver_a avg vbench#branch from=14n to=24n
+meas tran bias_on_max max v(bias_on) from=0 to=24n
+meas tran lines_max max v(tx_on) from=0 to=24n
+meas tran iref_pin_v avg v(iref) from=14n to=24n
+let pd_vcc_ua = -1e6*vcc_a
+let pd_vddh_ua = -1e6*vddh_a
+let pd_logic_ua = -1e6*logic_a
+let bench_driver_ua = -1e6*clock_driver_a
+let pd_current_ua = pd_vcc_ua + pd_vddh_ua + pd_logic_ua
+print pd_vcc_ua pd_vddh_ua pd_logic_ua bench_driver_ua pd_current_ua bias_on_max lines_max iref_pin_v
+.endc
+.end
