@@ -4,13 +4,13 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/rostrx.toml
-BENCHES := modes compression loadpull flow model rx_overdrive cmkick sparam power sleep vccloss powerup@order=0,1 noise biasloop sequencer tank
+BENCHES := modes compression loadpull flow model rx_overdrive cmkick sparam power sleep powerdown@temp=85 vccloss powerup@order=0,1 noise biasloop sequencer tank
 CORNERS := tt slow_hot slow_cold fast_cold
 CORNER ?= tt
 COSIM := build/cosim/rostrx_seq_cosim.so
 PYTHON_EXE ?= python3
 
-.PHONY: all build cosim netlist bench test signoff pending unitmismatch corners steps smoke longmodes largemodes cosimmodes poweruptone crossed gds picture flow va modelrecords clean
+.PHONY: all build cosim netlist bench test signoff pending unitmismatch corners steps smoke longmodes largemodes gatemodes poweruptone crossed gds picture flow va modelrecords clean
 
 all: bench
 
@@ -86,7 +86,7 @@ smoke: build
 
 # Modes runs beside the one in CI, kept in build/modes/: the final gain read
 # 60 ns after each edge as well as 21 ns at the slow corners, a -30 dBm tone,
-# and the sequencer RTL in d_cosim in place of its kit cells. signoff prints
+# and the sequencer as its kit cells in place of the RTL in d_cosim. signoff prints
 # only the first figures of a long run, so every figure of the long window is
 # read again from the run's records into a file of its own.
 LONG_CORNERS ?= slow_hot slow_cold
@@ -104,8 +104,10 @@ longmodes: build
 largemodes: build
 	@./tools/sweep.sh $(CONFIG) "$(CORNERS)" "modes_large" build/modes
 
-cosimmodes: build
-	@./tools/sweep.sh $(CONFIG) "$(CORNERS)" "modes_cosim" build/modes
+GATE_CORNERS ?= tt slow_cold
+
+gatemodes: build
+	@./tools/sweep.sh $(CONFIG) "$(GATE_CORNERS)" "modes_gates" build/modes
 
 # The reset release at the end of power-up with a -55 dBm tone at com, and
 # the TX gain within 1 dB, at tt in build/powerup/.

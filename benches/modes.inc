@@ -70,8 +70,10 @@ meas tran rx_bias_rise when v(rx_bias)=$&half rise=1
 meas tran rx_on_rise when v(rx_on)=$&half rise=1
 meas tran count_control_max max v(tx_on) from=0 to=$&wake_edge
 meas tran count_bias_max max v(tx_bias) from=0 to=$&wake_edge
-meas tran rx_bias_late_min min v(rx_bias) from=$&rx_bias_rise to=$&stop_s
-meas tran rx_on_late_min min v(rx_on) from=$&rx_on_rise to=$&stop_s
+let rx_bias_high = rx_bias_rise + 0.5n
+let rx_on_high = rx_on_rise + 0.5n
+meas tran rx_bias_late_min min v(rx_bias) from=$&rx_bias_high to=$&stop_s
+meas tran rx_on_late_min min v(rx_on) from=$&rx_on_high to=$&stop_s
 echo "bias_on_rise_s $&bias_on_rise" >> edges.txt
 echo "tx_bias_rise_s $&tx_bias_rise" >> edges.txt
 echo "tx_on_rise_s $&tx_on_rise" >> edges.txt

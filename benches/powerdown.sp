@@ -21,6 +21,7 @@ rant_n ant_n 0 50
 .control
 set num_threads=1
 save vcc#branch vddh#branch vseq#branch vbench#branch v(bias_on) v(tx_on) v(rx_on) v(iref) v(clk)
+save @n.xdut.xbias.xmpd.nsg13_hv_pmos[ids] @n.xdut.xbias.xmpo.nsg13_hv_pmos[ids]
 tran 5p 24n 0 20p
 
 * AVERAGES OVER FIVE CLOCK CYCLES
@@ -31,11 +32,17 @@ meas tran clock_driver_a avg vbench#branch from=14n to=24n
 meas tran bias_on_max max v(bias_on) from=0 to=24n
 meas tran lines_max max v(tx_on) from=0 to=24n
 meas tran iref_pin_v avg v(iref) from=14n to=24n
+meas tran diode_a avg @n.xdut.xbias.xmpd.nsg13_hv_pmos[ids] from=14n to=24n
+meas tran x100_a avg @n.xdut.xbias.xmpo.nsg13_hv_pmos[ids] from=14n to=24n
 let pd_vcc_ua = -1e6*vcc_a
 let pd_vddh_ua = -1e6*vddh_a
 let pd_logic_ua = -1e6*logic_a
 let bench_driver_ua = -1e6*clock_driver_a
 let pd_current_ua = pd_vcc_ua + pd_vddh_ua + pd_logic_ua
-print pd_vcc_ua pd_vddh_ua pd_logic_ua bench_driver_ua pd_current_ua bias_on_max lines_max iref_pin_v
+let pd_diode_ua = 1e6*abs(diode_a)
+let pd_x100_ua = 1e6*abs(x100_a)
+let pd_rest_ua = pd_current_ua - pd_diode_ua
+print pd_vcc_ua pd_vddh_ua pd_logic_ua bench_driver_ua pd_current_ua
+print pd_diode_ua pd_x100_ua pd_rest_ua bias_on_max lines_max iref_pin_v
 .endc
 .end

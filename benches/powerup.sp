@@ -17,7 +17,11 @@ rcom_n com_n 0 50
 rant_p ant_p 0 50
 rant_n ant_n 0 50
 
-.options method=gear reltol=1e-4
+* At slow_cold with vddh first the run stopped mid-way through the vcc ramp
+* with a timestep too small on an npn13G2 at zero current, with the default
+* gmin of 1 pS and with 1 Gohm on every node alone. A gmin of 10 pS, about
+* 10 pA at these voltages, lets it through.
+.options method=gear reltol=1e-4 rshunt=1e9 gmin=1e-11
 .param stop=5u
 .csparam half={vdd/2} stop_s={stop} final_from={stop - 100n} drift_at={stop - 500n}
 

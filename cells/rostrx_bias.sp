@@ -20,11 +20,11 @@ xmpdb d1 bias_on dd vddh sg13_hv_pmos w=1u l=0.45u ng=1       $ bypasses the cas
 xrcas d1 iref vss rppd w=0.5u l=116.5u                        $ 60 kohm, keeps the pin above 0.3 V at slow_hot
 xmsw pgd bias_on d1 vddh sg13_hv_pmos w=1u l=0.45u ng=1       $ diode connection in power-down
 xmsg pg bias_on pgd vddh sg13_hv_pmos w=1u l=0.45u ng=1       $ holds the x100's gate on the diode in power-down
-xmf vcc d1 pg pg sg13_hv_pmos w=20u l=0.45u ng=4              $ x100 follower, about 250 uA, in its own well
-xmfs vcc d1 pgd pgd sg13_hv_pmos w=5u l=0.45u ng=1            $ diode follower, 1/4 of xmf at its density
+xmf vss d1 pg pg sg13_hv_pmos w=20u l=0.45u ng=4              $ x100 follower, about 190 uA, in its own well
+xmfs vss d1 pgd pgd sg13_hv_pmos w=5u l=0.45u ng=1            $ diode follower, 1/4 of xmf at its density
 xmfu fbias bias_on_n vddh vddh sg13_hv_pmos w=20u l=0.45u ng=2 $ cuts both followers' bias
-xrfu fbias pg vss rppd w=2u l=28.5u                           $ 3.7 kohm
-xrfs fbias pgd vss rppd w=0.5u l=28.53u                       $ 14.8 kohm, 4 times xrfu
+xrfu fbias pg vss rppd w=1u l=23.47u                           $ 6.1 kohm; at 50 uA the x100 was still 7 to 18% off 20 ns after a restart
+xrfs fbias pgd vss rppd w=0.5u l=47.22u                       $ 24.4 kohm, 4 times xrfu
 xmpo drain pg vddh vddh sg13_hv_pmos w=400.4u l=2u ng=58      $ x100, 500 uA; 0.1% over 100 units keeps the former current at slow_hot
 xmpc steer vcb drain drain sg13_hv_pmos w=100u l=0.5u ng=10   $ output cascode in its own well, keeps the x100 drain still while the steering node swings
 
@@ -39,13 +39,12 @@ xckr bias_on_n d1 cap_cmim w=4u l=4u                          $ 24 fF
 * Its own branch, so that the cascode's gate charge at each restart never
 * reaches the diode. Mb runs at the cascode's density, so the x100 keeps
 * about I*xrcb1 of drain-source voltage. The branch and both followers
-* return their current into vcc, as the vkb diode does, so that the sleep
-* current from both rails stays near its former value. In sleep vcc then
-* takes back 0.7 to 0.8 mA.
-xrcb1 vddh cba vss rppd w=3u l=27.75u                         $ 2.4 kohm, about 0.6 V
-xmcb vcb vcb cba cba sg13_hv_pmos w=60u l=0.5u ng=6           $ about 250 uA, 3/5 of the cascode
-xrcb2 vcb cbsw vss rppd w=3u l=18.41u                         $ 1.6 kohm
-xmcbs cbsw bias_on vcc vss sg13_hv_nmos w=12u l=0.45u ng=2    $ cuts the branch in power-down
+* return their current to vss. Returned into vcc, they made vcc take back
+* 0.7 to 0.8 mA in sleep, which a regulator that cannot sink would not hold.
+xrcb1 vddh cba vss rppd w=1u l=46.4u                          $ 12 kohm, about 0.6 V
+xmcb vcb vcb cba cba sg13_hv_pmos w=12u l=0.5u ng=2           $ about 50 uA, 3/25 of the cascode at its density
+xrcb2 vcb cbsw vss rppd w=1u l=30.9u                          $ 8 kohm
+xmcbs cbsw bias_on vss vss sg13_hv_nmos w=4u l=0.45u ng=1     $ cuts the branch in power-down
 xccb vddh vcb cap_cmim w=18u l=18u                            $ 0.5 pF against the steering node's kick
 
 * STEERING
@@ -69,8 +68,8 @@ xmdc dcut bias_on vss vss sg13_hv_nmos w=20u l=0.45u ng=4         $ cuts the dum
 * reference collectors track vcc. It is fed from vddh through a resistor, not
 * from the mirror, so that it starts in a few ns at each restart.
 xmkb kbias bias_on_n vddh vddh sg13_hv_pmos w=10u l=0.45u ng=1   $ cuts the branch in power-down
-xrkb kbias vkb vss rppd w=1u l=34.8u                             $ 9 kohm, about 100 uA
-xmnk vkb vkb vcc vss sg13_hv_nmos w=6u l=0.45u ng=2              $ 1/5 of the cascode
+xrkb kbias vkb vss rppd w=1u l=69.8u                             $ 18 kohm, about 50 uA
+xmnk vkb vkb vcc vss sg13_hv_nmos w=3u l=0.45u ng=1              $ 1/10 of the cascode
 xckc vkb vss cap_cmim w=18u l=18u                                $ 0.5 pF, holds vkb against the cascodes' kick at each wake
 
 * TX REFERENCE

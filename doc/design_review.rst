@@ -182,7 +182,7 @@ results table of the README).
        analog blocks.
      - medium
      - modes runs the sequencer's kit-cell netlist, as power and sleep do.
-       The d_cosim run is `make cosimmodes`, a cross-check only.
+       The kit-cell run is `make gatemodes`, beside the d_cosim run in CI.
      - modes at every corner prints clock-to-pin from transistors.
        Met: clock-to-pin is 0.14 ns at fast_cold to 0.27 ns at slow_hot (sim modes).
    * - C5

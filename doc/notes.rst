@@ -1207,6 +1207,19 @@ Simulation cost
    with the power-down steps, took 968 CPU-s at tt against 323 CPU-s for
    the old deck's 110 ns.
 
+Modes run time with the wake count
+   The modes bench now starts powered down and waits for the wake count, so
+   a run is 60.3 ns long against 48.3 ns. With the sequencer as its kit-cell
+   netlist a run took 1023 CPU-s at tt, and with the RTL in d_cosim 345 CPU-s
+   (sim modes with the kit cells and with the RTL in d_cosim at tt, with other runs beside them).
+   Four corners of the first would have taken about 68 CPU-minutes of CI,
+   against 46 before, with CI already at 103. The modes bench in CI therefore
+   runs the RTL in d_cosim, with the slow Liberty clock-to-output at every
+   corner, which no corner exceeds. The kit-cell netlist runs with the whole
+   analog chain in `make gatemodes` (tt and slow_cold, recorded), and in the
+   sleep, power, power-down, vcc-loss and power-up benches in CI, where its
+   current and its outputs' levels are what those benches read.
+
 Sleep clock
    The flops' clock is gated only in power-down. In sleep the sequencer's
    kit cells draw 100 uA at tt and 85 C (sim sleep at tt), where they drew
