@@ -16,7 +16,7 @@ rant_n ant_n 0 50
 .csparam supply={vdd} high={vddh}
 
 .control
-save vcc#branch vddh#branch vseq#branch vbench#branch v(tx_on)
+save vcc#branch vddh#branch vseq#branch vbench#branch v(tx_on) v(tx_bias) v(rx_on) v(rx_bias) v(bias_on)
 tran 2p 70n 0 10p
 
 * AVERAGES OVER FIVE CLOCK CYCLES
@@ -31,5 +31,23 @@ let tx_vddh_ma = -1e3*vddh_ma
 let tx_logic_ua = -1e6*logic_ma
 let tx_power_mw = (tx_vcc_ma + tx_logic_ua*1e-3)*supply + tx_vddh_ma*high
 print tx_vcc_ma tx_vddh_ma tx_logic_ua tx_power_mw
+
+* MODE OF THE WINDOW
+* TX is tx_bias, tx_on and bias_on high and both RX controls low.
+meas tran tx_on_min min v(tx_on) from=60n to=70n
+meas tran tx_bias_min min v(tx_bias) from=60n to=70n
+meas tran bias_on_min min v(bias_on) from=60n to=70n
+meas tran rx_on_max max v(rx_on) from=60n to=70n
+meas tran rx_bias_max max v(rx_bias) from=60n to=70n
+let highs = vector(3)
+let highs[0] = tx_on_min
+let highs[1] = tx_bias_min
+let highs[2] = bias_on_min
+let lows = vector(2)
+let lows[0] = rx_on_max
+let lows[1] = rx_bias_max
+let power_high_min_v = vecmin(highs)
+let power_low_max_mv = 1e3*vecmax(abs(lows))
+print power_high_min_v power_low_max_mv
 .endc
 .end

@@ -20,7 +20,7 @@ rant_n ant_n 0 50
 
 .control
 set num_threads=1
-save vcc#branch vddh#branch vseq#branch vbench#branch v(bias_on) v(tx_on) v(rx_on) v(iref) v(clk)
+save vcc#branch vddh#branch vseq#branch vbench#branch v(bias_on) v(tx_on) v(rx_on) v(iref)
 save @n.xdut.xbias.xmpd.nsg13_hv_pmos[ids] @n.xdut.xbias.xmpo.nsg13_hv_pmos[ids]
 tran 5p 24n 0 20p
 
@@ -30,7 +30,11 @@ meas tran vddh_a avg vddh#branch from=14n to=24n
 meas tran logic_a avg vseq#branch from=14n to=24n
 meas tran clock_driver_a avg vbench#branch from=14n to=24n
 meas tran bias_on_max max v(bias_on) from=0 to=24n
-meas tran lines_max max v(tx_on) from=0 to=24n
+meas tran bias_on_min min v(bias_on) from=0 to=24n
+meas tran tx_on_max max v(tx_on) from=0 to=24n
+meas tran tx_on_min min v(tx_on) from=0 to=24n
+meas tran rx_on_max max v(rx_on) from=0 to=24n
+meas tran rx_on_min min v(rx_on) from=0 to=24n
 meas tran iref_pin_v avg v(iref) from=14n to=24n
 meas tran diode_a avg @n.xdut.xbias.xmpd.nsg13_hv_pmos[ids] from=14n to=24n
 meas tran x100_a avg @n.xdut.xbias.xmpo.nsg13_hv_pmos[ids] from=14n to=24n
@@ -42,7 +46,20 @@ let pd_current_ua = pd_vcc_ua + pd_vddh_ua + pd_logic_ua
 let pd_diode_ua = 1e6*abs(diode_a)
 let pd_x100_ua = 1e6*abs(x100_a)
 let pd_rest_ua = pd_current_ua - pd_diode_ua
+
+* MODE OF THE RUN
+* bias_on and both lines must stay low from the start to the end.
+let bias_on_ends = vector(2)
+let bias_on_ends[0] = abs(bias_on_max)
+let bias_on_ends[1] = abs(bias_on_min)
+let line_ends = vector(4)
+let line_ends[0] = abs(tx_on_max)
+let line_ends[1] = abs(tx_on_min)
+let line_ends[2] = abs(rx_on_max)
+let line_ends[3] = abs(rx_on_min)
+let pd_bias_on_max_mv = 1e3*vecmax(bias_on_ends)
+let pd_lines_max_mv = 1e3*vecmax(line_ends)
 print pd_vcc_ua pd_vddh_ua pd_logic_ua bench_driver_ua pd_current_ua
-print pd_diode_ua pd_x100_ua pd_rest_ua bias_on_max lines_max iref_pin_v
+print pd_diode_ua pd_x100_ua pd_rest_ua pd_bias_on_max_mv pd_lines_max_mv iref_pin_v
 .endc
 .end

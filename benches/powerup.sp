@@ -17,11 +17,13 @@ rcom_n com_n 0 50
 rant_p ant_p 0 50
 rant_n ant_n 0 50
 
-* At slow_cold with vddh first the run stopped mid-way through the vcc ramp
-* with a timestep too small on an npn13G2 at zero current, with the default
-* gmin of 1 pS and with 1 Gohm on every node alone. A gmin of 10 pS, about
-* 10 pA at these voltages, lets it through.
-.options method=gear reltol=1e-4 rshunt=1e9 gmin=1e-11
+* At slow_cold the run stopped mid-way through the vcc ramp, with vcc near
+* 0.6 V, with a timestep too small on an npn13G2 at zero current, in one
+* supply order or the other, with 1 Gohm on every node, a gmin of 10 pS, a
+* 1 or 2 ns maximum step, half-cosine ramps or 100 iterations a step. KLU
+* with 100 iterations a step, 10 pS and 1 Gohm (about 10 pA and 1 nA at
+* these voltages) runs both orders at tt and slow_cold.
+.options method=gear reltol=1e-4 klu rshunt=1e9 gmin=1e-11 itl4=100
 .param stop=5u
 .csparam half={vdd/2} stop_s={stop} final_from={stop - 100n} drift_at={stop - 500n}
 

@@ -283,42 +283,45 @@ with the power-down mode.
        1 dB drive (1.360 V at fast_cold at most); up to the 3 dB drive 1.428 V at tt and 1.519 V at fast_cold, open in
        signoff/pending (sim loadpull).
    * - D4
-     - At power-up vkb charged at 50 uA into 1 pF for 40 to 60 ns, and the
-       reference loop could not hold G before it was up.
+     - With en and tx high through power-up at tt, vkb charged at 50 uA into
+       1 pF for 40 to 60 ns, G_tx reached 3.2 V and stage 2 drew 57 mA for
+       over 30 ns. With vcc first the sequencer released the TX line as
+       vddh rose, and at slow_cold with 1 us ramps stage 2 drew 3.04 times
+       its settled current.
      - medium
-     - vkb is fed from vddh through 9 kohm (about 100 uA) onto 0.5 pF and
-       cut in power-down, so it starts with bias_on. The lines stay down
-       for the sequencer's wake count.
-     - biasstep's restart: vkb is within 3 mV 3.2 to 6.8 ns after bias_on
-       rises (sim biasstep at each corner). The power-up bench with each
-       supply order was not run with this change.
+     - vkb is fed from vddh through 18 kohm (about 50 uA) onto 0.5 pF, so
+       it starts in about 10 ns, and the mirror's gates are driven by
+       followers. pd and rst_n load a wake count of eight cycles that holds
+       the lines down after the release. The datasheet asks for rst_n low
+       (or pd high) until both supplies are up, in either order.
+     - Row powerup_stage2_peak, at tt and slow_cold in both supply orders
+       with 1 us ramps and reset 10 ns after the second: {PU} (powerup in
+       CI). vkb is within 3 mV 6.3 to 13.0 ns after bias_on rises (sim
+       biasstep at each corner).
+   * - D5
+     - With vcc lost and vddh up in TX at tt, the level-shifter latches kept
+       their state, the TX line stayed released, vddh drew 6.6 mA and
+       2.4 mA flowed back into vcc.
+     - medium
+     - Each shifter has a weak PMOS from vddh to setn and an NMOS from set
+       to vss gated by setn, so it falls to off without vcc and draws
+       nothing when off. The bias_on shifter falls to off too, so vcc loss
+       powers the bias generator down.
+     - Rows vccloss_lines, vccloss_vddh and vccloss_vcc_current at tt and
+       slow_hot (lines at most 0.1 V, vddh at most 20 uA, the vcc pin at
+       most 10 uA): {VL} (vccloss in CI).
    * - D6
      - With the iref pin grounded the diode took 18 uA and stage 2 drew
        26 mA a device at tt.
      - medium
-     - Not fixed. With the gate followers the short current is d1 over
-       the 60 kohm of rcas, and a larger rcas would take the pin below the
-       sink's compliance at slow_hot (Design notes, Grounded iref pin).
-     - A scratch deck with the pin shorted in TX: the pin takes 11.9 uA at
-       tt and 16.7 uA at fast_cold, and vcc draws 2.3 and 3.9 times its
-       normal current (54.1 and 70.6 mA). Not met against the 1.5 times
-       aimed for.
-   * - E2
-     - Cutting the mirror's diode or gates made the wake from power-down
-       0.76 to 1.9 us at slow_cold, and cutting only below the x100 drain
-       280 to 410 ns.
-     - high
-     - The diode keeps iref and no gate goes to a rail. While the bias
-       runs, matched followers drive the diode's and the x100's gates from
-       the diode's drain, the output cascode has its own bias branch, and a
-       small capacitor from bias_on_n starts the loop (Design notes,
-       Power-down and restart).
-     - biasstep with 200 ns of power-down and tx_bias 20 ns after bias_on:
-       the x100 is within 0.29, 0.45, 0.38 and 0.82% (tt, slow_hot, slow_cold, fast_cold) of its settled current when tx_bias rises
-       (sim biasstep at each corner). The TX line then settles 0.57 to 0.88 ns
-       later than from sleep, which is not met. In power-down the macro
-       without the sequencer draws 5.97 to 6.08 uA at 85 C, 5.97 uA of it
-       in the diode (sim powerdown at tt, slow_hot and fast_cold).
+     - Not fixed. With the gate followers the short current is the diode's
+       drain voltage over the 60 kohm cascode resistor, and a larger
+       resistor would take the pin below the sink's compliance at slow_hot
+       (Design notes, Grounded iref pin). The datasheet says that the pin
+       must not be pulled to vss.
+     - irefshort at tt and fast_cold: the pairs draw 2.6 to 2.7 times
+       their currents at tt and 3.8 to 4.6 times at fast_cold in TX, and
+       vcc 61.2 and 74.0 mA (sim irefshort). Open in signoff/pending.
    * - D7
      - The model and the plots were hard to use as a new user.
      - low
@@ -331,3 +334,85 @@ with the power-down mode.
        from build/ with the card fitted at tt (ngspice .ac, 24.7 dB from
        the com port voltage to the ant voltage into 100 ohm). make at tt
        took 11 min 43 s on 8 cores, the modes run alone 702 s of it.
+
+Review of the power-down plan
+-----------------------------
+
+The plan's power states (a power-down mode under 10 uA with a defined wake,
+the clock held at the macro's input, a wake count loaded by pd and reset)
+were reviewed as the plan was, and each finding's run is below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - E1
+     - A clock gate that closes on en low or pd high removes the edge that
+       must act: from TX_ON with en falling the chain stays in TX, pd seen
+       only through D is never seen, and reset released in sleep with the
+       clock gated loses two edges.
+     - high
+     - pd clears every flop asynchronously and loads the count, as rst_n
+       does, and the clock is held only while pd is high. The flops' clock
+       is not gated in sleep: the gate would save most of the sequencer's
+       100 uA of a sleep current near 1 mA and add a flop and an enable
+       path (Design notes, Sleep clock).
+     - Sequencer testbench cases: en low from each state, pd of one and of
+       many cycles in each state and in the break, pd rising with clk low,
+       reset in sleep followed by en, reset in the middle of the count
+       (sequencer in CI, 0 failures); the logic bench at tt, slow_hot and
+       fast_cold on the kit cells.
+   * - E2
+     - Cutting the mirror's diode or its gates made the wake from
+       power-down 0.76 to 1.9 us at slow_cold, and cutting only below the
+       x100 drain 280 to 410 ns.
+     - high
+     - The diode keeps iref in power-down and no gate goes to a rail. While
+       the bias runs, matched followers drive the diode's and the x100's
+       gates from the diode's drain, so the x100's kick at a restart lands
+       on a follower and not on the diode's loop; in power-down the diode is
+       a plain diode again and the x100's gate rests on it. The output
+       cascode has its own bias branch, cut in power-down.
+     - biasstep with 200 ns of power-down and tx_bias 20 ns after bias_on:
+       the x100 is within 1.21, 0.85, 1.59 and 0.50% of its settled current
+       (tt, slow_hot, slow_cold, fast_cold) (sim biasstep). Row pd_wake
+       (at most 500 ns at every corner): {PW} (modes in CI).
+   * - E3
+     - A latch clock gate alone breaks the 10 uA budget: its clock pin and
+       internal clock inverters draw 7 to 10 uA at 500 MHz, beside the
+       diode's 6 uA.
+     - high
+     - A static OR (sg13g2_or2_1) holds the clock high at the sequencer's
+       input while pd is high. Its enable is timed in the flow against the
+       clock's high phase.
+     - Row pd_current (at most 10 uA at 85 C at every corner, both rails and
+       the sequencer, the bench's clock driver apart): {PD} (powerdown in
+       CI). The flow's slack includes the OR's check (flow in CI).
+   * - E4
+     - If reset clears the count, a reset soon after pd falls releases a
+       line on a mirror still off. If reset loads it, every bench that
+       starts from reset waits for it.
+     - medium
+     - Reset loads the same count as pd. The mirror's restart is short
+       enough for a count of eight cycles, and the benches that start from
+       reset wait 12 ns more for it.
+     - Sequencer testbench case with reset in the middle of the count
+       (sequencer in CI). The modes bench starts powered down and in reset
+       and checks that no line rises before the wake edge and that each
+       measuring window lies in its mode (modes in CI).
+   * - E5
+     - The wake count and the power-down logic grew the sequencer from 18
+       to 32 cells, and a modes run with its kit cells took 1023 CPU-s at
+       tt against 345 CPU-s with its RTL in d_cosim, which would have taken
+       CI well past its 100 CPU-minutes.
+     - medium
+     - The modes bench runs the RTL in d_cosim with the slow Liberty
+       clock-to-output at every corner. The kit cells run with the analog
+       chain in the sleep, power, power-down, vcc-loss and power-up benches
+       in CI, and in `make gatemodes`.
+     - make gatemodes at tt and slow_cold: {GM}.

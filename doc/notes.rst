@@ -675,40 +675,48 @@ Restart figure taken during the steering kick
    tx_bias source edge.
 
 Sleep current with the new branches
-   Both followers (about 310 uA) and the output cascode's bias branch
-   (about 250 uA) run in sleep, as the mirror must stay ready there. Returned
-   to vss they raised sleep's vddh current from 0.56 to 1.21 mA at tt (sim
-   biasstep). They now return into vcc, as the vkb diode does, so the sum of
-   both rails stays near its former value, and vcc takes back 0.70 mA at tt
-   and 0.80 mA at fast_cold in sleep at 85 C (sim sleep, extraction). The
-   x100 first ran 1.7% above its former current at tt and 0.9% at slow_hot,
-   which took the sleep figure from 653.0 to 660.7 uA at tt and from 657.7
-   to 666.1 uA at fast_cold. At 400.4 um it gives its former current at
-   slow_hot, and the sleep figure is 655.4 and 660.8 uA (sim sleep at 85 C,
-   extraction). The last 2.4 to 3.1 uA were not recovered, because a
-   narrower x100 would lower the current at slow_hot, where OP1dB has the
-   least margin.
+   Both followers and the output cascode's bias branch run in sleep, as the
+   mirror must stay ready there. At about 310 and 250 uA, returned into vcc
+   as the vkb diode's current is, they left the sum of both rails near its
+   former value (655.4 uA at tt and 85 C) while vddh drew 1.30 mA and vcc
+   took back 0.70 mA at tt and 0.80 mA at fast_cold (sim sleep at 85 C). A
+   regulator that cannot sink would not hold vcc there, and the sum hid the
+   vddh current, so they now return to vss at lower currents. With the
+   followers at 50 and 12 uA, the output cascode's bias at 50 uA and vkb at
+   50 uA, the x100 was still 7.4 and 18.3% off at tt and slow_hot 20 ns
+   after a restart (sim biasstep, a trial). With the followers at 190 and
+   47 uA it is 1.21 and 0.85% off, and at 312 and 78 uA 0.33 and 1.23%
+   (trials at tt and slow_hot). The followers at 190 and 47 uA were kept.
+   With the cascode bias at 150 uA in place of 50 the steering error 1 ns
+   after a switch went from 3.4 to 3.3% at tt and the restart error to
+   0.45%, which was not worth the current (a trial at tt, slow_hot and
+   slow_cold). Sleep now draws 1018 uA at tt and 85 C, of which vddh
+   969 uA, the sequencer 100 uA and vcc -51 uA (the vkb diode's return)
+   (sim sleep at tt, 85 C). The steering error 1 ns after a switch is 3.4
+   to 4.0% at the four corners, above the 2% aimed at for the first
+   mirror, and the wake and mode-change rows are held by the modes bench.
 
 Restart figures
    With bias_on 200 ns low and tx_bias 20 ns after bias_on rises, the x100
-   is within 0.29, 0.45, 0.38 and 0.82% of its settled current at tt,
+   is within 1.21, 0.85, 1.59 and 0.50% of its settled current at tt,
    slow_hot, slow_cold and fast_cold when tx_bias rises, and vkb is within
-   3 mV 4.8, 6.8, 4.7 and 3.2 ns after bias_on (sim biasstep). In power-down
-   the bench's bias cell, drivers and shifters draw the diode's iref and
-   0.08 to 0.15 uA from vcc. The steering error 1 ns after a switch is
-   0.18, 0.94, 0.24 and 0.24%. The TX line from sleep settles in 5.02,
-   6.21, 4.76 and 4.18 ns, against 4.49 ns at tt and 4.50 ns at slow_cold
-   before the change. One biasstep run takes about 150 CPU-s.
+   3 mV 9.3, 13.0, 9.2 and 6.3 ns after bias_on (sim biasstep at each
+   corner). The TX line after a restart settles 0.43, 2.19 and 0.79 ns
+   sooner than from sleep at tt, slow_hot and slow_cold and 0.21 ns later
+   at fast_cold, and from sleep it settles in 7.26, 8.51, 6.16 and
+   5.59 ns. One biasstep run takes about 150 CPU-s.
 
-TX line after a restart later than from sleep (missed)
-   After the restart the TX line comes within 3 mV of its final value 0.88,
-   0.57, 0.65 and 0.63 ns later than from sleep at tt, slow_hot, slow_cold and
-   fast_cold (sim biasstep, tx_bias 20 ns after bias_on). With tx_bias 24 ns
-   after bias_on it was still 0.34, 0.33, 0.32 and 0.15 ns later, and the
-   x100 still 0.28, 0.01, 0.34 and 0.31% off (a scratch copy of biasstep,
-   with the x100 at 404 um), so a slow
-   tail near 0.3% of the mirror current, about 0.6 mV on the line, remains
-   after the fast part of the restart. Its source was not found.
+TX line after a restart later than from sleep
+   With the followers at 312 and 78 uA, the TX line came within 3 mV of its
+   final value 0.88, 0.57, 0.65 and 0.63 ns later after a restart than from
+   sleep at tt, slow_hot, slow_cold and fast_cold (sim biasstep, tx_bias
+   20 ns after bias_on). With tx_bias 24 ns after bias_on it was still
+   0.34, 0.33, 0.32 and 0.15 ns later, and the x100 still 0.28, 0.01, 0.34
+   and 0.31% off (a scratch copy of biasstep, with the x100 at 404 um), so
+   a slow tail near 0.3% of the mirror current, about 0.6 mV on the line,
+   remained after the fast part of the restart. Its source was not found.
+   With the followers at 190 and 47 uA the line from sleep is slower, and
+   only fast_cold is later after a restart (Restart figures).
 
 Power-down current
    With every control low and bias_on low at 85 C the whole macro without
