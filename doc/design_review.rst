@@ -159,7 +159,7 @@ results table of the README).
        with the references degenerated alike (Design notes, Common-mode loop
        through the vss feed). The README states both feed limits.
      - sparam, cmkick and modes at every corner with the vss feed.
-       Met on the extracted core: on the present circuit K 2.69 at tt, the least, and cm_decay 98.4 dB or more at every corner (sim sparam, sim cmkick). The 1.5 margin on K is met.
+       Met on the extracted core: on the present circuit K 2.72 at slow_hot, the least, and cm_decay 98.2 dB or more at every corner (sparam and cmkick in the CI run on 4d4e3b2). The 1.5 margin on K is met.
    * - C2
      - modes drove -30 dBm, past compression, so its settled gains were
        0.9 and 2.5 dB below sparam's.
@@ -167,7 +167,7 @@ results table of the README).
      - modes drives -55 dBm available, more than 20 dB below the input
        compression point at fast_cold. The -30 dBm run is `make largemodes`.
      - modes and sparam at every corner, settled gains within 0.5 dB.
-       Met: on the present circuit settled TX and RX gains within 0.36 dB of sparam at every corner, the largest difference TX at slow_cold (modes and sparam in the CI run on 77e4d31). The solver had to change for it (Design notes, Benches and scripts).
+       Met: on the present circuit settled TX and RX gains within 0.37 dB of sparam at every corner, the largest difference TX at slow_hot and slow_cold (modes and sparam in the CI run on 4d4e3b2). The solver had to change for it (Design notes, Benches and scripts).
    * - C3
      - The modes bench took about 16 CPU-minutes a run and timed out at
        30 minutes on a busy machine.
@@ -176,15 +176,20 @@ results table of the README).
        the settling script's 10 ns in-band hold and one more, the lead-in is
        5 ns, and the run is 48 ns instead of 132 ns. `make longmodes`
        records the 60 ns window at slow_hot and slow_cold.
-     - Partly met. A modes run is 48 ns. It took 396 CPU-s at tt with the 56 ns run on the machine that chose the solver, and on this slower machine 656 CPU-s at tt beside other runs and 676 to 689 s in CI, 29% of its 40-minute limit, against the third of the first cut that was aimed at (Design notes, Modes run time). With the final gain read 60 ns after each edge (make longmodes, 1,030 to 1,050 CPU-s each, with the 25 ns window on an earlier circuit and not rerun since), the TX and RX final gains moved by -0.006 and +0.004 dB at slow_hot and by -0.011 and +0.002 dB at slow_cold, and both settling times were unchanged.
+     - Met. A modes run is 60.3 ns since it starts powered down and waits for the wake count, and with the sequencer's RTL in d_cosim it takes 345 CPU-s at tt and 348 s of wall time at most in CI, 19% of its 30-minute limit and about a third of the first cut. With the kit cells it took 1023 CPU-s at tt (Design notes, Modes run time with the wake count). With the final gain read 60 ns after each edge (make longmodes, 1,030 to 1,050 CPU-s each, with the 25 ns window on an earlier circuit and not rerun since), the TX and RX final gains moved by -0.006 and +0.004 dB at slow_hot and by -0.011 and +0.002 dB at slow_cold, and both settling times were unchanged.
    * - C4
      - An ideal delay (d_cosim bridges) stood between the sequencer and the
        analog blocks.
      - medium
-     - modes runs the sequencer's kit-cell netlist, as power and sleep do.
-       The kit-cell run is `make gatemodes`, beside the d_cosim run in CI.
-     - modes at every corner prints clock-to-pin from transistors.
-       Met: clock-to-pin is 0.14 ns at fast_cold to 0.27 ns at slow_hot (sim modes).
+     - modes ran the sequencer's kit-cell netlist, as power and sleep do.
+       Since the wake count (E5) the modes bench in CI runs the RTL in
+       d_cosim again, for CPU, with the slow Liberty clock-to-output at
+       every corner. Its bridges stand before the macro's own kit buffers,
+       not between analog blocks. The kit-cell run is `make gatemodes`.
+     - With the kit cells, clock-to-pin was 0.14 ns at fast_cold to
+       0.27 ns at slow_hot (sim modes, before the wake count). With the RTL
+       in d_cosim it is 0.71 ns at every corner (modes in CI). make
+       gatemodes at tt and slow_cold: pd_wake 20.2 and 20.8 ns, sleep to TX 4.20 and 4.80 ns and TX to RX 7.45 and 8.13 ns at tt and slow_cold, 0.39 to 0.46 ns under the d_cosim runs of CI, with clock-to-pin 0.36 and 0.50 ns (make gatemodes on 4d4e3b2).
    * - C5
      - OP1dB was 0.44 dBm at fast_cold, and stage 2's peak Vce was near
        BVCEO with no row holding it.
@@ -194,7 +199,7 @@ results table of the README).
        stage2_vce_peak holds the peak Vce up to 3 dB of compression at or
        under 1.4 V, the BVCEO minimum of the SG13G2 Process Specification,
        Rev. 1.2, section 3.1.
-     - compression at every corner. On the present circuit OP1dB is 0.97, 0.98 and 1.01 dBm at slow_hot, slow_cold and fast_cold, above the 0 dBm row but short of the +2 dBm margin there, mostly for the ant loading of the port match (Design notes, Return loss over the corners). Peak Vce up to 3 dB of compression is 1.380 V at fast_cold at most, under 1.4 V at every corner (compression in the CI run on 77e4d31).
+     - compression at every corner. On the present circuit OP1dB is 0.97, 1.00 and 1.04 dBm at slow_hot, slow_cold and fast_cold, above the 0 dBm row but short of the +2 dBm margin there, mostly for the ant loading of the port match (Design notes, Return loss over the corners). Peak Vce up to 3 dB of compression is 1.378 V at fast_cold at most, under 1.4 V at every corner (compression in the CI run on 4d4e3b2).
    * - C6
      - tx_to_rx was 9.34 ns at slow_hot, with no margin for extraction.
      - medium
@@ -295,7 +300,7 @@ with the power-down mode.
        the lines down after the release. The datasheet asks for rst_n low
        (or pd high) until both supplies are up, in either order.
      - Row powerup_stage2_peak, at tt and slow_cold in both supply orders
-       with 1 us ramps and reset 10 ns after the second: {PU} (powerup in
+       with 1 us ramps and reset 10 ns after the second: 1.017 and 1.019 at tt and 1.007 at slow_cold in both orders, with the TX line within 3 mV 23.8 to 24.4 ns after the release; met (powerup in
        CI). vkb is within 3 mV 6.3 to 13.0 ns after bias_on rises (sim
        biasstep at each corner).
    * - D5
@@ -309,7 +314,7 @@ with the power-down mode.
        powers the bias generator down.
      - Rows vccloss_lines, vccloss_vddh and vccloss_vcc_current at tt and
        slow_hot (lines at most 0.1 V, vddh at most 20 uA, the vcc pin at
-       most 10 uA): {VL} (vccloss in CI).
+       most 10 uA): lines 0.18 and 0.26 uV, vddh 5.1 and 6.2 uA, the vcc pin 1.2 and 2.0 uA at tt and slow_hot; met (vccloss in CI).
    * - D6
      - With the iref pin grounded the diode took 18 uA and stage 2 drew
        26 mA a device at tt.
@@ -381,7 +386,7 @@ were reviewed as the plan was, and each finding's run is below.
      - biasstep with 200 ns of power-down and tx_bias 20 ns after bias_on:
        the x100 is within 1.21, 0.85, 1.59 and 0.50% of its settled current
        (tt, slow_hot, slow_cold, fast_cold) (sim biasstep). Row pd_wake
-       (at most 500 ns at every corner): {PW} (modes in CI).
+       (at most 500 ns at every corner): 20.7, 21.2, 21.2 and 20.2 ns at tt, slow_hot, slow_cold and fast_cold; met, and under the 200 ns aimed at (modes in CI).
    * - E3
      - A latch clock gate alone breaks the 10 uA budget: its clock pin and
        internal clock inverters draw 7 to 10 uA at 500 MHz, beside the
@@ -391,7 +396,7 @@ were reviewed as the plan was, and each finding's run is below.
        input while pd is high. Its enable is timed in the flow against the
        clock's high phase.
      - Row pd_current (at most 10 uA at 85 C at every corner, both rails and
-       the sequencer, the bench's clock driver apart): {PD} (powerdown in
+       the sequencer, the bench's clock driver apart): 6.58, 6.49, 6.49 and 6.95 uA at tt, slow_hot, slow_cold and fast_cold, 5.97 uA of it in the diode; met (powerdown in
        CI). The flow's slack includes the OR's check (flow in CI).
    * - E4
      - If reset clears the count, a reset soon after pd falls releases a
@@ -415,4 +420,4 @@ were reviewed as the plan was, and each finding's run is below.
        clock-to-output at every corner. The kit cells run with the analog
        chain in the sleep, power, power-down, vcc-loss and power-up benches
        in CI, and in `make gatemodes`.
-     - make gatemodes at tt and slow_cold: {GM}.
+     - make gatemodes at tt and slow_cold: pd_wake 20.2 and 20.8 ns, sleep to TX 4.20 and 4.80 ns and TX to RX 7.45 and 8.13 ns at tt and slow_cold, 0.39 to 0.46 ns under the d_cosim runs of CI, with clock-to-pin 0.36 and 0.50 ns (make gatemodes on 4d4e3b2).

@@ -547,10 +547,10 @@ Pair currents with the iref pin grounded
    generator. The bench has no row, because no limit can be stated yet
    that the bound is known to meet.
 
-Power-up
-   The mirror starts late after vddh rises. Its gate and the iref pin are
-   held near vddh by their decoupling while vddh ramps, and the 5 uA sink
-   alone must pull the gate (about 4.4 pF with its decoupling) a threshold
+Power-up with the first bias generator
+   The mirror of that time started late after vddh rose. Its gate and the
+   iref pin were held near vddh by their decoupling while vddh ramped, and
+   the 5 uA sink alone had to pull the gate (about 4.4 pF) a threshold
    below vddh. With 20 ns ramps, vddh first, the mirror began to conduct
    about 0.6 us after vddh was up at tt (sim powerup at tt, a trial with a
    probe on the bias nodes). A line released before then runs open loop
@@ -575,7 +575,7 @@ Power-up
    within 3 mV 1,674 ns after the release (sim powerup at tt and
    slow_cold). At slow_hot and fast_cold the largest stage 2 current is
    at most 1.014 times the settled one, and the line is within 3 mV 153
-   to 1,539 ns after the release (sim powerup, both orders). The row stays pending. A wake count of 8 cycles cannot
+   to 1,539 ns after the release (sim powerup, both orders). The row stayed pending. A wake count of 8 cycles cannot
    cover a mirror start of about 1 us, so the bias generator must start
    vkb (or the mirror) by itself, or the power-up rule must hold rst_n low
    well after vddh is up. Holding it 1 us after vddh in the failing case
@@ -583,9 +583,28 @@ Power-up
    With 20 ns ramps at slow_cold a hold of 1 us after the second supply
    still gave 3.04 in both orders, and 2 us gave 1.00 with the line within
    3 mV 636 to 656 ns after the release (sim powerup at slow_cold, trials),
-   so the datasheet asks for 2 us after vddh. With vddh up from the start
+   so the datasheet asked for 2 us after vddh. With vddh up from the start
    and a 20 ns vcc ramp, reset 10 ns after it gave 1.00 and 9.4 ns at
    slow_cold (a trial).
+
+Power-up with the restarting bias generator
+   With vkb fed through a resistor and the mirror's gates on followers, the
+   largest stage 2 current through power-up is 1.017 and 1.019 times its
+   settled value at tt and 1.007 at slow_cold in both orders, and the TX
+   line is within 3 mV 23.8 to 24.4 ns after the reset release, against
+   3.04 times and 1,674 ns before (sim powerup at tt and slow_cold). The
+   2 us hold of rst_n after vddh that the earlier bias generator needed is
+   no longer asked for.
+
+Power-up run stopped at slow_cold
+   With the new bias generator the run stopped at slow_cold mid-way
+   through the vcc ramp, with vcc near 0.6 V, on a timestep too small at
+   an npn13G2 with no current (the core's x30, or the dump's xqd). It
+   failed in one order or the other with 1 Gohm on every node, a gmin of
+   10 pS, a maximum step of 1 or 2 ns, half-cosine ramps or 100 iterations
+   a step, each tried alone or with the gmin. KLU with 100 iterations a
+   step, 10 pS and 1 Gohm runs both orders at tt and slow_cold (sim
+   powerup, trials).
 
 Power-up bench run time
    The first power-up deck kept the clock running, and a 2 us run took
@@ -606,6 +625,22 @@ Power-up with a tone
    node. The TX gain is within 1 dB of its final 25.54 dB 8.98 ns after
    the release, the TX line within 3 mV after 11.1 ns, and the run took
    485 CPU-s (sim powerup_tone at tt, `make poweruptone`).
+
+CI time with the power states (missed)
+   `.ci/run` on commit 4d4e3b2 took 116 CPU-minutes, against 103 before and
+   the 100 aimed at. The modes runs took 22.7 CPU-minutes with the RTL in
+   d_cosim, against 45.7, but cmkick took 18.6 (12.1 before), loadpull
+   18.5 (15.3) and compression 12.0 (7.8), and the power-down, vcc-loss and
+   power-up benches add 15.3. The top cell gained a fifth kit buffer and
+   level shifter, two devices in every shifter and the bias generator's
+   followers, switches and branches, about a third more MOS devices, and the
+   compression deck took 28.7 against 20.6 s for its first 4 ns at tt with
+   the same 4,008 timepoints and 12,024 iterations (a hand run of each
+   commit's deck), and 172 against 115 CPU-s for the whole run at tt (sim
+   compression on this commit and on 77e4d31, on the same machine). A first
+   CI run on e87761e, with other runs beside it, took 140 CPU-minutes and
+   failed on the power-up row at slow_cold (Power-up run stopped at
+   slow_cold).
 
 Power-down and restart
 ----------------------
@@ -731,6 +766,10 @@ Grounded iref pin (missed)
    and fast_cold). The follower loop holds d1, so the short current is d1
    over the 60 kohm of rcas, and d1 follows vddh. A larger rcas would take
    the pin below the sink's compliance at slow_hot. No bound was built.
+   On the present circuit the pairs draw 2.55 to 2.66 times their currents
+   in TX at tt and 3.85 to 4.59 times at fast_cold, with 13.0 and 17.9 uA
+   in the pin and vcc at 61.2 and 74.0 mA (sim irefshort at tt and
+   fast_cold).
 
 OP1dB at slow_hot
    With the x100 at 404 um OP1dB was 0.943 dBm at slow_hot (sim
@@ -1226,7 +1265,16 @@ Modes run time with the wake count
    corner, which no corner exceeds. The kit-cell netlist runs with the whole
    analog chain in `make gatemodes` (tt and slow_cold, recorded), and in the
    sleep, power, power-down, vcc-loss and power-up benches in CI, where its
-   current and its outputs' levels are what those benches read.
+   current and its outputs' levels are what those benches read. With the
+   kit cells, pd_wake, sleep to TX and TX to RX are 20.2, 4.20 and 7.45 ns
+   at tt and 20.8, 4.80 and 8.13 ns at slow_cold, 0.39 to 0.46 ns under the
+   d_cosim runs, because the kit cells' clock-to-pin is 0.36 and 0.50 ns
+   against the 0.71 ns of the slow Liberty (make gatemodes on 4d4e3b2).
+
+Sleep window
+   The sleep bench averages from 20 to 30 ns, three cycles after the wake
+   count's last edge, in a 30 ns run. It read 1011.4 uA at tt and 85 C,
+   against 1017.7 uA from 30 to 40 ns in a 40 ns run (sim sleep at tt).
 
 Sleep clock
    The flops' clock is gated only in power-down. In sleep the sequencer's

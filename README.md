@@ -40,102 +40,103 @@ and maximum over the corners, the model's figures and the plots.
 
 Every locked row simulates the Magic extraction of the drawn core
 (capacitance only), with the rest of the top cell as a schematic. Each
-figure below is from `signoff sim signoff/rostrx.toml BENCH --corner C` on
-this tree, one bench at the four corners (tt, slow_hot, slow_cold,
-fast_cold), with the bench named in the table, and gives the figure at tt
-and the worst of the four. The mismatch rows are the worst of 20 fixed-seed
+figure below is from the CI run of `.ci/run` on commit 4d4e3b2, at the
+four corners (tt, slow_hot, slow_cold, fast_cold), with the bench named in
+the table, and gives the figure at tt and the worst of the four. The mismatch rows are the worst of 20 fixed-seed
 samples. Gains are transducer gains between 100 ohm differential
 terminations.
 
 | row | limit | tt | worst | bench |
 | --- | --- | --- | --- | --- |
 | TX gain at 28 GHz | at least 14 dB | 25.9 dB | 21.7 dB (slow_hot) | sparam |
-| RX gain at 28 GHz | at least 12 dB | 20.0 dB | 18.5 dB (slow_hot) | sparam |
+| RX gain at 28 GHz | at least 12 dB | 20.0 dB | 18.4 dB (slow_hot) | sparam |
 | TX reverse isolation, 26.5 to 29.5 GHz | at most -30 dB | -80.0 dB | -73.2 dB (slow_hot) | sparam |
 | RX reverse isolation, 26.5 to 29.5 GHz | at most -30 dB | -95.1 dB | -90.9 dB (fast_cold) | sparam |
-| TX K, least of dd and cc, 1 to 80 GHz | at least 1 | 2.69 | 2.69 (tt) | sparam |
+| TX K, least of dd and cc, 1 to 80 GHz | at least 1 | 2.86 | 2.78 (slow_hot) | sparam |
 | TX delta, largest of dd and cc | at most 1 | 0.776 | 0.776 | sparam |
-| RX K | at least 1 | 2.64 | 2.64 (tt) | sparam |
+| RX K | at least 1 | 2.78 | 2.72 (slow_hot) | sparam |
 | RX delta | at most 1 | 0.776 | 0.776 | sparam |
-| common-mode ring decay after 10 ns | at least 20 dB | 98.5 dB | 98.4 dB (slow_cold) | cmkick |
-| bias loop phase margin | at least 45 deg | 75.5 deg | 73.3 deg (slow_cold) | biasloop |
-| RX noise figure at 28 GHz | at most 6.5 dB | 4.16 dB | 4.71 dB (slow_hot) | noise |
-| TX output 1 dB compression | at least 0 dBm | 2.93 dBm | 0.97 dBm (slow_hot) | compression |
-| stage 2 peak Vce up to 3 dB of compression (project row) | at most 1.4 V | 1.279 V | 1.380 V (fast_cold) | compression |
-| peak Vce of every pair, RX tone at ant up to -10 dBm (project row) | at most 1.4 V | 1.787 V | 1.845 V (fast_cold), not met | rx_overdrive |
+| common-mode ring decay after 10 ns | at least 20 dB | 98.3 dB | 98.2 dB (fast_cold) | cmkick |
+| bias loop phase margin | at least 45 deg | 89.2 deg | 89.0 deg (slow_hot) | biasloop |
+| RX noise figure at 28 GHz | at most 6.5 dB | 4.15 dB | 4.71 dB (slow_hot) | noise |
+| TX output 1 dB compression | at least 0 dBm | 2.94 dBm | 0.97 dBm (slow_hot) | compression |
+| stage 2 peak Vce up to 3 dB of compression (project row) | at most 1.4 V | 1.280 V | 1.378 V (fast_cold) | compression |
+| peak Vce of every pair, RX tone at ant up to -10 dBm (project row) | at most 1.4 V | 1.786 V | 1.841 V (fast_cold), not met | rx_overdrive |
 | RX gain within 1 dB after that tone (project row) | at most 5 ns | 0.25 ns | 0.36 ns (slow_hot) | rx_overdrive |
-| stage 2 peak Vce into VSWR 2 at four phases, up to the 1 dB drive (project row) | at most 1.4 V | 1.261 V | 1.360 V (fast_cold) | loadpull |
-| sleep to TX, gain within 1 dB | at most 10 ns | 3.95 ns | 4.55 ns (slow_hot) | modes |
-| TX to RX with the break | at most 10 ns | 7.34 ns | 8.02 ns (slow_hot) | modes |
-| TX power, both rails, tt only | at most 40 mW | 33.7 mW | | power |
-| higher line after vcc falls to 0 V in TX, tt and slow_hot (project row) | at most 0.1 V | 0.10 mV | 0.12 mV (slow_hot) | vccloss |
-| vddh current after vcc falls, tt and slow_hot (project row) | at most 700 uA | 562 uA | 672 uA (slow_hot) | vccloss |
-| vcc pin current after vcc falls, tt and slow_hot (project row) | at most 100 uA | 50.4 uA | 60.3 uA (slow_hot) | vccloss |
-| largest stage 2 current through power-up over its settled value, each supply order, tt and slow_cold (project row) | at most 1.5 | 1.00 | 3.04 (slow_cold, vcc first), not met | powerup |
-| settled TX gain, whole circuit in transient | at least 14 dB | 25.6 dB | 21.4 dB (slow_hot) | modes |
-| settled RX gain, whole circuit in transient | at least 12 dB | 19.9 dB | 18.4 dB (slow_hot) | modes |
-| TX gain, mismatch, tt | at least 14 dB | 22.2 dB | | sparam |
-| RX gain, mismatch, tt | at least 12 dB | 17.9 dB | | sparam |
-| TX isolation, mismatch, tt | at most -30 dB | -64.3 dB | | sparam |
-| RX isolation, mismatch, tt | at most -30 dB | -63.0 dB | | sparam |
-| TX K, mismatch at tt and fast_cold (project row) | at least 1 | 2.68 | 2.68 (tt) | sparam |
-| RX K, mismatch at tt and fast_cold (project row) | at least 1 | 2.63 | 2.63 (tt) | sparam |
+| stage 2 peak Vce into VSWR 2 at four phases, up to the 1 dB drive (project row) | at most 1.4 V | 1.261 V | 1.361 V (fast_cold) | loadpull |
+| sleep to TX, gain within 1 dB | at most 10 ns | 4.66 ns | 5.20 ns (slow_hot, slow_cold) | modes |
+| TX to RX with the break | at most 10 ns | 7.91 ns | 8.55 ns (slow_hot) | modes |
+| power-down to TX, from the edge that samples pd low (project row) | at most 500 ns | 20.7 ns | 21.2 ns (slow_hot, slow_cold) | modes |
+| TX power, both rails, tt only | at most 40 mW | 34.8 mW | | power |
+| power-down current at 85 C, both rails and sequencer (project row) | at most 10 uA | 6.58 uA | 6.95 uA (fast_cold) | powerdown |
+| higher line after vcc falls to 0 V in TX, tt and slow_hot (project row) | at most 0.1 V | 0.18 uV | 0.26 uV (slow_hot) | vccloss |
+| vddh current after vcc falls, tt and slow_hot (project row) | at most 20 uA | 5.1 uA | 6.2 uA (slow_hot) | vccloss |
+| vcc pin current after vcc falls, tt and slow_hot (project row) | at most 10 uA | 1.2 uA | 2.0 uA (slow_hot) | vccloss |
+| largest stage 2 current through power-up over its settled value, each supply order, tt and slow_cold (project row) | at most 1.5 | 1.017 | 1.019 (tt, vddh first) | powerup |
+| mode controls in each measuring window of sleep, power and power-down (six project rows) | as the row | met | met | sleep, power, powerdown |
+| settled TX gain, whole circuit in transient | at least 14 dB | 25.5 dB | 21.4 dB (slow_hot) | modes |
+| settled RX gain, whole circuit in transient | at least 12 dB | 19.9 dB | 18.2 dB (slow_hot) | modes |
+| TX gain, mismatch, tt | at least 14 dB | 24.1 dB | | sparam |
+| RX gain, mismatch, tt | at least 12 dB | 18.5 dB | | sparam |
+| TX isolation, mismatch, tt | at most -30 dB | -65.5 dB | | sparam |
+| RX isolation, mismatch, tt | at most -30 dB | -64.3 dB | | sparam |
+| TX K, mismatch at tt and fast_cold (project row) | at least 1 | 2.84 | 2.79 (fast_cold) | sparam |
+| RX K, mismatch at tt and fast_cold (project row) | at least 1 | 2.78 | 2.78 (tt) | sparam |
 | tank differential Q at 28 GHz, four tanks (project row) | 11.76 to 12.24 | 12.00 | 12.00 | tank |
 | core TX isolation with its tanks (core configuration) | at most -30 dB | -80.3 dB | -75.2 dB (slow_hot) | core_sparam |
 | sequencer testbench failures | 0 | 0 | | sequencer (RTL in Icarus) |
 | unknown outputs after reset | 0 | 0 | | sequencer (RTL in Icarus) |
-| model against transistors, TX gain at 28 GHz | at most 1 dB | 0.31 dB | 0.41 dB (slow_hot) | model |
+| model against transistors, TX gain at 28 GHz | at most 1 dB | 0.31 dB | 0.40 dB (slow_hot) | model |
 | routed sequencer, routing and antenna violations | 0 | 0 | | flow |
 | routed sequencer, slow corner slack, 5% derate | at least 0 ns | 0.032 ns | | flow |
 | routed sequencer, fast corner slack, 5% derate | at least 0 ns | 0.050 ns | | flow |
 | S11, S22 in band, TX then RX (stretch) | at most -10 dB | -13.0, -14.9, -19.2, -12.1 dB | -10.8 (slow_hot), -10.5 (fast_cold), -14.3 (slow_hot), -10.3 dB (slow_cold) | sparam |
-| the same, worst of 20 mismatch samples at tt and fast_cold (stretch) | at most -10 dB | -12.1, -4.0, -18.0, -5.1 dB | -12.1 (tt), -3.3 (fast_cold), -13.8 (fast_cold), -5.1 dB (tt) | sparam |
-| stage 2 peak Vce into VSWR 2, up to the 3 dB drive (stretch) | at most 1.4 V | 1.428 V | 1.519 V (fast_cold) | loadpull |
-| sleep current at 85 C (stretch) | at most 10 uA | 704 uA | not run again (658 uA at fast_cold before pd) | sleep |
+| the same, worst of 20 mismatch samples at tt and fast_cold (stretch) | at most -10 dB | -12.3, -7.3, -17.8, -8.8 dB | -12.3 (tt), -5.9 (fast_cold), -13.7 (fast_cold), -8.2 dB (fast_cold) | sparam |
+| stage 2 peak Vce into VSWR 2, up to the 3 dB drive (stretch) | at most 1.4 V | 1.428 V | 1.521 V (fast_cold) | loadpull |
+| sleep current at 85 C (stretch) | at most 10 uA | 1011 uA | 1062 uA (fast_cold) | sleep |
 
-The flow and sequencer figures come from `signoff sim` runs of the
-sequencer with pd and its wake count (flow at tt, sequencer). The
-compression and modes figures come from the runs of the last CI, as they
-moved when the compression ramp became 2 dB/ns and the modes window 21 ns,
-and the modes and sleep figures predate the wake count and the power-down
-logic. The vccloss and powerup rows run at the two corners named, each in
-both supply orders for powerup. Everything that misses is in
-signoff/pending with its reason: the RX overdrive row, the power-up row,
-three stretch rows,
-and the mismatch of the unit devices on the extraction, where signoff joins
-the four units of each device into one instance (a 'tool:' row). The
+The power-down rows are held at 85 C at every corner, the vcc-loss rows at
+tt and slow_hot, the power-up row at tt and slow_cold in both supply
+orders, and the power rows at tt. Everything that misses is in
+signoff/pending with its reason: the RX overdrive row, three stretch rows,
+the bound on the mirror current with the iref pin grounded (review case
+D6), and the mismatch of the unit devices on the extraction, where signoff
+joins the four units of each device into one instance (a 'tool:' row). The
 units' own mismatch runs on the core's schematic in CI (`make
-unitmismatch`), where TX S22 is -8.9 dB at tt and -6.5 dB at fast_cold at worst over the 20 samples
-and K 2.45 or more.
+unitmismatch`), where TX S22 is -8.5 dB at worst at tt and -6.6 dB at
+fast_cold over the 20 samples and K 2.69 or more.
 
 The core's row comes from `signoff run signoff/rostrx_core.toml`, which
 also holds the core to DRC in the kit's deck and to LVS. `.ci/run` on
-commit 77e4d31, from a clean clone with an empty HOME, took 16 min 40 s
-and 103 CPU-minutes (user and system time of the whole run) on 8 cores.
+commit 4d4e3b2, from a clean clone with an empty HOME, took 18 min 25 s
+and 116 CPU-minutes (user and system time of the whole run) on 8 cores.
 It ended SIGNOFF OPEN for signoff/rostrx.toml, with only the RX overdrive
 row failing (it is in signoff/pending), and SIGNOFF PASS for
 signoff/rostrx_core.toml. The planted faults were caught: the RX collector
-swap took tx_k to -2.07 at worst and the half-emitter fault to -19.0, both
-on the extraction, and the sequencer's one-cycle break gave 140 testbench
-failures. The 103 CPU-minutes are still 3 over the 100 that CI aims at.
-The four modes runs took 676 to 689 s of wall time each, and the
-compression runs 107 to 132 s (Design notes, Modes run time). signoff's own table labels the rows
-of a configuration of kind models "on the schematic", while each run's
+swap took tx_k to -2.06 at worst and the half-emitter fault to -19.0, both
+on the extraction, and the sequencer's one-cycle break gave 121 testbench
+failures. The 116 CPU-minutes are 16 over the 100 that CI aims at. The
+modes runs now take 22.7 CPU-minutes in all with the sequencer's RTL in
+d_cosim, against 45.7 before, but every bench with the whole top cell runs
+about 40% longer a step, because the fifth control path and the bias
+generator's restart added about a third to the top cell's MOS devices
+(compression at tt took 172 against 115 CPU-s on the same machine, with
+the same 4,008 timepoints and 12,024 iterations in its first 4 ns), and the
+power-down, vcc-loss and power-up benches add 15 CPU-minutes. cmkick and
+loadpull took 18.6 and 18.5 CPU-minutes. signoff's own table labels the
+rows of a configuration of kind models "on the schematic", while each run's
 cells.spice records that rostrx_core was extracted by Magic. The
 whole-circuit transient rows read the settled gain 21 ns after each edge
-with a -55 dBm tone, and their settled gains agree with sparam's within
-0.36 dB (slow_cold, TX) at every corner.
+with a -55 dBm tone.
 
-The sleep figure is the sum of vddh (663 uA, the mirror, its cascode bias
-and the dump), vcc (-59 uA, because the cascode bias diode returns 50 uA
-from vddh into vcc) and the sequencer's own cells (100 uA) at tt (sim sleep
-at tt, with pd and the wake count). The logic current is simulated, with
-the sequencer as its Yosys netlist of kit cells, the 500 MHz clock running
-and en low, on a supply of its own. It was 49 uA before pd. The nine flops
-now take the three of the count and bias_on, and the clock hold OR inside
-the sequencer charges their clock pins, which the bench's clock driver did
-before. That driver now spends 8.8 uA on the clock pin, printed apart and
-not counted. The power bench counts the sequencer's cells in the same way.
+The sleep figure is the sum of vddh (962 uA: the mirror and its dump, the
+two gate followers, the output cascode's bias and the vkb branch), vcc
+(-51 uA, the vkb diode's return into vcc) and the sequencer's own cells
+(100 uA), at tt and 85 C (CI). The logic current is simulated, with the
+sequencer as its Yosys netlist of kit cells, the 500 MHz clock running
+and en low, on a supply of its own. The current that the bench's clock
+driver spends on the clock pin is printed apart and not counted. The
+power and power-down benches count the sequencer's cells in the same way.
 
 ### Matched ports and limits
 
@@ -157,21 +158,31 @@ limit at slow_cold, so the row at -10 dBm stays open (Design notes). Into
 VSWR 2 at ant at any phase, stage 2 stays under 1.4 V up to the drive that
 gives 1 dB of compression into 100 ohm.
 
+### Power states
+
+pd powers the macro down to 6.5 to 7.0 uA at 85 C (both rails and the
+sequencer), of which the mirror's diode takes 6.0 uA, and a wake from it
+takes 20.2 to 21.2 ns to TX gain within 1 dB, the eight-cycle wake count
+and a wake from sleep (CI). Sleep keeps the mirror, its gate followers and
+the sequencer's clock running for its 10 ns wake, and draws 0.98 to
+1.06 mA at 85 C. The datasheet gives the state table.
+
 ### Power-up and loss of vcc
 
 Each level shifter falls to off when vcc is lost with vddh up, through a
 weak pull-up on one latch node that draws current only while the shifter
-is on. After vcc falls to 0 V in TX both lines sit at 0.12 mV or less and
-vddh draws at most 672 uA, the sleep level (sim vccloss at the four
-corners). The power-up bench ramps each supply in 1 us, in both orders,
-with en and tx high and reset released 10 ns after the second supply. The
-bias generator's mirror can start more than 1 us after vddh rises, and at
-slow_cold with vcc first the TX line is released before the cascode bias
-has charged, so stage 2 runs at 3.04 times its current for 270 ns (review
-case D4). Holding rst_n low for 2 us after vddh is up avoided it in every
-trial, down to 20 ns ramps at slow_cold, and the datasheet states that
-rule. A grounded iref pin raises the pairs' currents up to 3.7 times at tt
-and 5.8 times at fast_cold (sim irefshort, a bench with no row).
+is on, and the bias_on shifter with it powers the bias generator down.
+After vcc falls to 0 V in TX both lines sit under 1 uV, vddh draws 5.1 and
+6.2 uA and the vcc pin 2.0 uA at most at tt and slow_hot (CI). The
+power-up bench ramps each supply in 1 us, in both orders, with en and tx
+high and reset released 10 ns after the second supply. vkb is fed through
+a resistor and the mirror's gates through followers, so both start well
+inside the wake count, and stage 2 peaks at 1.019 times its settled current
+at worst (tt, vddh first) (CI); the datasheet asks for rst_n low, or pd
+high, until both supplies are up, in either order. A grounded iref pin
+raises the pairs' currents 2.6 times at tt and 4.6 times at fast_cold
+(sim irefshort, a bench with no row), and no bound is built (review case
+D6, open in signoff/pending).
 
 ### Crossed corners
 
@@ -184,8 +195,8 @@ samples. Every row held at all six, and only the stretch rows missed, as at
 the four corners. The least figures were TX gain 25.7 dB, RX gain 20.1 dB,
 K 1.49 and OP1dB 1.87 dBm; the datasheet (Crossed corners) gives each
 crossing and each row's worst figure with its place. CI runs none of these.
-These runs predate the unit devices and the port match and were not
-repeated after them.
+These runs predate the unit devices, the port match and the power-down,
+and were not repeated after them.
 
 ### Design margins
 
@@ -195,13 +206,13 @@ design notes.
 
 | margin | target | extraction, worst | status |
 | --- | --- | --- | --- |
-| K, differential and common mode | 1.5 or more | 2.69 (tt), 2.63 over the mismatch samples | met at the four corners |
-| common-mode ring decay | 40 dB or more | 98.4 dB (slow_cold) | met |
-| TX output 1 dB compression | +2 dBm or more | 0.97 dBm (slow_hot), 0.98 dBm (slow_cold), 1.01 dBm (fast_cold) | missed at three corners, mostly for the ant loading of the match |
+| K, differential and common mode | 1.5 or more | 2.72 (slow_hot), 2.78 over the mismatch samples | met at the four corners |
+| common-mode ring decay | 40 dB or more | 98.2 dB (fast_cold) | met |
+| TX output 1 dB compression | +2 dBm or more | 0.97 dBm (slow_hot), 1.00 dBm (slow_cold), 1.04 dBm (fast_cold) | missed at three corners, mostly for the ant loading of the match |
 | RX noise figure | 5 dB or less | 4.71 dB (slow_hot) | met |
-| TX to RX | 8.5 ns or less | 8.02 ns (slow_hot) | met |
-| modes settled gains against sparam | within 0.5 dB | 0.36 dB (slow_cold, TX) | met |
-| CPU time of one modes run | a third of the first cut's 16 minutes, and well under half of its limit on a busy machine | 656 CPU-s at tt beside other runs; 676 to 689 s of wall time in the last CI, 29% of its 40-minute limit | a third missed (Design notes, Modes run time); under a third of its limit met |
+| TX to RX | 8.5 ns or less | 8.55 ns (slow_hot) | missed by 0.05 ns since the power-down change, with the slow Liberty clock-to-output at every corner |
+| modes settled gains against sparam | within 0.5 dB | 0.37 dB (slow_hot and slow_cold, TX) | met |
+| CPU time of one modes run | a third of the first cut's 16 minutes, and well under half of its limit on a busy machine | 345 CPU-s at tt with the RTL in d_cosim; 348 s of wall time at most in the last CI, 19% of its 30-minute limit | met |
 
 ## Layout
 
@@ -278,7 +289,9 @@ After any line falls, from a change of tx, en low, pd or reset, both lines
 stay down for at least two full cycles.
 
 pd and rst_n each load a wake count of eight cycles (WAKE_CYCLES in the
-RTL), which will follow the bias generator's restart time. The count starts
+RTL), set by the bias generator's restart: 20 ns after bias_on rises the
+mirror is within 0.5 to 1.6% of its settled current at the four corners
+(sim biasstep). The count starts
 at the first edge that finds pd low and rst_n high, and no reference may
 rise before eight edges later. With en and tx held high through the count,
 the sequence is as follows.

@@ -12,7 +12,8 @@ Bi-Directional Technique Supporting Dual-Polarized MIMO for 5G NR", IEEE
 JSSC 2020, Section III-A). An sg13_hv bias generator steers a PTAT current
 into the TX or the RX reference, source-follower line drivers precharge the
 bias lines, and a mode sequencer on the 500 MHz beamformer clock puts a
-two-cycle break between modes. In sleep every pair is off.
+two-cycle break between modes. In sleep every pair is off, and in
+power-down the macro draws under 7 uA at 85 C.
 
 ```
           rostrx_core (drawn, 269.3 x 79.6 um)
@@ -23,7 +24,7 @@ two-cycle break between modes. In sleep every pair is off.
           rostrx_linedrv (TX)   rostrx_linedrv (RX)
                      ▲                 ▲
                      rostrx_bias ◄── iref (PTAT, 5 uA at 27 C)
-                          ▲ tx_bias, tx_on, rx_bias, rx_on (kit buffers, level shifters)
+                          ▲ tx_bias, tx_on, rx_bias, rx_on, bias_on (kit buffers, level shifters)
                      rostrx_seq ◄── clk (500 MHz), rst_n, pd, en, tx
 ```
 
@@ -76,49 +77,50 @@ worst-case passives, 1.14 V, 3.14 V, 85 C), slow_cold (as slow_hot at
 
 ## Electrical characteristics
 
-Every transistor figure is from `signoff sim signoff/rostrx.toml BENCH
---corner C` at the four corners, with the Magic extraction of the drawn
-core (capacitance only) and the rest of the top cell as a schematic, on the
-tree of this datasheet. The power, sleep and biasloop runs were made before
-the last change of the ant port capacitors, which carry no DC current and
-are not in the bias loop. Minimum and maximum are over the four corners,
-typical is tt. The mismatch rows are the worst of 20 fixed-seed samples.
-Model figures are from `make modelrecords` at tt.
+Every transistor figure is from the CI run of `.ci/run` on commit 4d4e3b2
+(signoff run at the four corners), with the Magic extraction of the drawn
+core (capacitance only) and the rest of the top cell as a schematic. The
+power bench runs at tt alone. Minimum and maximum are over the four
+corners, typical is tt. The mismatch rows are the worst of 20 fixed-seed
+samples. The noise_band row and the plots come from earlier runs, before
+the power-down change, and model figures are from `make modelrecords` at
+tt, also from before it.
 
 | parameter | conditions | min | typ | max | unit | limit | source, bench |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | TX gain | 28 GHz, com to ant | 21.7 | 25.9 | 28.6 | dB | 14 min | extraction, sparam |
-| RX gain | 28 GHz, ant to com | 18.5 | 20.0 | 20.2 | dB | 12 min | extraction, sparam |
+| RX gain | 28 GHz, ant to com | 18.4 | 20.0 | 20.2 | dB | 12 min | extraction, sparam |
 | TX reverse isolation | worst of 26.5 to 29.5 GHz | -85.8 | -80.0 | -73.2 | dB | -30 max | extraction, sparam |
 | RX reverse isolation | worst of 26.5 to 29.5 GHz | -95.4 | -95.1 | -90.9 | dB | -30 max | extraction, sparam |
-| TX gain, mismatch | 28 GHz, 20 samples at tt | 22.2 | | 28.3 | dB | 14 min | extraction, sparam |
-| RX gain, mismatch | 28 GHz, 20 samples at tt | 17.9 | | 20.9 | dB | 12 min | extraction, sparam |
-| TX isolation, mismatch | 20 samples at tt | | | -64.3 | dB | -30 max | extraction, sparam |
-| RX isolation, mismatch | 20 samples at tt | | | -63.0 | dB | -30 max | extraction, sparam |
-| Rollett K, TX | least of differential and common mode, 1 to 80 GHz | 2.69 | 2.69 | | | 1 min | extraction, sparam |
-| Rollett K, RX | as TX | 2.64 | 2.64 | | | 1 min | extraction, sparam |
-| Rollett K, TX and RX, mismatch | 20 samples at tt and at fast_cold | 2.63 | | | | 1 min | extraction, sparam |
+| TX gain, mismatch | 28 GHz, 20 samples at tt | 24.1 | | 27.3 | dB | 14 min | extraction, sparam |
+| RX gain, mismatch | 28 GHz, 20 samples at tt | 18.5 | | 21.1 | dB | 12 min | extraction, sparam |
+| TX isolation, mismatch | 20 samples at tt | | | -65.5 | dB | -30 max | extraction, sparam |
+| RX isolation, mismatch | 20 samples at tt | | | -64.3 | dB | -30 max | extraction, sparam |
+| Rollett K, TX | least of differential and common mode, 1 to 80 GHz | 2.78 | 2.86 | | | 1 min | extraction, sparam |
+| Rollett K, RX | as TX | 2.72 | 2.78 | | | 1 min | extraction, sparam |
+| Rollett K, TX and RX, mismatch | 20 samples at tt and at fast_cold | 2.78 | | | | 1 min | extraction, sparam |
 | mu and mu', both modes | 1 to 80 GHz | 1.00013 | | | | | extraction, sparam (plot) |
-| RX noise figure | 28 GHz | 3.55 | 4.16 | 4.71 | dB | 6.5 max | extraction, noise |
+| RX noise figure | 28 GHz | 3.55 | 4.15 | 4.71 | dB | 6.5 max | extraction, noise |
 | RX noise figure | worst of 26.5 to 29.5 GHz | 3.77 | 4.46 | 4.95 | dB | | extraction, noise_band |
-| TX output 1 dB compression | 28 GHz, 1 dB drop of the port voltage gain | 0.97 | 2.93 | 2.93 | dBm | 0 min | extraction, compression |
-| stage 2 peak Vce | up to 3 dB of compression | | 1.279 | 1.380 | V | 1.4 max | extraction, compression |
-| stage 2 peak Vce, VSWR 2 at ant | worst of four phases, up to the 1 dB drive | | 1.261 | 1.360 | V | 1.4 max | extraction, loadpull |
-| stage 2 peak Vce, VSWR 2 at ant | as above, up to the 3 dB drive | | 1.428 | 1.519 | V | 1.4 max, stretch | extraction, loadpull |
-| peak Vce of every pair, RX overdrive | tone at ant up to -10 dBm available | | 1.787 | 1.845 | V | 1.4 max, not met | extraction, rx_overdrive |
+| TX output 1 dB compression | 28 GHz, 1 dB drop of the port voltage gain | 0.97 | 2.94 | 2.94 | dBm | 0 min | extraction, compression |
+| stage 2 peak Vce | up to 3 dB of compression | | 1.280 | 1.378 | V | 1.4 max | extraction, compression |
+| stage 2 peak Vce, VSWR 2 at ant | worst of four phases, up to the 1 dB drive | | 1.261 | 1.361 | V | 1.4 max | extraction, loadpull |
+| stage 2 peak Vce, VSWR 2 at ant | as above, up to the 3 dB drive | | 1.428 | 1.521 | V | 1.4 max, stretch | extraction, loadpull |
+| peak Vce of every pair, RX overdrive | tone at ant up to -10 dBm available | | 1.786 | 1.841 | V | 1.4 max, not met | extraction, rx_overdrive |
 | RX input with every pair under 1.4 V | available at ant | -22.2 | -18.7 | -15.1 | dBm | | extraction, rx_overdrive |
 | RX gain recovery | within 1 dB after the -10 dBm tone ends | | 0.25 | 0.36 | ns | 5 max | extraction, rx_overdrive |
-| common-mode ring decay | 10 ns after a kick at mid and ant | 98.4 | 98.5 | | dB | 20 min | extraction, cmkick |
-| bias loop phase margin | TX and RX reference loops, the worse | 73.3 | 75.5 | 81.2 | deg | 45 min | schematic, biasloop |
-| TX power | vcc and vddh, sequencer included | 25.3 | 33.7 | 37.8 | mW | 40 max at tt | extraction, power |
-| sleep current | vcc and vddh at 85 C | 646.8 | 652.8 | 657.7 | uA | 10 max, stretch | extraction, sleep |
+| common-mode ring decay | 10 ns after a kick at mid and ant | 98.2 | 98.3 | | dB | 20 min | extraction, cmkick |
+| bias loop phase margin | TX and RX reference loops, the worse | 89.0 | 89.2 | 90.4 | deg | 45 min | schematic, biasloop |
+| TX power | vcc and vddh, sequencer included | | 34.8 | | mW | 40 max at tt | extraction, power (tt only) |
+| sleep current | vcc, vddh and sequencer at 85 C | 975 | 1011 | 1062 | uA | 10 max, stretch | extraction, sleep |
+| power-down current | vcc, vddh and sequencer at 85 C | 6.49 | 6.58 | 6.95 | uA | 10 max (project row) | extraction, powerdown |
 | TX com return loss | worst in band | -16.5 | -13.0 | -10.8 | dB | -10 max, stretch | extraction, sparam |
 | TX ant return loss | worst in band | -20.7 | -14.9 | -10.5 | dB | -10 max, stretch | extraction, sparam |
 | RX com return loss | worst in band | -19.2 | -19.2 | -14.3 | dB | -10 max, stretch | extraction, sparam |
 | RX ant return loss | worst in band | -12.1 | -12.1 | -10.3 | dB | -10 max, stretch | extraction, sparam |
-| TX ant return loss, mismatch | 20 samples at tt and at fast_cold | | | -3.3 | dB | -10 max, stretch | extraction, sparam |
-| RX ant return loss, mismatch | as above | | | -5.1 | dB | -10 max, stretch | extraction, sparam |
-| model against transistors | TX gain at 28 GHz | 0.09 | 0.31 | 0.41 | dB | 1 max | model and extraction, model |
+| TX ant return loss, mismatch | 20 samples at tt and at fast_cold | | | -5.9 | dB | -10 max, stretch | extraction, sparam |
+| RX ant return loss, mismatch | as above | | | -8.2 | dB | -10 max, stretch | extraction, sparam |
+| model against transistors | TX gain at 28 GHz | 0.11 | 0.31 | 0.40 | dB | 1 max | model and extraction, model |
 | TX gain and phase | 24, 28, 32 GHz | | 25.0, 25.6 and 80.2 deg, 21.5 | | dB | | model |
 | RX gain and phase | 24, 28, 32 GHz | | 15.5, 19.7 and 115.9 deg, 17.8 | | dB | | model |
 | group delay | 28 GHz, TX and RX | | 54.5, 60.4 | | ps | | model |
@@ -159,14 +161,19 @@ falls both lines stay down for at least two full cycles.
 pd clears every output at once and holds the sequencer's clock high. pd
 and rst_n load a wake count of eight cycles, which starts at the first edge
 that finds pd low and rst_n high (edge k, where bias_on rises after pd), and
-no reference rises before edge k+8. Reset leaves bias_on alone.
+no reference rises before edge k+8. Reset leaves bias_on alone. The modes
+bench starts powered down and in reset, so each run reads the wake from
+power-down, then sleep to TX at edge k+8 and TX to RX one window later. It
+runs the sequencer's RTL in d_cosim with the slow Liberty clock-to-output at
+every corner; `make gatemodes` runs it with the kit-cell netlist.
 
 | parameter | conditions | min | typ | max | unit | limit | source, bench |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sleep to TX | from the sampling edge, gain within 1 dB of final | 3.38 | 3.95 | 4.55 | ns | 10 max | extraction and kit-cell sequencer, modes |
-| TX to RX, break included | as above | 6.66 | 7.34 | 8.02 | ns | 10 max | extraction and kit-cell sequencer, modes |
-| settled TX gain in transient | 21 ns after the edge, -55 dBm tone | 21.4 | 25.6 | 28.4 | dB | 14 min | extraction, modes |
-| settled RX gain in transient | as above | 18.4 | 19.9 | 20.2 | dB | 12 min | extraction, modes |
+| sleep to TX | from the sampling edge, gain within 1 dB of final | 4.16 | 4.66 | 5.20 | ns | 10 max | extraction and sequencer RTL in d_cosim, modes |
+| TX to RX, break included | as above | 7.27 | 7.91 | 8.55 | ns | 10 max | as above, modes |
+| power-down to TX | from the edge that samples pd low, en and tx high | 20.2 | 20.7 | 21.2 | ns | 500 max (project row) | as above, modes |
+| settled TX gain in transient | 21 ns after the edge, -55 dBm tone | 21.4 | 25.5 | 28.5 | dB | 14 min | extraction, modes |
+| settled RX gain in transient | as above | 18.2 | 19.9 | 20.2 | dB | 12 min | extraction, modes |
 | routed sequencer, slow corner slack | worst of setup and hold, 5% derate | | 0.032 | | ns | 0 min | flow |
 | routed sequencer, fast corner slack | as above | | 0.050 | | ns | 0 min | flow |
 | routed sequencer, routing DRC and antenna violations | | | 0 | | | 0 max | flow |
@@ -180,40 +187,59 @@ not open before the clock's own rising edge reaches it.
 
 ![Gain after the wake and after the TX to RX edge](rostrx_modes.png)
 
-## Power-up and loss of vcc
+## Power states
 
-Hold rst_n low until vcc and vddh are both up, in either order, and for at
-least 2 us after vddh is up. en and tx may be high throughout. With
-today's bias generator the mirror starts more than 1 us after vddh has
-risen at slow_cold, and a line released before then runs the pairs open
-loop for a few hundred nanoseconds. The figures below are from supplies
-that ramp in 1 us each, the second as the first arrives, and reset
-released 10 ns after the second, at the four corners in both orders.
+| state | entered by | what runs | current at 85 C, both rails and sequencer | to TX gain within 1 dB | source, bench |
+| --- | --- | --- | --- | --- | --- |
+| power-down | pd high | the mirror's diode (iref) and leakage; the sequencer's clock held high at its OR | 6.49 to 6.95 uA (6.58 at tt) | 20.2 to 21.2 ns from the edge that samples pd low (20.7 at tt) | powerdown, modes |
+| sleep | en low | the mirror into its dump, the gate followers and cascode biases, the sequencer's clock | 975 to 1062 uA (1011 at tt) | 4.16 to 5.20 ns from the edge that samples en (4.66 at tt) | sleep, modes |
+| TX | en and tx high | both stages' TX pairs, the TX reference and line | 34.8 mW at tt, 27 C | 7.27 to 8.55 ns from RX or TX to the other mode, the break included (7.91 at tt) | power, modes |
+| RX | en high, tx low | both stages' RX pairs, the RX reference and line | 12.0 mA from vcc at tt, 27 C, static controls | as TX | irefshort, modes |
+
+pd is asserted asynchronously and released synchronously. pd and rst_n
+clear the mode state, and pd also powers the bias generator down (bias_on
+low) and holds the sequencer's clock high. The first edge that finds pd low
+raises bias_on and starts a wake count of eight cycles, and no reference
+rises before the eighth edge after it, so a wake from power-down takes the
+count plus a wake from sleep. rst_n loads the same count and leaves bias_on
+alone. In power-down the mirror's diode keeps conducting iref, so the pin
+holds its voltage in every state. The power-down figures are at 85 C with
+the bench's 500 MHz clock running into the clk pin and its driver's own
+current left out. The RX current is the static bench's at tt.
+
+## Power-up, supply order and loss of vcc
+
+Hold rst_n low, or pd high, until vcc and vddh are both up, in either
+order. en and tx may be high throughout. The wake count then holds both
+lines down for eight cycles after the release, while the bias generator's
+vkb and mirror start. The figures below are from supplies that ramp in
+1 us each, the second as the first arrives, with reset released 10 ns after
+the second, at tt and slow_cold in both orders (powerup, with the sequencer
+as kit cells).
 
 | parameter | conditions | min | typ | max | unit | limit | source, bench |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| largest stage 2 current over its settled value | reset 10 ns after the second supply | 1.00 | 1.00 | 3.04 | | 1.5 max | extraction and kit-cell sequencer, powerup |
-| the same, reset 2 us after the second supply | slow_cold, 20 ns ramps, either order | | 1.00 | | | | powerup, a trial |
-| the same, reset 1 us after the second supply | slow_cold, 20 ns ramps, either order | | 3.04 | | | | powerup, a trial |
-| reset release to TX line within 3 mV | reset 10 ns after the second supply | 153 | 1282 | 1674 | ns | | powerup |
-| reset release to TX gain within 1 dB | both supplies settled, -55 dBm tone at com | | 8.98 | | ns | | powerup_tone, tt |
-
-The typical figures are at tt with vcc first, 3.04 and 1674 ns are at
-slow_cold with vcc first, and 153 ns is at fast_cold with vddh first. The
-row holds tt and slow_cold.
+| largest stage 2 current over its settled value | through power-up in TX | 1.007 | 1.017 (vcc first), 1.019 (vddh first) | 1.019 | | 1.5 max | extraction and kit-cell sequencer, powerup |
+| reset release to TX line within 3 mV | as above | 23.8 | 23.8, 24.1 | 24.4 | ns | | powerup |
 
 If vcc falls to 0 V while vddh stays up, every level shifter falls to off,
-so both lines are pulled down and the bias generator runs as in sleep.
+the bias_on one too, so both lines are pulled down and the bias generator
+powers down.
 
 | parameter | conditions | min | typ | max | unit | limit | source, bench |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| higher of the TX and RX lines | 30 to 40 ns after vcc reaches 0 V in TX | 0.08 | 0.10 | 0.12 | mV | 100 max | vccloss |
-| vddh current | as above | 435 | 562 | 672 | uA | 700 max | vccloss |
-| current into the vcc pin | as above | 39 | 50 | 60 | uA | 100 max | vccloss |
+| higher of the TX and RX lines | 30 to 40 ns after vcc reaches 0 V in TX, tt and slow_hot | | 0.18 | 0.26 | uV | 100 mV max | vccloss |
+| vddh current | as above | | 5.1 | 6.2 | uA | 20 max | vccloss |
+| current at the vcc pin | as above | | 1.2 | 2.0 | uA | 10 max | vccloss |
 
-The iref pin must not be pulled to vss. Shorted to vss, it raises every
-pair's current 2.7 to 3.7 times at tt and 3.9 to 5.8 times at fast_cold,
-and vcc to 65.5 mA in TX at tt (irefshort).
+The iref pin takes 5 uA at 27 C, proportional to absolute temperature, and
+must be sunk by a source that holds its current down to 0.48 V on the
+pin, the lowest pin voltage over the corners in operation (slow_hot; 0.86 V at tt, 1.25 V at fast_cold,
+sparam operating point); the benches' sink gives 99.5% of its current at
+0.3 V. The pin must not be pulled to vss. Shorted to vss, it raises every
+pair's current 2.6 to 2.7 times at tt and 3.8 to 4.6 times at fast_cold in
+TX, and vcc to 61.2 mA at tt (irefshort); no bound is built (open in
+signoff/pending).
 
 ## Behavioural model
 
@@ -261,6 +287,9 @@ for its timing and violation figures only.
 ![rostrx_core layout](rostrx_core_layout.png)
 
 ## Crossed corners
+
+The crossed corners below were run before the power-down change and not
+run again since.
 
 The four corners above move process, supplies, temperature and passives
 together. Six crossings of the same ranges were run once beyond them, from
@@ -343,23 +372,23 @@ compression figure there (Results in the README).
   to 0 dBm but took TX to RX over its 10 ns limit at slow_cold, and a diode
   clamp on mid met it at -10 dBm but cut the RX gain of a mismatch sample at
   fast_cold to 9.97 dB, so neither was kept.
-- With reset released 10 ns after the supplies are up and vcc first,
-  stage 2 reaches 3.04 times its settled current for 270 ns at slow_cold
-  while the bias generator starts, against the project's 1.5. Holding
-  rst_n low for 2 us after vddh is up avoids it.
+- With the iref pin shorted to vss the pairs draw 2.6 to 4.6 times their
+  currents, because no bound on the mirror current is built. The pin must
+  be sunk by a current source.
 - Into VSWR 2 at ant, stage 2 stays under 1.4 V up to the 1 dB drive of the
   nominal load but reaches 1.519 V at fast_cold up to the 3 dB drive.
-- Sleep current is about 650 uA at 85 C against the 10 uA stretch target,
-  because the mirror and the dump branch keep running on vddh in sleep so
-  that the wake never waits on iref, and the sequencer's clock draws about
-  50 uA.
+- Sleep current is 0.98 to 1.06 mA at 85 C against the 10 uA stretch
+  target, because the mirror and its dump, the followers on the mirror's
+  gates and the sequencer's clock keep running in sleep so that the wake
+  takes under 10 ns. Power-down, which wakes in about 21 ns, draws under
+  7 uA.
 - In-band return loss meets -10 dB at every corner with 0.3 to 0.8 dB to
   spare at the worst corners, and misses it in some mismatch samples (TX
-  ant -3.3 dB at worst). signoff simulates each device's four units as one
+  ant -5.9 dB at worst). signoff simulates each device's four units as one
   instance, so the extraction's samples overstate the spread; on the
-  core's schematic, with each unit drawn apart, TX ant is -6.5 dB at worst.
+  core's schematic, with each unit drawn apart, TX ant is -6.6 dB at worst.
 - TX output 1 dB compression is above the 0 dBm limit at every corner but
-  below our own +2 dBm margin at slow_hot (0.97 dBm), slow_cold (0.98 dBm)
-  and fast_cold (1.01 dBm), mostly for the ant loading of the match.
+  below our own +2 dBm margin at slow_hot (0.97 dBm), slow_cold (1.00 dBm)
+  and fast_cold (1.04 dBm), mostly for the ant loading of the match.
 - The tanks, port capacitors and loading, bias cells and sequencer are
   schematics in every figure above, and only the core is extracted.
