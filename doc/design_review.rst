@@ -36,7 +36,7 @@ still open in signoff/pending.
      - medium
      - sparam uses four single-ended ports, converted to mixed mode. K and
        delta are the worse of differential and common mode.
-     - sparam bench. Run at every corner on the extracted core: K, the least of differential and common mode, is 2.69 at tt and 2.74 at fast_cold on the present circuit, 2.69 the least (sim sparam). On the first cut, in a scratch copy at tt with the emitter resistors shorted and the tank halves uncoupled (k = 0.01), tx_k fell to 0.46 and cm_decay to 0.0 dB, so both rows see the loop. That scratch check was not repeated on the present circuit.
+     - sparam bench. Run at every corner on the extracted core: K, the least of differential and common mode, is 2.78 at tt and 2.80 at fast_cold on the present circuit, 2.72 the least, at slow_hot (sparam in the CI run on 4d4e3b2). On the first cut, in a scratch copy at tt with the emitter resistors shorted and the tank halves uncoupled (k = 0.01), tx_k fell to 0.46 and cm_decay to 0.0 dB, so both rows see the loop. That scratch check was not repeated on the present circuit.
    * - R3
      - The break is bypassed through en or reset: en low for one cycle with tx
        flipped gave 2 ns of off time, and a reset pulse mid-TX gave less.
@@ -250,14 +250,14 @@ with the power-down mode.
        Neutralization under mismatch).
      - Rows tx_k_mismatch and rx_k_mismatch (K at least 1 in each of 20
        samples at tt and fast_cold) and four stretch rows of return loss
-       over the same samples, on sparam. Met: K is 2.63 or more in every
-       sample at both corners (sim sparam on the extraction). signoff's
+       over the same samples, on sparam. Met: K is 2.78 or more in every
+       sample at both corners (sparam in the CI run on 4d4e3b2). signoff's
        extraction joins the four units of a device into one instance, so
        the extraction still draws one factor a device and TX S22 reaches
-       -4.0 dB at tt (-3.3 dB at fast_cold); that part stays open in
+       -7.3 dB at tt (-5.9 dB at fast_cold); that part stays open in
        signoff/pending with a reason starting 'tool:'. The units' own draws
        run on the core's schematic in CI (make unitmismatch): TX S22 is
-       -8.9 dB at worst at tt and -6.5 dB at fast_cold, and K 2.45 or more. The planted faults
+       -8.5 dB at worst at tt and -6.6 dB at fast_cold, and K 2.69 or more (CI run on 4d4e3b2). The planted faults
        follow the units and are caught (CI).
    * - D2
      - A strong RX tone at ant took the RX pairs past 1.4 V from about
@@ -273,7 +273,7 @@ with the power-down mode.
        datasheet declares the RX input that every pair withstands.
      - rx_overdrive at every corner, with rows on the peak Vce of every
        pair up to -10 dBm and on the gain recovery. Recovery met (0.36 ns at
-       most). Peak Vce not met: 1.787 V at tt and 1.845 V at fast_cold at -10 dBm; every pair stays
+       most). Peak Vce not met: 1.786 V at tt and 1.841 V at fast_cold at -10 dBm (CI run on 4d4e3b2); every pair stays
        under 1.4 V up to -18.7 dBm at tt and -22.2 dBm at fast_cold, which the datasheet declares
        (sim rx_overdrive). Open in signoff/pending.
    * - D3
@@ -285,7 +285,7 @@ with the power-down mode.
        and drive covered.
      - loadpull at every corner, four phases of VSWR 2, with a row up to
        the 1 dB drive and a stretch row up to the 3 dB drive. Met up to the
-       1 dB drive (1.360 V at fast_cold at most); up to the 3 dB drive 1.428 V at tt and 1.519 V at fast_cold, open in
+       1 dB drive (1.361 V at fast_cold at most); up to the 3 dB drive 1.428 V at tt and 1.521 V at fast_cold (CI run on 4d4e3b2), open in
        signoff/pending (sim loadpull).
    * - D4
      - With en and tx high through power-up at tt, vkb charged at 50 uA into

@@ -787,7 +787,8 @@ Follower mismatch (open)
    capacitance on d1 and slow the restart.
 
 Rows after the change
-   On the final circuit (x100 at 400.4 um), on the extraction: TX gain
+   With the followers at 312 and 78 uA returned into vcc and the x100 at
+   400.4 um, on the extraction: TX gain
    25.92, 21.75 and 28.68 dB and RX gain 20.04, 18.48 and 20.26 dB at tt,
    slow_hot and fast_cold, K 2.73 or more, isolation -73.2 dB at worst
    (sim sparam); bias loop margin 75.6 deg at worst (sim biasloop); RX
@@ -796,7 +797,10 @@ Rows after the change
    power 35.2 mW at tt (sim power). Sleep to TX is 3.95 and 4.52 ns, TX to
    RX 7.30 and 7.91 ns, and the settled gains 25.58 and 24.29 dB (TX) and
    19.96 and 19.28 dB (RX) at tt and slow_cold (sim modes), where a modes
-   run took about 635 CPU-s with another run beside it.
+   run took about 635 CPU-s with another run beside it. On the present
+   circuit (followers at 190 and 47 uA to vss) every row's figure is from
+   the CI run on 4d4e3b2, in the README and the datasheet: OP1dB 0.97 dBm
+   at slow_hot, bias loop margin 89.0 deg at worst, TX power 34.8 mW.
 
 Drawn core
 ----------
